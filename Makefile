@@ -1,0 +1,51 @@
+# vastouch_readout: build, demo, tests and sign-off.
+#   make          the sequencer's views (synthesis, SPICE, co-simulation) and the
+#                 generated bench includes
+#   make demo     the channel at typical: its codes for C_t = 0..5 pF and the plots
+#   make test     the project's own tests (measurements, netlist writer, RTL bench)
+#   make signoff  signoff run on every configuration in signoff/ (what CI runs)
+#   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
+# Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
+# python3 with numpy, scipy, matplotlib and pytest, and the `signoff` command.
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds sky130A)
+endif
+export PDK_ROOT
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+.PHONY: all demo test signoff clean phases chan-gates
+all: seq phases
+
+include mk/seq.mk
+
+# generated PWL phase sources of the analog-only benches (scripts/frame.py)
+PHASE_INCS = benches/phases_trim8.inc benches/phases_trim15.inc benches/phases_trim0.inc
+phases: $(PHASE_INCS)
+benches/phases_trim8.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 8 --frames 3 --t0 4e-6 > $@
+benches/phases_trim15.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 15 --frames 1 --t0 4e-6 --stop 195 > $@
+benches/phases_trim0.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 0 --frames 1 --t0 4e-6 --stop 192 > $@
+
+demo: all
+	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt
+	$(PYTHON) scripts/plots.py demo build/signoff/vastouch.sim.chan/spec/chan docs/plots
+
+# DR-16, by hand: chan at typical, 2 pF, with the sequencer as the kit's transistors
+chan-gates: all
+	$(SIGNOFF) sim signoff/vastouch.toml chan_gates --corner typical | tee build/chan_gates.txt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+clean:
+	rm -rf build

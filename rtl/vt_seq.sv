@@ -1,0 +1,189 @@
+// vt_seq: sequencer of the vastouch readout channel (sky130_fd_sc_hd, VCCD).
+// A 200-clock frame at 1 MHz drives the eleven phase lines of the analog
+// path, registers the comparators' thermometer code once a frame, and
+// handles power-down and wake-up.
+//
+// ports (all VCCD levels):
+//   clk        1 MHz clock; everything moves on its rising edge
+//   pd         1 = power-down; asynchronous, forces the pd state at once
+//   trim[3:0]  amplification length T = TABLE[trim] clocks (static)
+//   q[3:0]     comparator outputs, settled after the strobe (cmp, c = 194)
+//   dis rst pre vct az shr rsti amp rep sin cmp   phase lines, 1 = switch on
+//   code[3:0]  thermometer code, 1111 = no touch
+//   valid      1 once code holds a measured frame (frame 2 on)
+//
+// Frame: clock c = 0..199; phases on during clock c (all others off):
+//   c = 0..3          dis rst pre vct rsti
+//   c = 4..187-T      az  rst pre vct rsti    auto-zero takes every clock amp leaves
+//   c = 188-T         az  vct rsti            pre and rst open: break before shr makes
+//   c = 189-T..190-T  shr az  vct rsti
+//   c = 191-T         shr vct rsti            az open a clock before any drain switch
+//   c = 192-T         shr amp rep rsti        vct opens; drains land on grounded C_int
+//   c = 193-T..192    shr sin amp rep         amplification, T clocks
+//   c = 193           rep
+//   c = 194           rep cmp                 comparators strobe on the settled ladder
+//   c = 195           rep                     code takes q at the edge ending c = 195
+//   c = 196..199      dis rst vct rsti        back to reset
+//
+// Rules (design review):
+// - Every phase output is a flop whose D is decoded from the count of the
+//   next clock, so no decoding glitch reaches a level shifter (DR-14). Each
+//   phase line rises and falls once a frame (dis, rst, vct, rsti wrap over
+//   the frame end as one on-period). trim is static: changing it within a
+//   frame may cut or repeat a phase once.
+// - pd is an asynchronous reset (rst, vct, rsti: set) of every flop. In pd
+//   rst, vct and rsti are 1 and every other phase 0; code is 1111, valid 0.
+// - pd's release is synchronised to clk by two flops, then 8 wake clocks hold
+//   the pd phases, then frame 1 starts at c = 0: the 10th rising edge after
+//   pd falls starts c = 0.
+// - code holds 1111 and valid 0 until frame 2's result (DR-10): frame 1
+//   follows wake and is not guaranteed. From frame 2 on, code takes q at the
+//   edge that ends c = 195 of every frame, and valid is 1 until pd.
+// - Removal of pd is asynchronous to clk for every flop but the synchroniser's
+//   first one; that is safe because each of them has its pd value at D until
+//   the synchroniser's second flop rises.
+// Flops: 2 sync + 1 run + 1 frame-1 flag + 8 count + 11 phases + 4 code
+// + 1 valid = 28.
+
+`timescale 1ns / 1ps
+
+module vt_seq (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [3:0] trim,
+    input  logic [3:0] q,
+    output logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp,
+    output logic [3:0] code,
+    output logic       valid
+);
+
+  localparam logic [7:0] LAST   = 8'd199;  // last clock of a frame
+  localparam logic [7:0] STROBE = 8'd194;  // cmp
+  localparam logic [7:0] LATCH  = 8'd195;  // code takes q at the end of it
+  localparam logic [7:0] BACK   = 8'd196;  // first clock of the reset tail
+  localparam logic [7:0] WAKE   = 8'd7;    // wake clocks 0..7
+
+  // T = round(54 * 1.062^trim)
+  logic [7:0] t_amp;
+  always_comb begin
+    case (trim)
+      4'd0:  t_amp = 8'd54;
+      4'd1:  t_amp = 8'd57;
+      4'd2:  t_amp = 8'd61;
+      4'd3:  t_amp = 8'd65;
+      4'd4:  t_amp = 8'd69;
+      4'd5:  t_amp = 8'd73;
+      4'd6:  t_amp = 8'd77;
+      4'd7:  t_amp = 8'd82;
+      4'd8:  t_amp = 8'd87;
+      4'd9:  t_amp = 8'd93;
+      4'd10: t_amp = 8'd99;
+      4'd11: t_amp = 8'd105;
+      4'd12: t_amp = 8'd111;
+      4'd13: t_amp = 8'd118;
+      4'd14: t_amp = 8'd125;
+      default: t_amp = 8'd133;
+    endcase
+  end
+
+  // pd release synchroniser, wake and frame state
+  logic       sync1, sync2;    // pd released, two clocks deep
+  logic       run;             // frames running (wake count done)
+  logic       seen;            // frame 1's result edge has passed
+  logic [7:0] cnt;             // clock c of the frame, or wake clock 0..7
+
+  // what the next clock will be: a frame clock nc, or still pd/wake
+  logic       nrun;
+  logic [7:0] nc;
+  always_comb begin
+    nrun = run;
+    nc   = 8'd0;
+    if (!sync2) begin
+      nrun = 1'b0;
+    end else if (!run) begin
+      if (cnt == WAKE) nrun = 1'b1;        // frame 1 starts at c = 0
+      else             nc   = cnt + 8'd1;   // wake clocks 0..7
+    end else begin
+      nc = (cnt == LAST) ? 8'd0 : cnt + 8'd1;
+    end
+  end
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      sync1 <= 1'b0;
+      sync2 <= 1'b0;
+    end else begin
+      sync1 <= 1'b1;
+      sync2 <= sync1;
+    end
+  end
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      run  <= 1'b0;
+      seen <= 1'b0;
+      cnt  <= 8'd0;
+    end else begin
+      run <= nrun;
+      cnt <= nc;
+      if (run && cnt == LATCH) seen <= 1'b1;
+    end
+  end
+
+  // phase values of the next clock: the frame table, decoded from nc. The
+  // trim-dependent boundaries are fixed values of s = nc + T (one adder and
+  // constant compares): s = 188 is c = 188-T, s = 192 is c = 192-T.
+  logic [8:0]  s;
+  logic        head, tail;
+  logic [10:0] ph_d;   // {dis rst pre vct az shr rsti amp rep sin cmp}
+  assign s    = {1'b0, nc} + {1'b0, t_amp};
+  assign head = (nc <= 8'd3);            // c = 0..3
+  assign tail = (nc >= BACK);            // c = 196..199
+  always_comb begin
+    if (!nrun) begin
+      ph_d = 11'b01010010000;            // pd and wake: rst vct rsti
+    end else begin
+      ph_d[10] = head | tail;                                 // dis
+      ph_d[9]  = (s <= 9'd187) | tail;                        // rst: ..187-T
+      ph_d[8]  = (s <= 9'd187);                               // pre: 0..187-T
+      ph_d[7]  = (s <= 9'd191) | tail;                        // vct: ..191-T
+      ph_d[6]  = !head && (s <= 9'd190);                      // az: 4..190-T
+      ph_d[5]  = (s >= 9'd189) && (nc <= 8'd192);             // shr: 189-T..192
+      ph_d[4]  = (s <= 9'd192) | tail;                        // rsti: ..192-T
+      ph_d[3]  = (s >= 9'd192) && (nc <= 8'd192);             // amp: 192-T..192
+      ph_d[2]  = (s >= 9'd192) && (nc <= LATCH);              // rep: 192-T..195
+      ph_d[1]  = (s >= 9'd193) && (nc <= 8'd192);             // sin: 193-T..192
+      ph_d[0]  = (nc == STROBE);                              // cmp: 194
+    end
+  end
+
+  // phase flops: rst, vct, rsti set by pd, the others reset
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      {rst, vct, rsti} <= 3'b111;
+    end else begin
+      {rst, vct, rsti} <= {ph_d[9], ph_d[7], ph_d[4]};
+    end
+  end
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      {dis, pre, az, shr, amp, rep, sin, cmp} <= 8'b0;
+    end else begin
+      {dis, pre, az, shr, amp, rep, sin, cmp} <=
+          {ph_d[10], ph_d[8], ph_d[6], ph_d[5], ph_d[3], ph_d[2], ph_d[1], ph_d[0]};
+    end
+  end
+
+  // code register: 1111 (no touch) from pd until frame 2's result (DR-10)
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      code  <= 4'b1111;
+      valid <= 1'b0;
+    end else if (run && seen && cnt == LATCH) begin
+      code  <= q;
+      valid <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""The trimmed bench: pick the trim for the corner's process, then run the
+whole channel at the corner with it.
+
+1. At the corner's process but 27 C and 3.3 V (1.8 V logic), a one-frame deck
+   of the analog path alone (phases from scripts/frame.py, so the auto-zero
+   length follows T) measures r(n) = V_int / V(t2) at C_t = 2.5 pF, the 2.5 pF
+   boundary, for trim n. r grows with T = round(54 * 1.062^n); a binary search
+   finds the smallest n with r >= 1, and of n and n - 1 the one with r nearer
+   1 (in log) is the trim. T_needed = T_n / r(n).
+2. benches/chan.sp at the corner itself (its temperature and supplies) with
+   that trim, measured by scripts/vtmeasure.py.
+
+Prints trim, t_needed_over_t (T_needed over the typical trim's T), the
+residual after trim in percent, and chan's figures (code_ok, margin_mv, ...).
+Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VCCD, SIGNOFF_CT_PF.
+Exits non-zero when a simulation fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import frame       # noqa: E402
+import vtmeasure   # noqa: E402
+
+TYPICAL_TRIM = 8
+T0 = 4e-6                      # frame 1 starts after 2 us of pd and 2 us of wake
+STROBE = T0 + 194e-6
+
+
+class TrimError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        raise TrimError(f"{name} is not set: run this bench from signoff")
+    return v
+
+
+def run_ngspice(deck_text, name, workdir):
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck_text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\n")
+    log = os.path.join(workdir, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=lf,
+                           stderr=subprocess.STDOUT, timeout=1800)
+    text = open(log).read()
+    if r.returncode != 0 or re.search(BAD_LOG, text, re.M | re.I):
+        raise TrimError(f"ngspice failed on {name} (see {log})")
+    return text
+
+
+# lines of an ngspice log that void a run (a co-simulation that never loaded
+# still runs, with its outputs stuck)
+BAD_LOG = r"^\s*Error|fatal|unable to open|mismatched XSPICE|could not find"
+
+
+def with_root(text):
+    """The deck with $ROOT set to the project's folder, and each `.include`
+    of a file under it inlined with its own $ROOT set too (ngspice has no
+    $ROOT; signoff sets it only in what it runs itself)."""
+    out = []
+    for line in text.replace("$ROOT", ROOT).splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if m and m.group(1).startswith(ROOT + "/benches/"):
+            out.append(f"* from {os.path.relpath(m.group(1), ROOT)}")
+            out.append(with_root(open(m.group(1)).read()))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def meas(text, name):
+    m = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not m:
+        raise TrimError(f"measure {name} missing or failed")
+    return float(m.group(1))
+
+
+def ratio_deck(header, netlist, trim):
+    t = frame.trim_table()[trim]
+    lines = [f"vastouch trim search, trim {trim} (T = {t} clocks), C_t = 2.5 pF",
+             f".include {header}", f".include {netlist}",
+             "* the search runs at 27 C and 3.3 V / 1.8 V whatever the corner",
+             ".temp 27", ".param vdd=3.3", ".param vccd=1.8",
+             f".include {ROOT}/spice/vastouch.spice",
+             with_root(f".include $ROOT/benches/world.spice")]
+    for ph in frame.PHASES:
+        pts = frame.pwl(ph, t, 1, T0, stop=195)
+        lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
+        lines.append(f"R_{ph} p_{ph} {ph} 2k")
+    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
+              "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
+              "Xline sense far vt_line", "Ct far 0 2.5p",
+              "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
+              "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
+              " q3 q2 q1 q0 vastouch_analog",
+              f".tran 20n {STROBE*1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4",
+              f".meas tran vint find v(xa.vint) at={(STROBE - 10e-9)*1e6:.3f}u",
+              f".meas tran tap2 find v(xa.t2) at={(STROBE - 10e-9)*1e6:.3f}u",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ratio(header, netlist, trim, workdir, cache):
+    if trim not in cache:
+        text = run_ngspice(ratio_deck(header, netlist, trim), f"trim{trim}", workdir)
+        cache[trim] = meas(text, "vint") / meas(text, "tap2")
+        print(f"# trim {trim}: T = {frame.trim_table()[trim]}, r = {cache[trim]:.4f}",
+              file=sys.stderr)
+    return cache[trim]
+
+
+def pick_trim(r_of):
+    """Binary search: smallest n in 0..15 with r(n) >= 1, then n or n - 1,
+    whichever has |ln r| smaller. r must grow with n."""
+    lo, hi = 0, 15
+    if r_of(hi) < 1:
+        return hi
+    if r_of(lo) >= 1:
+        return lo
+    while hi - lo > 1:                 # r(lo) < 1 <= r(hi)
+        mid = (lo + hi) // 2
+        if r_of(mid) >= 1:
+            hi = mid
+        else:
+            lo = mid
+    return hi if abs(math.log(r_of(hi))) <= abs(math.log(r_of(lo))) else lo
+
+
+def chan_deck(header, netlist, trim):
+    src = with_root(open(os.path.join(ROOT, "benches", "chan.sp")).read())
+    src, n = re.subn(r"^\.param trim=\d+", f".param trim={trim}", src, flags=re.M)
+    if n != 1:
+        raise TrimError("benches/chan.sp has no '.param trim=' line")
+    title, rest = src.split("\n", 1)
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f".param ct_pf={env('SIGNOFF_CT_PF')}\n.options reltol=1e-4\n{rest}")
+
+
+def main():
+    try:
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        workdir = env("SIGNOFF_DIR")
+        ct = env("SIGNOFF_CT_PF")
+        vccd, vdd = float(env("SIGNOFF_VCCD")), float(env("SIGNOFF_VDD"))
+        cache = {}
+        trim = pick_trim(lambda n: ratio(header, netlist, n, workdir, cache))
+        t = frame.trim_table()[trim]
+        r = ratio(header, netlist, trim, workdir, cache)
+        t_needed = t / r
+        run_ngspice(chan_deck(header, netlist, trim), "chan", workdir)
+        w = vtmeasure.read_wrdata(os.path.join(workdir, "chan.dat"))
+        figs = vtmeasure.chan(w, ct, vccd, trim, vdd)
+    except (TrimError, vtmeasure.MeasureError, subprocess.TimeoutExpired) as e:
+        print(f"trimmed: {e}", file=sys.stderr)
+        return 1
+    print(f"trim = {trim}")
+    print(f"t_needed_over_t = {t_needed / frame.trim_table()[TYPICAL_TRIM]:.4f}")
+    print(f"trim_residual_pct = {100 * (r - 1):.3f}")
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

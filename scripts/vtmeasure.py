@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Measurements of the vastouch benches, from the waveforms a deck wrote.
+
+A deck writes its nodes with ngspice's `wrdata` (with `set wr_singlescale` and
+`set wr_vecnames`: one time column, a header of vector names). This script
+reads that file and prints figures as `name = number` for the sign-off tool.
+
+    chan   codes of frames 1 and 2, code_ok, margin_mv, phase edges, V_a (DR-5, 10, 14)
+    power  average power over the first whole frame after wake, split by supply
+
+The electrode's expected code: code[j] = 1 while C_t is below boundary j, with
+the boundaries at 0.5, 1.5, 2.5 and 4 pF; written code3..code0, so 1111 is no
+touch and 0000 a full touch.
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import frame  # noqa: E402
+
+BOUNDARIES_PF = (0.5, 1.5, 2.5, 4.0)
+CLOCK = 1e-6
+STROBE_CLOCK = 194          # cmp is on during clock 194 of a frame
+READ_AFTER = 2.5e-6         # code is registered at the start of clock 196
+
+
+class MeasureError(Exception):
+    """A waveform file or signal that can't be measured."""
+
+
+def expected_code(ct_pf):
+    """'1110' for 1 pF: bit j (code3..code0, left to right) is 1 below boundary j."""
+    ct = float(ct_pf)
+    if not math.isfinite(ct) or ct < 0:
+        raise MeasureError(f"C_t = {ct_pf!r} pF is not a capacitance")
+    return "".join("1" if ct < BOUNDARIES_PF[j] else "0" for j in (3, 2, 1, 0))
+
+
+def read_wrdata(path):
+    """{name: array} from a wrdata file with a header and one time column."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as f:
+        head = f.readline().split()
+        if len(head) < 2:
+            raise MeasureError(f"{path}: no header of vector names")
+        rows = []
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(head):
+                raise MeasureError(f"{path}:{n}: {len(parts)} columns, header has {len(head)}")
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: unparsed line {line.strip()[:60]!r}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    out = {}
+    for i, name in enumerate(head):
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        out[key] = data[:, i]
+    for i, name in enumerate(head):              # inner nodes also by their last name
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")") and "." in key:
+            out.setdefault(key[2:-1].split(".")[-1], data[:, i])
+    if "time" not in out:
+        raise MeasureError(f"{path}: no time column")
+    return out
+
+
+def signal(w, name):
+    try:
+        return w[name.lower()]
+    except KeyError:
+        raise MeasureError(f"signal {name} missing from the waveforms")
+
+
+def value_at(w, name, t):
+    tt = w["time"]
+    if not tt[0] <= t <= tt[-1]:
+        raise MeasureError(f"time {t:.3g} s outside the run ({tt[0]:.3g}..{tt[-1]:.3g} s)")
+    return float(np.interp(t, tt, signal(w, name)))
+
+
+def edges(t, v, vth):
+    """[(time, +1 rising / -1 falling)] where v crosses vth, interpolated."""
+    above = v > vth
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+        tc = t0 + (vth - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+        out.append((float(tc), 1 if v1 > v0 else -1))
+    return out
+
+
+def code_at(w, t, vccd):
+    return "".join("1" if value_at(w, f"code{j}", t) > vccd / 2 else "0" for j in (3, 2, 1, 0))
+
+
+def strobes(w, vccd):
+    return [tc for tc, s in edges(w["time"], signal(w, "cmp"), vccd / 2) if s > 0]
+
+
+def margin_mv(vint, taps, code):
+    """Smallest distance of V_int from the taps, signed so that > 0 means
+    every comparator was on the side that `code` wants (code3..code0)."""
+    if len(taps) != 4 or len(code) != 4:
+        raise MeasureError("margin needs four taps and a four-bit code")
+    m = []
+    for j in range(4):
+        want_one = code[3 - j] == "1"          # bit j: V_int below tap j
+        d = taps[j] - vint
+        m.append(d if want_one else -d)
+    return 1000.0 * min(m)
+
+
+def phase_edge_excess(w, t_start, t_end, trim, vccd):
+    """Edges of each phase line in [t_start, t_end) beyond those of the frame
+    table (DR-14: one rise and one fall a frame), frame 1 starting at t_start
+    from the wake state. Returns {phase: excess}."""
+    t = frame.trim_table()[trim]
+    nclk = int(round((t_end - t_start) / CLOCK))
+    out = {}
+    for ph in frame.PHASES:
+        lv = [int(ph in frame.WAKE_STATE)]       # the wake count before frame 1
+        lv += [int(ph in frame.phases_on(c % frame.FRAME, t)) for c in range(nclk)]
+        want = sum(1 for a, b in zip(lv, lv[1:]) if a != b)
+        got = sum(1 for tc, _ in edges(w["time"], signal(w, ph), vccd / 2)
+                  if t_start - 0.5 * CLOCK <= tc < t_end - 0.5 * CLOCK)
+        out[ph] = got - want
+    return out
+
+
+def az_drain_gap_ns(w, vdd, t_from):
+    """Least time from az opening (az_hb rising) to the drain switches closing
+    (amp_h rising), VDDA side, over the frames after t_from; no overlap wanted."""
+    t = w["time"]
+    az_off = [tc for tc, s in edges(t, signal(w, "az_hb"), vdd / 2) if s > 0 and tc >= t_from]
+    amp_on = [tc for tc, s in edges(t, signal(w, "amp_h"), vdd / 2) if s > 0 and tc >= t_from]
+    if not az_off:
+        raise MeasureError("az never opened")
+    gaps = []
+    for ta in amp_on:                  # against the nearest az opening, either side
+        tz = min(az_off, key=lambda x: abs(x - ta))
+        gaps.append(ta - tz)
+    if not gaps:
+        raise MeasureError("no drain switch closed")
+    return 1e9 * min(gaps)
+
+
+def chan(w, ct_pf, vccd, trim, vdd):
+    """Figures of one whole-channel run from power-down."""
+    st = strobes(w, vccd)
+    if len(st) < 2:
+        raise MeasureError(f"{len(st)} comparator strobes, two frames needed")
+    want = expected_code(ct_pf)
+    f = {}
+    for k, ts in enumerate(st[:2], start=1):
+        f[f"code_f{k}"] = int(code_at(w, ts + READ_AFTER, vccd))
+        f[f"valid_f{k}"] = int(value_at(w, "valid", ts + READ_AFTER) > vccd / 2)
+        f0 = ts - STROBE_CLOCK * CLOCK          # start of frame k
+        tt = frame.trim_table()[trim]
+        f[f"va_dis_f{k}"] = value_at(w, "va", f0 + 4 * CLOCK - 50e-9)
+        f[f"va_az_f{k}"] = value_at(w, "va", f0 + (191 - tt) * CLOCK - 50e-9)
+    code2 = code_at(w, st[1] + READ_AFTER, vccd)
+    f["code_ok"] = int(code2 == want and f["valid_f2"] == 1)
+    f["frame1_quiet"] = int(f["code_f1"] == 1111 and f["valid_f1"] == 0)
+    tb = st[1] - 5e-9                           # just before frame 2's strobe
+    vint = value_at(w, "vint", tb)
+    taps = [value_at(w, f"t{j}", tb) for j in range(4)]
+    f["margin_mv"] = margin_mv(vint, taps, want)
+    f["vint_f2"] = vint
+    f1 = st[0] - STROBE_CLOCK * CLOCK
+    ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * CLOCK - 4 * CLOCK, trim, vccd)
+    f["phase_edge_excess"] = sum(abs(v) for v in ex.values())
+    f["az_drain_gap_ns"] = az_drain_gap_ns(w, vdd, f1)
+    return f
+
+
+def power(w, vdd, vccd):
+    """Average power over the first whole frame after wake (from frame 1's
+    clock 0 to its clock 199), from VDDA, the bias pin and VCCD, in uW."""
+    st = strobes(w, vccd)
+    if not st:
+        raise MeasureError("no comparator strobe: the frame never ran")
+    f0 = st[0] - STROBE_CLOCK * CLOCK
+    f1 = f0 + frame.FRAME * CLOCK
+    t = w["time"]
+    if f0 < t[0] or f1 > t[-1]:
+        raise MeasureError("the run does not hold a whole frame after wake")
+    sel = (t >= f0) & (t <= f1)
+    def avg(name):
+        return float(trapezoid(signal(w, name)[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    # a supply's current, as ngspice reports it, flows from its + node through
+    # it: negative while it delivers. The bias source's 0 V meter (vbias) sits
+    # with its + node on the source side, so its current is positive.
+    ia, ib, ic = -avg("i(vdda)"), avg("i(vbias)"), -avg("i(vccd)")
+    return {"vdda_uw": 1e6 * vdd * ia, "ibias_uw": 1e6 * vdd * ib,
+            "vccd_uw": 1e6 * vccd * ic,
+            "avg_uw": 1e6 * (vdd * (ia + ib) + vccd * ic)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("what", choices=("chan", "power"))
+    ap.add_argument("wave", help="wrdata file (relative to $SIGNOFF_DIR if set)")
+    ap.add_argument("--ct-pf", default=os.environ.get("SIGNOFF_CT_PF"))
+    ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    ap.add_argument("--vccd", default=os.environ.get("SIGNOFF_VCCD"))
+    ap.add_argument("--trim", type=int, default=8,
+                    help="trim of the run (chan, power: the typical trim 8)")
+    a = ap.parse_args(argv)
+    path = a.wave
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        if a.vccd is None:
+            raise MeasureError("VCCD unknown (--vccd or SIGNOFF_VCCD)")
+        w = read_wrdata(path)
+        if a.what == "chan":
+            if a.ct_pf is None:
+                raise MeasureError("C_t unknown (--ct-pf or SIGNOFF_CT_PF)")
+            if a.vdd is None:
+                raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
+            figs = chan(w, a.ct_pf, float(a.vccd), a.trim, float(a.vdd))
+        else:
+            if a.vdd is None:
+                raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
+            figs = power(w, float(a.vdd), float(a.vccd))
+    except MeasureError as e:
+        print(f"vtmeasure: {e}", file=sys.stderr)
+        return 2
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+"""Tests of the bench measurements (scripts/vtmeasure.py, scripts/frame.py,
+the trim pick of scripts/trimmed.py) on waveforms with known answers."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import frame       # noqa: E402
+import trimmed     # noqa: E402
+import vtmeasure as vm  # noqa: E402
+
+VCCD, VDD = 1.8, 3.3
+
+
+def test_expected_codes():
+    assert [vm.expected_code(c) for c in (0, 1, 2, 3, 5)] == \
+        ["1111", "1110", "1100", "1000", "0000"]
+    assert vm.expected_code(0.5) == "1110"          # at the boundary: not below it
+    assert vm.expected_code("4") == "0000"
+    for bad in (-1, "x", float("nan")):
+        with pytest.raises((vm.MeasureError, ValueError)):
+            vm.expected_code(bad)
+
+
+def test_trim_table_and_frame():
+    assert frame.trim_table() == [54, 57, 61, 65, 69, 73, 77, 82, 87, 93, 99, 105,
+                                  111, 118, 125, 133]
+    t = 82
+    assert "az" in frame.phases_on(190 - t, t)
+    assert "az" not in frame.phases_on(191 - t, t)          # az open a clock before ...
+    assert "amp" not in frame.phases_on(191 - t, t)
+    assert {"amp", "rep"} <= frame.phases_on(192 - t, t)    # ... the drains close
+    amp_clocks = sum("sin" in frame.phases_on(c, t) for c in range(200))
+    assert amp_clocks == t
+    with pytest.raises(ValueError):
+        frame.phases_on(200, t)
+    with pytest.raises(ValueError):
+        frame.phases_on(0, 40)
+
+
+def test_margin_sign_and_size():
+    taps = [0.28, 0.39, 0.52, 0.72]
+    assert vm.margin_mv(0.45, taps, "1100") == pytest.approx(60.0)
+    assert vm.margin_mv(0.45, taps, "1110") == pytest.approx(-60.0)   # wrong side
+    assert vm.margin_mv(0.20, taps, "1111") == pytest.approx(80.0)
+    with pytest.raises(vm.MeasureError):
+        vm.margin_mv(0.45, taps[:3], "1100")
+
+
+def test_edges_rise_and_fall():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    e = vm.edges(t, v, 0.25)
+    assert e[0][1] == 1 and e[0][0] == pytest.approx(0.25)
+    assert e[1][1] == -1 and e[1][0] == pytest.approx(2.75)
+
+
+def synth(trim=7, frames=2, t0=4e-6, code="1100", glitch=None, overlap=False):
+    """Waveforms of a channel run: phase lines from the frame table, code and
+    valid as the sequencer sets them, V_int and taps held."""
+    t_amp = frame.trim_table()[trim]
+    dt = 0.1e-6
+    n = int((t0 + frames * 200e-6 + 5e-6) / dt)
+    tt = np.arange(n) * dt
+    w = {"time": tt}
+    clk = np.floor((tt - t0) / 1e-6).astype(int)
+    for ph in frame.PHASES:
+        on = np.array([ph in frame.WAKE_STATE if c < 0 else ph in frame.phases_on(c % 200, t_amp)
+                       for c in clk])
+        w[ph] = np.where(on, VCCD, 0.0)
+    if glitch:
+        ph, at = glitch
+        i = int(at / dt)
+        w[ph] = w[ph].copy()
+        w[ph][i:i + 2] = VCCD - w[ph][i]
+    # VDDA side of az and amp: az_hb high while az is off
+    w["az_hb"] = np.where(w["az"] > 0, 0.0, VDD)
+    w["amp_h"] = np.where(w["amp"] > 0, VDD, 0.0)
+    if overlap:                                  # drains close before az opens
+        w["amp_h"] = np.roll(w["amp_h"], -12)
+    frame_no = np.where(clk >= 0, clk // 200 + 1, 0)
+    cpos = np.where(clk >= 0, clk % 200, -1)
+    res2 = (frame_no > 2) | ((frame_no == 2) & (cpos >= 196))
+    for j in range(4):
+        bit = float(code[3 - j])
+        w[f"code{j}"] = np.where(res2, VCCD * bit, VCCD)
+    w["valid"] = np.where(res2, VCCD, 0.0)
+    w["vint"] = np.full(n, 0.45)
+    for j, v in enumerate([0.28, 0.39, 0.52, 0.72]):
+        w[f"t{j}"] = np.full(n, v)
+    w["va"] = np.full(n, 2.5)
+    return w
+
+
+def test_chan_right_code():
+    f = vm.chan(synth(code="1100"), 2, VCCD, 7, VDD)
+    assert f["code_ok"] == 1 and f["code_f2"] == 1100 and f["valid_f2"] == 1
+    assert f["code_f1"] == 1111 and f["valid_f1"] == 0 and f["frame1_quiet"] == 1
+    assert f["margin_mv"] == pytest.approx(60.0)
+    assert f["phase_edge_excess"] == 0
+    assert f["az_drain_gap_ns"] == pytest.approx(1000.0, abs=120)
+
+
+def test_chan_wrong_code_and_glitch():
+    f = vm.chan(synth(code="1110"), 2, VCCD, 7, VDD)
+    assert f["code_ok"] == 0
+    w = synth(code="1110")
+    w["vint"][:] = 0.35                  # between t0 and t1: the 1 pF code
+    f = vm.chan(w, 2, VCCD, 7, VDD)
+    assert f["margin_mv"] == pytest.approx(-40.0)
+    assert vm.chan(w, 1, VCCD, 7, VDD)["margin_mv"] == pytest.approx(40.0)
+    g = vm.chan(synth(glitch=("shr", 150e-6)), 2, VCCD, 7, VDD)
+    assert g["phase_edge_excess"] == 2
+
+
+def test_chan_drain_overlap():
+    f = vm.chan(synth(overlap=True), 2, VCCD, 7, VDD)
+    assert f["az_drain_gap_ns"] < 0
+
+
+def test_chan_needs_two_frames():
+    with pytest.raises(vm.MeasureError):
+        vm.chan(synth(frames=1), 2, VCCD, 7, VDD)
+
+
+def test_power_known_answer():
+    w = synth(frames=1)
+    n = len(w["time"])
+    w["i(vdda)"] = np.full(n, -2e-6)
+    w["i(vbias)"] = np.full(n, 1e-6)
+    w["i(vccd)"] = np.full(n, -1e-6)
+    p = vm.power(w, VDD, VCCD)
+    assert p["avg_uw"] == pytest.approx(3.3 * 3 + 1.8, rel=1e-6)
+    assert p["vdda_uw"] == pytest.approx(6.6) and p["ibias_uw"] == pytest.approx(3.3)
+    assert p["vccd_uw"] == pytest.approx(1.8)
+
+
+def test_wrdata_reading(tmp_path):
+    good = tmp_path / "w.dat"
+    good.write_text(" time v(code3) v(xa.vint)\n 0 0 0.1\n 1e-6 1.8 0.2\n")
+    w = vm.read_wrdata(str(good))
+    assert w["code3"][1] == 1.8 and w["vint"][1] == 0.2
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(tmp_path / "missing.dat"))
+    bad = tmp_path / "b.dat"
+    bad.write_text(" time v(a)\n 0 0\n 1e-6 nope\n")
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(bad))
+    short = tmp_path / "s.dat"
+    short.write_text(" time v(a)\n 0 0\n 1e-6\n")
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(short))
+
+
+def test_cli_fails_on_missing_input(tmp_path, capsys):
+    assert vm.main(["chan", str(tmp_path / "none.dat"), "--ct-pf", "2",
+                    "--vccd", "1.8", "--vdd", "3.3"]) == 2
+
+
+@pytest.mark.parametrize("t_needed, want", [(80, 7), (79.5, 7), (79, 6), (40, 0),
+                                             (200, 15), (133, 15), (54, 0)])
+def test_pick_trim(t_needed, want):
+    table = frame.trim_table()
+    assert trimmed.pick_trim(lambda n: table[n] / t_needed) == want
+
+
+def test_pick_trim_both_orders():
+    # the nearer of the two neighbours wins whichever side it lies on
+    table = frame.trim_table()
+    below = math.sqrt(table[6] * table[7]) * 1.01      # nearer 82
+    above = math.sqrt(table[6] * table[7]) * 0.99      # nearer 77
+    assert trimmed.pick_trim(lambda n: table[n] / below) == 7
+    assert trimmed.pick_trim(lambda n: table[n] / above) == 6
+
+
+def test_bad_ngspice_logs_are_caught():
+    import re
+    for line in ("$root/build/vt_seq_gl.vvp: Unable to open input file.",
+                 "Instance: a.xs.aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0.",
+                 "Error: no such vector vint"):
+        assert re.search(trimmed.BAD_LOG, line, re.M | re.I)
+    assert not re.search(trimmed.BAD_LOG, "vint = 4.5e-01\nTotal analysis time = 3", re.M | re.I)
+
+
+def test_with_root_inlines_bench_includes():
+    text = trimmed.with_root(".include $ROOT/benches/vt_seq_cosim.spice\n")
+    assert "$ROOT" not in text and "sim_args" in text

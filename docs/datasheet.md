@@ -1,0 +1,89 @@
+# vastouch_readout datasheet (first cut)
+
+Self-capacitance touch-sense channel, SKY130, hard macro. One electrode in, a
+4-bit thermometer code out every 200 us. This first cut is simulated on the
+schematic only: every figure below says the run that made it, and none comes
+from a drawn layout or from the model yet.
+
+Run names: **full run** is `signoff run signoff/vastouch.toml` of 2026-12-21
+(all benches, all corners, 30 fixed seeds for the ratio); **sim** is one
+`signoff sim` of a bench; **scratch** a deck written for the question.
+
+## Default conditions
+
+| condition | value |
+|---|---|
+| VDDA | 3.3 V (2.7-3.6 V) |
+| VCCD | 1.8 V (1.62-1.98 V) |
+| temperature | 27 C (-40..85 C) |
+| process | tt; corners ss with res and cap high, ff with res and cap low |
+| clock | 1 MHz, 3 ns edges through 1 kOhm |
+| bias | 1 uA into ibias from a cascoded kit pMOS mirror on VDDA |
+| electrode | 20 kOhm / 5 pF line in ten sections, C_t at the far end, no pad |
+| trim | 8 (T = 87 clocks) at typical; picked per process at 27 C, 3.3 V |
+
+## Pins
+
+| pin | type | range | function |
+|---|---|---|---|
+| vdda | supply | 2.7-3.6 V | analog supply |
+| vccd | supply | 1.62-1.98 V | logic supply |
+| vss | ground | 0 | the one ground (substrate) |
+| sense | analog in/out | 0..VDDA | electrode; grounded in reset and in power-down |
+| ibias | analog in | about 1 V at 1 uA | bias current in; tied to VDDA inside in power-down |
+| clk | digital in | VCCD | 1 MHz; 200 clocks a frame |
+| pd | digital in | VCCD | 1 = power-down, asynchronous; also the state while VCCD is absent |
+| trim[3:0] | digital in | VCCD | static; T = round(54 * 1.062^trim) = 54..133 clocks |
+| code[3:0] | digital out | VCCD | code[j] = 1 while V_int < tap j; 1111 no touch, 0000 full touch |
+| valid | digital out | VCCD | 0 from pd until frame 2's result, then 1 |
+
+## Function
+
+Each frame: auto-zero of M1 and its replica M1r (V_a to VDDA - |Vth| - d on
+C_c), precharge of C_s (40 pF) to VDDA with the electrode grounded, charge
+share (V_F = C_s/(C_s + C_x) VDDA), amplification for T clocks (V_c steps from
+VDDA to V_F, M1's current charges C_int = 7 pF), then the four comparators
+strobe V_int against the ladder taps, which M1r (8 units, sampling the
+reference share of C_sr = 20 pF and C_ref = 4.4 pF) feeds. Code and valid are
+registered at the end of clock 195. After pd falls: two clocks of
+synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
+
+## Figures
+
+| figure | limit | value | run | source |
+|---|---|---|---|---|
+| codes for C_t = 0, 1, 2, 3, 5 pF, typical | 1111 1110 1100 1000 0000 | all five right; least margin 59 mV (1 pF) | full run, chan | schematic |
+| the five codes at slow and fast after trim | right | all right; least margin 40 mV (fast, 1 pF) | full run, trimmed | schematic |
+| trim picked (27 C, 3.3 V) | codes 1..14 wanted | typical 8, slow 15, fast 0 | full run, trimmed | schematic |
+| second frame after enable, 2 pF | 1100 | 1100 at all three corners | full run, trimmed | schematic |
+| five codes at 2.7 V, 85 C, typical | right | all right; least margin 5.1 mV (1 pF, V_int 0.135 V) | full run, chan | schematic |
+| five codes at 125 C (stretch) | right | all right at all three corners; least margin 3.9 mV (slow, 3 pF) | full run, trimmed | schematic |
+| sigma/mean of V_int / tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% | full run, ratio | schematic; see the note on mismatch |
+| average power, typical | 30 uW | POWER_FIGURE | POWER_RUN | schematic |
+| power-down VDDA current, fast (bias pin included) | 1 uA | 0.011 uA | full run, powerdown | schematic |
+| power-down VCCD leakage, fast | reported | 17 nA | full run, powerdown | schematic |
+| power-up with VCCD absent, VDDA current | 1 uA | 0.007 uA (fast) | full run, powerup | schematic |
+| auto-zero residual, shortest az, 85 C | 0.5% | 0.032% (slow), 0.019% (fast) | full run, azres | schematic |
+| taps at the strobe against final, fast, trim 0 | 0.2% | 0.42% | full run, settle | schematic |
+| comparator, +-3 mV decisions at 0.2-1.2 V | 0 errors | 0 | full run, cmp | schematic |
+| comparator kick per input per strobe | 6 fC budget | about 4 fC | block bench, direct runs at three corners | schematic |
+| level shifters at ss, -40 C, 3.6/1.62 V | flip within 50 ns | all flip, 4.4 ns | full run, lshift | schematic |
+
+Mismatch: the kit models only threshold mismatch for the 5 V pMOS
+(12 mV*um), which the auto-zero removes, and 2.7% of MIM and 2% of
+res_high_po per sqrt(um2); so the simulated 0.15% spread is optimistic. A hand
+estimate for beta: if the 12 um2 M1 had 1% sigma of beta per device against
+the mean of eight replica units, V_int/tap would spread by about 1.1%; this is
+an estimate, not a run. The comparator offset (about 2.7 mV sigma, scratch runs
+of the comparator with the kit's mismatch, 16 seeds) is below the least code
+margin at typical (59 mV) by a wide factor.
+
+Noise: not run. ngspice has no periodic noise analysis; a noise figure for
+this clocked circuit will be an estimate from .noise, and say so.
+
+## Plots
+
+- docs/plots/codes_typical.png: V_int of frame 2 and the four taps against C_t,
+  with the codes (`make demo`, chan at typical, schematic).
+- docs/plots/frame_typical.png: frame 2 at 2 pF in time, V_int against the taps
+  and the phase lines (`make demo`, chan at typical, schematic).

@@ -1,0 +1,75 @@
+# Design notes: where the first cut departs from the plan, and why
+
+The plan is the architecture of the channel (blocks, ports, frame, budgets,
+benches) as amended by its design review (DR-1..DR-16). The first cut follows
+it except where listed here. Every figure names the run that gave it; all are
+schematic (transistors, estimated wire loads), typical corner unless said.
+
+## Sizes that moved
+
+| item | plan | first cut | why |
+|---|---|---|---|
+| replica units N | 4 | 8 | with the tap capacitors at the ladder's high-R end its slowest time constant is the Elmore sum, about 0.23 T at N = 4: the taps were 0.6% short at the strobe at T = 82 and about 3.6% at T = 54. N = 8 halves the ladder's R (docs/failures.md) |
+| C_sr, C_ref | ~10 pF, ~2 pF | 20 pF, 4.4 pF | scaled with N, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 0.75% below the shared one (ratio, typical: dvr_v 0.5975 V, dvcr_v 0.5930 V) |
+| C_int | ~10 pF | 7 pF | V_int spans 0.20-1.0 V for C_t = 0..5 pF at the typical trim, inside the comparators' input range; with 10 pF it started at 0.14 V |
+| tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
+| M1 | 0.42/25 um, stacked | 0.6/20 um, one device | L = 20 um lies inside the kit's bins; W = 0.6 gives 17-85 nA over C_t = 0..5 pF |
+| ladder | about 3 MOhm | 1.57 MOhm to the top tap | follows N = 8; taps 0.26, 0.39, 0.55, 0.81 V |
+| dis and C_int reset nMOS | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2 |
+
+## The electrode's world
+
+The bench's electrode is the 20 kOhm / 5 pF line with C_t at its far end and no
+pad capacitor: C_x = C_p + C_t + the IP's own sense parasitics (switch
+junctions and 30 fF of wiring). The taps are placed for that world, from block
+runs of V_int at C_t = 0.5, 1.5, 2.5 and 4 pF (tt, 27 C, 3.3 V, trim 7). A pad
+of C_pin adds to C_p and moves every boundary by about C_pin; a user with a
+large pad or ESD structure should count it into C_p.
+
+## Frame
+
+- az opens after clock 190 - T, a whole clock before the drain switches close
+  at 192 - T; vct stays on through 191 - T. While az and a drain switch both
+  conducted, V_a (about 2.2 V on 0.2 pF) would discharge into the grounded
+  C_int: one such overlap of a nanosecond removes about as much as the whole
+  signal step. The code benches drive matched edges; the routed macro may not.
+  chan prints az_drain_gap_ns, the time from az opening to the drain switches
+  closing at the switches' own gates (998 ns, typical).
+- The strobe (cmp) is high during clock 194 only; code takes q at the edge that
+  ends clock 195.
+- Phase names: amp is M1's drain switch (onto C_int), rep the replica's drain
+  switch (onto the ladder); "ref" is a SystemVerilog keyword.
+- During power-down and the 8-clock wake count the sequencer holds rst, vct and
+  rsti on (flops with asynchronous set), so releasing pd changes no switch.
+
+## Power-down
+
+- vt_switches gates every switch drive with pd in the VDDA domain: rst, rsti,
+  vct (grounds and ties) are forced on, all others off; the pd shifter comes
+  up in power-down when VCCD is absent (DR-8).
+- vt_gm ties V_a and V_ar to VDDA through pMOS on pd_hb.
+- vt_cmp takes pd_h, which sets its SR latch (q = 1). Without it the operating
+  point left a latch metastable, drawing 48 uA (docs/failures.md).
+- The bias pin: in power-down a series nMOS opens between the pin and the
+  mirror's diode, a pMOS ties the pin to VDDA, nb goes to ground and pb to VDDA
+  (DR-11, DR-15).
+
+## Bias
+
+1 uA into ibias feeds an nMOS diode (2/4 um); a 1:1 copy feeds a pMOS diode
+(2/4 um) whose gate line pb biases the four comparator tails (1/4 um, 0.5 uA
+each, switched on only during the strobe). So the bias costs 1 uA from the
+outside source and 1 uA from VDDA all the time.
+
+## Level shifters
+
+Cross-coupled pMOS 0.42/2 against thick nMOS 2/0.5 pull-downs; the VCCD-side
+complement comes from a thick-oxide inverter on vccd. At ss, -40 C, VCCD 1.62 V,
+VDDA 3.6 V (DR-9) they flip in 4.4 ns and still flip with the pull-downs cut to
+0.42/0.5 (lshift, run directly at that crossing).
+
+## What the first cut does not have yet
+
+The real-number model, the sequencer's bench around it and its flow, the drawn
+core, the crossings outside CI, and the planted faults for the model, the
+layout and the logic: each is a key in signoff/pending.

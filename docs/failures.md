@@ -1,0 +1,89 @@
+# Design failures
+
+Each failure met while building the channel: what was seen, its cause, the fix,
+and the run that showed it. Runs are ngspice 45 on the sky130A kit, schematic
+netlists; "scratch" means a deck written for the question, not committed.
+
+## 2026-12-21 the ladder current read 11% low at the default tolerance
+seen: I_r 0.240 uA at a 100 ns maximum step against 0.269 uA at 10 ns (scratch
+analog deck, tt, C_t = 2 pF). cause: charge shared between 40 pF and 0.2 pF
+nodes through switches, and the ladder's slow settling, at reltol = 1e-3.
+fix: reltol = 1e-4 for every simulation ([spice] options in
+signoff/vastouch.toml); 100 ns then agrees with 10 ns within 0.2%.
+
+## 2026-12-21 the ladder had not settled at the strobe with N = 4
+seen: the top tap still rose 0.6% in the last 13 us of a T = 82 amplification
+(scratch deck, tt). cause: with the tap capacitors (C_int/4) at the high-R end
+the slowest time constant is the Elmore sum C_tap * (R_0 + R_1 + R_2 + R_3),
+about 17.5 us, not 0.4 * R_total * sum(C) = 10.6 us as planned (DR-13).
+fix: N = 8 replica units (C_sr 20 pF, C_ref 4.4 pF, so V_R keeps its ratio), so
+I_r doubles and the ladder's R halves; about 7 us. shown by: settle at fast.
+
+## 2026-12-21 taps placed with a 1 pF pad gave the 1 pF code at 2 pF
+seen: ratio (signoff, typical) read code 1110 at C_t = 2 pF. cause: the taps had
+been placed on a scratch bench with a 1 pF capacitor on the pin; the project's
+bench has the line alone (5 pF) and the IP's own pin parasitics. fix: taps
+placed again from block runs on the bench's own world.
+
+## 2026-12-21 V_int at no touch below the comparators' range
+seen: V_int = 0.14 V at C_t = 0 (ratio-type scratch deck, tt). cause: with the
+pad gone dV is smaller, 0.37 V at C_t = 0. fix: C_int 10 pF -> 7 pF (taps
+C_int/4 = 1.75 pF), V_int now 0.20-1.0 V over C_t = 0..5 pF.
+
+## 2026-12-21 V_a and V_ar leaked during amplification at ff, 85 C
+seen: taps 5.7% below their final value in settle (fast, trim 0); V_a fell
+0.9 mV/us during amplification. cause: the dis nMOS 0.42/0.5 leaks 160 pA off
+at ff, 85 C with 2.4 V across it (scratch .op), on 0.19 pF. fix: dis nMOS (both
+paths) and the C_int reset nMOS at L = 2 um: 5 pA. V_a then holds within
+0.4 mV over 100 us; settle read 0.40% after the fix (the limit is 0.2%, still open).
+
+## 2026-12-21 the settle bench first read 19.8%
+seen: settle (fast) read 19.8% with the phases held after clock 195. cause: the
+bench held sin open, so V_cr floated while the ladder was read 60 us later.
+fix: the bench holds the phases of clock 192 (shr, sin, amp, rep). A bench
+fault, not the circuit's.
+
+## 2026-12-21 48 uA in power-down
+seen: powerdown (signoff, fast) read idda_ua = 48.5. cause: the operating point
+left one comparator's SR latch metastable, both outputs at 1.1 V, carrying
+crowbar current (a .op printout of every node). fix: vt_cmp takes pd_h, which
+sets its SR latch (q = 1) in power-down; idda_ua = 0.011 afterwards.
+
+## 2026-12-21 the trimmed bench ran its chan deck without the sequencer
+seen: trimmed (typical) failed with "0 comparator strobes"; the log said
+"$root/build/vt_seq_gl.vvp: Unable to open input file" and yet the run went on.
+cause: the script replaced $ROOT only in chan.sp, not in the co-simulation
+include. fix: scripts/trimmed.py inlines the bench includes with $ROOT set, and
+fails a run whose log has "Unable to open", "mismatched XSPICE" or "Error".
+
+## 2026-12-21 a whole-channel run takes 3.1 minutes, not 2 (DR-7)
+seen: chan (typical) 188 s for 416 us, 26,338 time points. measured: the analog
+path alone, 100 us, 4.7 s; with the clock's PULSE source on its RC 19.9 s; with
+the adc_bridge into the co-simulation 36 s. cause: every clock edge is a
+breakpoint that restarts the time step. not changed: the clock is the bench's
+real source (1 kOhm, 3 ns edges); trtol and gear gave nothing, a smooth source
+was slower. The budget miss stands in docs/review.md (DR-7).
+
+## Comparator, first cut (vt_cmp bench)
+- wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
+  inputs, 3.6 mV differential on unequal loads. fix: 0.5 uA tail, cut gated by
+  the SR latch; 3-4 fC.
+- 17 pJ a strobe of crowbar current after the cut (a static gate on partial
+  levels). fix: a precharged node for the cut; 0.7 pJ.
+- offset following the last decision (1-2 mV, mismatch runs): the cut gate's
+  op/om devices had a state-dependent source. fix: moved to the bottom, source
+  on vss.
+- "timestep too small" at a strobe edge with trapezoidal integration and a 2 ns
+  step. fix in the bench: gear, reltol 1e-4, 1 ns step (cause not found).
+
+## Sequencer, first cut (tests/rtl/tb_vt_seq.sv, Yosys)
+- 11,657 false X reports: Icarus 13 evaluates !$isunknown() wrongly inside
+  automatic tasks. fix: test with (^{...}) !== 1'bx.
+- 210 cells at first: magnitude compares against 188-T+k and an inverter on pd
+  for every flop. fix: compare s = count + T against constants, opt_merge before
+  abc: 152 cells.
+- a wrong trim-9 constant passed the bench at trims 0, 7 and 15 (a planted
+  check). fix: one frame at every trim.
+- the co-simulated Icarus image can't be run twice, so a deck whose .control
+  runs the analysis must quit before the batch run repeats it. fix: `run`,
+  `wrdata`, `quit` in the .control of chan and power.
