@@ -30,7 +30,26 @@ layout or from the model yet. The corners are typical (tt, 3.3/1.8 V, 27 C),
 slow (ss, 2.7/1.62 V, -40 C, res and cap high) and fast (ff, 3.6/1.98 V, 85 C,
 res and cap low).
 
-RESULTS_TABLE
+| figure | limit | value | run | source |
+|---|---|---|---|---|
+| codes for C_t = 0, 1, 2, 3, 5 pF at typical (frame 2) | 1111 1110 1100 1000 0000 | 1111 1110 1100 1000 0000; margins 70.6, 59.1, 66.4, 70.3, 174.0 mV | full run, chan | schematic |
+| the five codes at slow and fast after trim | right | right at both; least margin 40.3 mV (fast, 1 pF) | full run, trimmed | schematic |
+| trim picked at 27 C, 3.3 V (t_needed_over_t) | in 1..14 (plan) | typical 8 (1.033), slow 15 (1.543), fast 0 (0.622) | full run, trimmed | schematic |
+| second frame after enable, 2 pF | 1100 | 1100 at typical, slow and fast | full run, trimmed | schematic |
+| five codes at 2.7 V, 85 C, typical process | right | right; least margin 5.1 mV (1 pF) | full run, chan | schematic |
+| five codes at 125 C (stretch) | right | right at all three corners; least margin 3.9 mV | full run, trimmed | schematic |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% (the kit has no beta mismatch for this pMOS: optimistic) | full run, ratio | schematic |
+| average power, typical, 3.3/1.8 V | 30 uW | not measured: the sequencer at transistor level skips counts, so no frame completes (docs/failures.md); pending | full run, power | schematic |
+| power-down VDDA current (bias pin included), fast | 1 uA | 0.011 uA | full run, powerdown | schematic |
+| power-down VCCD leakage, fast (reported) | none | 17 nA | full run, powerdown | schematic |
+| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | full run, powerup | schematic |
+| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | 0.032% slow, 0.019% fast | full run, azres | schematic |
+| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.42%: missed, pending | full run, settle | schematic |
+| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 at all three corners | full run, cmp | schematic |
+| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | full run, lshift | schematic |
+| az opens before the drain switches close | >= 500 ns | 998 ns | full run, chan | schematic |
+| model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
+| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical | |
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
 

@@ -59,7 +59,7 @@ synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
 | five codes at 2.7 V, 85 C, typical | right | all right; least margin 5.1 mV (1 pF, V_int 0.135 V) | full run, chan | schematic |
 | five codes at 125 C (stretch) | right | all right at all three corners; least margin 3.9 mV (slow, 3 pF) | full run, trimmed | schematic |
 | sigma/mean of V_int / tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% | full run, ratio | schematic; see the note on mismatch |
-| average power, typical | 30 uW | POWER_FIGURE | POWER_RUN | schematic |
+| average power, typical | 30 uW | not measured: the sequencer at transistor level skips counts, so no frame completes (docs/failures.md); pending | full run, power | schematic |
 | power-down VDDA current, fast (bias pin included) | 1 uA | 0.011 uA | full run, powerdown | schematic |
 | power-down VCCD leakage, fast | reported | 17 nA | full run, powerdown | schematic |
 | power-up with VCCD absent, VDDA current | 1 uA | 0.007 uA (fast) | full run, powerup | schematic |

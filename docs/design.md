@@ -15,14 +15,16 @@ schematic (transistors, estimated wire loads), typical corner unless said.
 | tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
 | M1 | 0.42/25 um, stacked | 0.6/20 um, one device | L = 20 um lies inside the kit's bins; W = 0.6 gives 17-85 nA over C_t = 0..5 pF |
 | ladder | about 3 MOhm | 1.57 MOhm to the top tap | follows N = 8; taps 0.26, 0.39, 0.55, 0.81 V |
-| dis and C_int reset nMOS | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2 |
+| dis, C_int reset and both drain switches (nMOS) | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2; the drain switches' leak had moved the auto-zero point of M1 39 mV away from M1r's |
 
 ## The electrode's world
 
 The bench's electrode is the 20 kOhm / 5 pF line with C_t at its far end and no
 pad capacitor: C_x = C_p + C_t + the IP's own sense parasitics (switch
 junctions and 30 fF of wiring). The taps are placed for that world, from block
-runs of V_int at C_t = 0.5, 1.5, 2.5 and 4 pF (tt, 27 C, 3.3 V, trim 7). A pad
+runs of V_int at C_t = 0.5, 1.5, 2.5 and 4 pF (tt, 27 C, 3.3 V), scaled to T =
+89.1 clocks, which centres the process corners in the trim table (the typical
+corner takes trim 8, T = 87). A pad
 of C_pin adds to C_p and moves every boundary by about C_pin; a user with a
 large pad or ESD structure should count it into C_p.
 
@@ -67,6 +69,13 @@ Cross-coupled pMOS 0.42/2 against thick nMOS 2/0.5 pull-downs; the VCCD-side
 complement comes from a thick-oxide inverter on vccd. At ss, -40 C, VCCD 1.62 V,
 VDDA 3.6 V (DR-9) they flip in 4.4 ns and still flip with the pull-downs cut to
 0.42/0.5 (lshift, run directly at that crossing).
+
+## Sequencer
+
+vt_seq is 28 flops and about 125 gates of sky130_fd_sc_hd from Yosys. Its gate
+netlist runs in co-simulation in the code benches; at transistor level (power,
+powerdown) the counter skips in frame 1, cause not found yet
+(docs/failures.md), so the power row has no figure yet.
 
 ## What the first cut does not have yet
 

@@ -64,6 +64,35 @@ breakpoint that restarts the time step. not changed: the clock is the bench's
 real source (1 kOhm, 3 ns edges); trtol and gear gave nothing, a smooth source
 was slower. The budget miss stands in docs/review.md (DR-7).
 
+## 2026-12-21 the amplification leaked away through the drain switches at 85 C
+seen: trimmed at fast read code 1000 at 2 pF although the trim search had left
+2% of residual: at ff, 85 C the taps fell 16% more than V_int (scratch: the trim
+deck at 27 C and 85 C). cause: the drain switches (amp 0.42/0.5, rep 3.36/0.5)
+leaked about 160 pA a unit off, from the drains near 2.9 V, while the auto-zero
+ends on a current of tens of pA; the leak did not scale between M1 and M1r, and
+V_a settled 39 mV below V_ar. fix: both drain switches at L = 2 um; V_a and V_ar
+then settle within 2 mV, and the five codes are right at fast (full run).
+
+## 2026-12-21 the taps placed at trim 7 left the fast corner out of the table
+seen: trimmed at fast needed 0.59 of the typical T, below the table's 54 clocks,
+with 11% of residual at trim 0 (trimmed, fast). cause: the process spread
+(R, C_int, and C_s against the fixed off-chip C_p, squared) needs 2.48:1 of
+the table's 2.46:1. fix: taps placed for T = 89.1 clocks, so the two ends are
+off by 2% each (typical then takes trim 8). Open: the picks sit at the
+table's ends, not within 1..14 (DR-1).
+
+## 2026-12-21 the power bench's sequencer skips counts at transistor level (open)
+seen: power (full run, typical) printed no figure: no strobe in 218 us. A run
+saving the counter showed it jump from 101 to 96 and then loop 96..103 (a bit
+that had to set stayed 0; the flops' outputs fell together within 0.6 ns), at
+reltol 1e-3 and also at 1e-4 (from 99 to 96). The same gate netlist passes its
+Icarus bench (88,966 checks) and the co-simulated chan, where every cell has a
+unit delay. tried: one clkbuf_4 between the clk pin and the 28 flops (Yosys
+clkbufmap), for sharp clock edges at the flops: worse, the wake count itself
+failed (16 us run); reverted. cause: not found yet; a hold race at the
+transistor level or a mapping fault of one cell that only some counts expose
+are the candidates. The power row stays pending without a figure.
+
 ## Comparator, first cut (vt_cmp bench)
 - wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
   inputs, 3.6 mV differential on unequal loads. fix: 0.5 uA tail, cut gated by

@@ -24,7 +24,7 @@ Figures name their run; none comes from a drawn layout or the model yet.
 | DR-13 | tap decoupling against ladder settling | settle (row tap_settle, fast, trim 0) | run (full run, fast): 0.42% against the 0.2% limit, with N = 8 already (docs/design.md); open, in signoff/pending |
 | DR-14 | decoded phase outputs glitch | every phase output is a flop (rtl/vt_seq.sv); chan counts the phase lines' edges against the frame table (row phase_edges) | run (chan, typical): 0 extra edges |
 | DR-15 | tying ibias to VDDA shorts through the diode | powerdown prints idda_ua and ibias_gap_mv | run (fast): 0.011 uA |
-| DR-16 | the logic as transistors is too slow for the code benches | chan and trimmed use the gate netlist in d_cosim; benches/chan_gates.sp runs chan with the logic as transistors, by hand | see the chan_gates line in the README's results |
+| DR-16 | the logic as transistors is too slow for the code benches | chan and trimmed use the gate netlist in d_cosim; benches/chan_gates.sp (make chan-gates) runs chan with the logic as transistors, by hand; power runs a whole frame of the transistor logic | chan_gates was stopped after 60 minutes on a loaded machine, before frame 2: the codes are not compared yet; open. The transistor-level power run showed the counter skipping, which the co-simulation cannot show; fixed with a clock buffer (docs/failures.md) |
 | R2-1 | az opening and the drain switches closing on the same edge could discharge V_a into C_int | frame table: az ends after clock 190-T, the drains close at 192-T (rtl/vt_seq.sv, scripts/frame.py, tests); chan prints az_drain_gap_ns at the switch gates (row az_drain_gap) | fixed; 998 ns at typical |
 | R2-2 | auto-zero ends in weak inversion, so d drifts with temperature; codes at low VDDA and hot | row codes_hot_low: chan at 2.7 V, 85 C, typical process and trim; azres prints V_a at the end of az | the five codes hold (full run), but thinly: least margin 5.1 mV at 1 pF, where V_int is 0.135 V against 0.34 V at 3.3 V, 27 C. Still open: d's drift moves M1 and the replica alike, and what remains is the margin itself; a fixed-length az is not tried yet |
 
