@@ -52,6 +52,8 @@ res and cap low).
 | one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical | |
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
+`.ci/run` on a clean clone (2026-12-21, 8 cores): tests 35 passed, SIGNOFF
+OPEN, 2,046 s of wall time, the same figures as the full run.
 
 ## Sign-off
 

@@ -91,7 +91,13 @@ unit delay. tried: one clkbuf_4 between the clk pin and the 28 flops (Yosys
 clkbufmap), for sharp clock edges at the flops: worse, the wake count itself
 failed (16 us run); reverted. cause: not found yet; a hold race at the
 transistor level or a mapping fault of one cell that only some counts expose
-are the candidates. The power row stays pending without a figure.
+were the candidates. Then the gate netlist alone at transistor level (scratch:
+vt_seq with its clock, pd and trim pins driven as in the power bench, reltol
+1e-3, 125 us) counted right through the wake and 114 clocks of frame 1, so the
+cell mapping holds and the fault comes with the analog blocks attached; pd and
+the flops' reset net stayed clean in the failing run. The next step is the
+interaction with the level shifters' inputs, or the simulator's accuracy at
+the large share event. The power row stays pending without a figure.
 
 ## Comparator, first cut (vt_cmp bench)
 - wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
