@@ -49,7 +49,7 @@ res and cap low).
 | level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | full run, lshift | schematic |
 | az opens before the drain switches close | >= 500 ns | 998 ns | full run, chan | schematic |
 | model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
-| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical | |
+| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical | schematic run's time |
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
 `.ci/run` on a clean clone (2026-12-21, 8 cores): tests 35 passed, SIGNOFF

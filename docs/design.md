@@ -10,11 +10,11 @@ schematic (transistors, estimated wire loads), typical corner unless said.
 | item | plan | first cut | why |
 |---|---|---|---|
 | replica units N | 4 | 8 | with the tap capacitors at the ladder's high-R end its slowest time constant is the Elmore sum, about 0.23 T at N = 4: the taps were 0.6% short at the strobe at T = 82 and about 3.6% at T = 54. N = 8 halves the ladder's R (docs/failures.md) |
-| C_sr, C_ref | ~10 pF, ~2 pF | 20 pF, 4.4 pF | scaled with N, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 0.75% below the shared one (ratio, typical: dvr_v 0.5975 V, dvcr_v 0.5930 V) |
+| C_sr, C_ref | ~10 pF, ~2 pF | 20 pF, 4.4 pF | scaled with N, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 0.75% below the shared one (ratio, typical: dvr_v 0.5975 V, dvcr_v 0.5931 V; sim, ratio, typical, nominal) |
 | C_int | ~10 pF | 7 pF | V_int spans 0.20-1.0 V for C_t = 0..5 pF at the typical trim, inside the comparators' input range; with 10 pF it started at 0.14 V |
 | tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
 | M1 | 0.42/25 um, stacked | 0.6/20 um, one device | L = 20 um lies inside the kit's bins; W = 0.6 gives 17-85 nA over C_t = 0..5 pF |
-| ladder | about 3 MOhm | 1.57 MOhm to the top tap | follows N = 8; taps 0.26, 0.39, 0.55, 0.81 V |
+| ladder | about 3 MOhm | 1.71 MOhm to the top tap | follows N = 8; taps 0.28, 0.43, 0.60, 0.88 V, placed for T = 89.1 clocks |
 | dis, C_int reset and both drain switches (nMOS) | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2; the drain switches' leak had moved the auto-zero point of M1 39 mV away from M1r's |
 
 ## The electrode's world

@@ -17,7 +17,7 @@ Figures name their run; none comes from a drawn layout or the model yet.
 | DR-6 | M1's drain dumped its charge on C_int | ratio prints vint_step_mv, V_int 200 ns after the reset opens | run (sim, ratio, typical, nominal): 0.32 mV (the ramp alone gives about 1 mV) |
 | DR-7 | CI time; one whole-channel run within 2 minutes on one core | CI prints each configuration's seconds; docs/failures.md has the measurement | run: chan takes 3.1 min (188 s, 26,338 time points for 416 us); the clock's edges cost 4x and the co-simulation bridge 2x more. Over budget, not traded away; open |
 | DR-8 | a safe state without VCCD and with the clock stopped | powerup (row powerup_current); powerdown holds pd with the clock stopped | powerup (full run): at most 0.007 uA (fast), pd_h at VDDA. pd raised in every phase with the clock stopped: tested on the logic (tests/rtl/tb_vt_seq.sv) but not yet on transistors; open, in signoff/pending |
-| DR-9 | level shifters at the split-supply crossing | lshift (row lshift_crossing: slow corner at VDDA 3.6 V) | run directly at ss, -40 C, 3.6/1.62 V: no failure, 4.4 ns. chan at that crossing: not run yet (crossings) |
+| DR-9 | level shifters at the split-supply crossing | lshift (row lshift_crossing: slow corner at VDDA 3.6 V) | met (full run, lshift_crossing: no shifter misses); direct runs of lshift at ss, -40 C, 3.6/1.62 V gave 4.4 ns. chan at that crossing: not run yet (crossings) |
 | DR-10 | code and valid around power-down and wake | chan prints code and valid of frames 1 and 2 (row frame1_quiet); tests/rtl/tb_vt_seq.sv pulses pd in every phase | run (full run, chan, typical, 2 pF): frame 1 1111 with valid 0, frame 2 1100 with valid 1; RTL bench 0 failures |
 | DR-11 | power-down with a real bias source | powerdown with the bench's cascoded pMOS mirror (rows powerdown_current, bias_parked); fault bias_switch_on_in_pd | run (full run, fast): 0.011 uA, the pin 6 uV below VDDA; the planted fault is caught (faults check) |
 | DR-12 | kickback on the taps | ratio prints kick_t0_mv, kick_t3_mv: tap minus V_int across the strobe; the vt_cmp bench prints kick_fc | run (sim, ratio, typical, nominal): -0.8 mV on t0, -4.3 mV on t3, measured 500 ns after the strobe, after the decision; about 4 fC a comparator input. A measure of the kick before the decision is not built |
