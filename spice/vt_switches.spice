@@ -66,6 +66,7 @@ Cw_ob ob vss 3f
 *------------------------------------------------------------------------------
 * The pd shifter: the same shifter plus a keeper and a VCCD-absent leaker.
 .subckt vt_sw_lspd vdda vccd vss in o ob
+* inverter, pull-downs and cross-coupled pMOS: the same sizes and reasons as vt_sw_ls
 XMIN inb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP inb in vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN1 ob in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
