@@ -6,7 +6,8 @@
 #   make signoff  signoff run on every configuration in signoff/ (what CI runs)
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
-# python3 with numpy, scipy, matplotlib and pytest, and the `signoff` command.
+# python3 with pip (make demo and make test install numpy, scipy, matplotlib and
+# pytest by name), and the `signoff` command.
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds sky130A)
@@ -16,8 +17,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff clean phases chan-gates
-all: seq phases
+.PHONY: all demo test signoff clean phases chan-gates pydeps
+all: seq phases build/vt_clk_fine.spice
+
+# the Python packages that the scripts and tests import, by name from PyPI
+PYDEPS = numpy scipy matplotlib pytest
+pydeps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYDEPS)
 
 include mk/seq.mk
 
@@ -31,15 +37,20 @@ benches/phases_trim15.inc: scripts/frame.py
 benches/phases_trim0.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 0 --frames 1 --t0 4e-6 --stop 192 > $@
 
-demo: all
+# the fine-edged clock of the benches that run the sequencer as transistors
+build/vt_clk_fine.spice: scripts/fineclock.py
+	mkdir -p build
+	$(PYTHON) scripts/fineclock.py --stop 420e-6 > $@
+
+demo: pydeps all
 	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt
-	$(PYTHON) scripts/plots.py demo build/signoff/vastouch.sim.chan/spec/chan docs/plots
+	$(PYTHON) scripts/plots.py demo build/signoff/vastouch.sim.chan/spec/chan build/plots
 
 # DR-16, by hand: chan at typical, 2 pF, with the sequencer as the kit's transistors
 chan-gates: all
 	$(SIGNOFF) sim signoff/vastouch.toml chan_gates --corner typical | tee build/chan_gates.txt
 
-test: all
+test: pydeps all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -5,13 +5,14 @@ vastouch chan_gates: chan with the sequencer as the kit's transistors, C_t = 2 p
 * 2 us; frame 2's code and valid are read after its strobe.
 .include $ROOT/spice/vastouch.spice
 .include $ROOT/benches/world.spice
+.include $ROOT/build/vt_clk_fine.spice
 .include $ROOT/build/vt_seq.spice
 .param trim=8
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
-* clock: 1 MHz, 3 ns edges, 1 kOhm source
-Vclk clk_s 0 PULSE(0 {vccd} 0.5u 3n 3n 497n 1u)
-Rclk clk_s clk 1k
+* clock: 1 MHz, 3 ns edges, 1 kOhm source, its rising edge drawn fine for the
+* transistor-level flops
+Xclk clk vt_clk_fine
 * power-down for the first 2 us
 Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)
 Rpd pd_s pd 1k
@@ -43,15 +44,16 @@ Cv valid 0 20f
 .tran 20n 416u 0 100n
 .save v(code3) v(code2) v(code1) v(code0) v(valid) v(dis) v(rst) v(pre) v(vct)
 + v(az) v(shr) v(rsti) v(amp) v(rep) v(sin) v(cmp) v(xa.vint) v(xa.t0) v(xa.t1)
-+ v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h)
++ v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h) v(clk) v(pd) v(xs.cnt0)
++ v(xs.cnt1) v(xs.cnt2) v(xs.cnt3) v(xs.cnt4) v(xs.cnt5) v(xs.cnt6) v(xs.cnt7)
 .control
 set wr_singlescale
 set wr_vecnames
-* run once here: the co-simulated Icarus image can't be run twice
 run
 wrdata chan_gates.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(dis) v(rst) v(pre)
 + v(vct) v(az) v(shr) v(rsti) v(amp) v(rep) v(sin) v(cmp) v(xa.vint) v(xa.t0)
-+ v(xa.t1) v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h)
++ v(xa.t1) v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h) v(clk) v(pd)
++ v(xs.cnt0) v(xs.cnt1) v(xs.cnt2) v(xs.cnt3) v(xs.cnt4) v(xs.cnt5) v(xs.cnt6) v(xs.cnt7)
 quit
 .endc
 .end

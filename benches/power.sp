@@ -1,16 +1,16 @@
 vastouch power: the whole macro, sequencer as the kit's transistors, C_t = 5 pF
-* Average power over the first whole frame after wake, from VDDA, from the bias
-* pin's source and from VCCD (scripts/vtmeasure.py power). The sequencer is its
-* sky130_fd_sc_hd gate netlist (build/vt_seq.spice, made by `make seq`) at
-* transistor level; the clock comes through 1 kOhm with 3 ns edges.
+* Average power over frame 1 after wake, from VDDA, from the bias pin's source
+* and from VCCD, and the sequencer's count and phase lines checked against the
+* frame table on every clock (scripts/vtmeasure.py power). The sequencer is its
+* sky130_fd_sc_hd gate netlist (build/vt_seq.spice, made by `make seq`).
 .include $ROOT/spice/vastouch.spice
 .include $ROOT/build/vt_seq.spice
 .include $ROOT/benches/world.spice
+.include $ROOT/build/vt_clk_fine.spice
 * typical trim 8 = 1000
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
-Vclk clk_s 0 PULSE(0 {vccd} 0.5u 3n 3n 497n 1u)
-Rclk clk_s clk 1k
+Xclk clk vt_clk_fine
 Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)
 Rpd pd_s pd 1k
 Rtr3 trim3 vccd 10k
@@ -29,18 +29,25 @@ Cc2 code2 0 20f
 Cc1 code1 0 20f
 Cc0 code0 0 20f
 Cv valid 0 20f
-.tran 20n 218u 0 100n
+* frame 1 runs from 11.5 us to 211.5 us
+.tran 20n 213u 0 100n
+* reltol 1e-3 here, not the project's 1e-4: a supply's average needs no more,
+* and 1e-4 costs about three times the run
 .options reltol=1e-3
-* reltol 1e-3 here, not the project's 1e-4: the sequencer's 1,700 transistors
-* took 14 s a clock at 1e-4 against 4.3 s at 1e-3 (16 us, typical, loaded
-* machine); an average current needs no more
-.save i(vdda) i(vccd) i(vbias) v(xdut.cmp) v(code3) v(code0) v(valid)
+.save i(vdda) i(vccd) i(vbias) v(clk) v(pd) v(code3) v(code2) v(code1) v(code0)
++ v(valid) v(xdut.dis) v(xdut.rst) v(xdut.pre) v(xdut.vct) v(xdut.az) v(xdut.shr)
++ v(xdut.rsti) v(xdut.amp) v(xdut.rep) v(xdut.sin) v(xdut.cmp) v(xdut.xseq.cnt0)
++ v(xdut.xseq.cnt1) v(xdut.xseq.cnt2) v(xdut.xseq.cnt3) v(xdut.xseq.cnt4)
++ v(xdut.xseq.cnt5) v(xdut.xseq.cnt6) v(xdut.xseq.cnt7)
 .control
 set wr_singlescale
 set wr_vecnames
-* run once here: the co-simulated Icarus image can't be run twice
 run
-wrdata power.dat i(vdda) i(vccd) i(vbias) v(xdut.cmp)
+wrdata power.dat i(vdda) i(vccd) i(vbias) v(clk) v(pd) v(code3) v(code2) v(code1)
++ v(code0) v(valid) v(xdut.dis) v(xdut.rst) v(xdut.pre) v(xdut.vct) v(xdut.az)
++ v(xdut.shr) v(xdut.rsti) v(xdut.amp) v(xdut.rep) v(xdut.sin) v(xdut.cmp)
++ v(xdut.xseq.cnt0) v(xdut.xseq.cnt1) v(xdut.xseq.cnt2) v(xdut.xseq.cnt3)
++ v(xdut.xseq.cnt4) v(xdut.xseq.cnt5) v(xdut.xseq.cnt6) v(xdut.xseq.cnt7)
 quit
 .endc
 .end

@@ -148,6 +148,16 @@ def chan_deck(header, netlist, trim):
             f".param ct_pf={env('SIGNOFF_CT_PF')}\n.options reltol=1e-4\n{rest}")
 
 
+def trim_room(t_needed):
+    """Steps of the table (ratio 1.062) left between T_needed and its shortest
+    and longest T; negative when T_needed lies outside the table."""
+    if not t_needed > 0:
+        raise TrimError(f"T_needed = {t_needed!r} clocks is not a time")
+    table = frame.trim_table()
+    step = math.log(1.062)
+    return math.log(t_needed / table[0]) / step, math.log(table[-1] / t_needed) / step
+
+
 def main():
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -168,6 +178,9 @@ def main():
     print(f"trim = {trim}")
     print(f"t_needed_over_t = {t_needed / frame.trim_table()[TYPICAL_TRIM]:.4f}")
     print(f"trim_residual_pct = {100 * (r - 1):.3f}")
+    low, high = trim_room(t_needed)
+    print(f"trim_room_low_steps = {low:.2f}")
+    print(f"trim_room_high_steps = {high:.2f}")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0

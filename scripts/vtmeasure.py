@@ -6,7 +6,8 @@ A deck writes its nodes with ngspice's `wrdata` (with `set wr_singlescale` and
 reads that file and prints figures as `name = number` for the sign-off tool.
 
     chan   codes of frames 1 and 2, code_ok, margin_mv, phase edges, V_a (DR-5, 10, 14)
-    power  average power over the first whole frame after wake, split by supply
+    power  average power over the first whole frame after wake, split by supply,
+           and the sequencer's count and phase lines against the frame table
 
 The electrode's expected code: code[j] = 1 while C_t is below boundary j, with
 the boundaries at 0.5, 1.5, 2.5 and 4 pF; written code3..code0, so 1111 is no
@@ -190,16 +191,64 @@ def chan(w, ct_pf, vccd, trim, vdd):
     return f
 
 
-def power(w, vdd, vccd):
+WAKE_EDGES = 9      # clock edges from pd's release to frame 1's clock 0
+SAMPLE_AFTER = 0.45e-6
+
+
+def expected_clock(e, trim):
+    """(count, phases) that the sequencer holds after the e-th rising clock edge
+    following pd's release: two synchroniser edges, wake counts 1..7, then
+    frame clocks c = 0..199 from edge 9 on."""
+    if e < 0:
+        raise ValueError("edge index below 0")
+    if e < WAKE_EDGES:
+        return max(0, e - 1), set(frame.WAKE_STATE)
+    c = (e - WAKE_EDGES) % frame.FRAME
+    return c, frame.phases_on(c, frame.trim_table()[trim])
+
+
+def frame_check(w, trim, vccd):
+    """Compare the sequencer's count (cnt7..cnt0), its eleven phase lines and
+    code/valid with the frame table on every clock after pd falls. Returns
+    (clock edges checked, clocks in error, time of frame 1's clock 0, time of
+    the first error or None)."""
+    t = w["time"]
+    pd_fall = [tc for tc, s in edges(t, signal(w, "pd"), vccd / 2) if s < 0]
+    if not pd_fall:
+        raise MeasureError("pd never falls")
+    rise = [tc for tc, s in edges(t, signal(w, "clk"), vccd / 2)
+            if s > 0 and tc > pd_fall[0]]
+    rise = [tc for tc in rise if tc + SAMPLE_AFTER <= t[-1]]
+    if len(rise) <= WAKE_EDGES:
+        raise MeasureError(f"{len(rise)} clock edges after pd falls: no frame started")
+    bits = [signal(w, f"cnt{i}") for i in range(8)]
+    lines = {ph: signal(w, ph) for ph in frame.PHASES}
+    outs = [signal(w, n) for n in ("code3", "code2", "code1", "code0", "valid")]
+    bad, first = 0, None
+    for e, te in enumerate(rise):
+        ts = te + SAMPLE_AFTER
+        want_cnt, want_on = expected_clock(e, trim)
+        got_cnt = sum(int(np.interp(ts, t, b) > vccd / 2) << i for i, b in enumerate(bits))
+        got_on = {ph for ph, v in lines.items() if np.interp(ts, t, v) > vccd / 2}
+        got_out = [int(np.interp(ts, t, v) > vccd / 2) for v in outs]
+        frame2_result = e >= WAKE_EDGES + frame.FRAME + 196
+        ok = got_cnt == want_cnt and got_on == want_on and \
+            (frame2_result or got_out == [1, 1, 1, 1, 0])
+        if not ok:
+            bad += 1
+            if first is None:
+                first = te
+    return len(rise), bad, rise[WAKE_EDGES], first
+
+
+def power(w, vdd, vccd, trim=8):
     """Average power over the first whole frame after wake (from frame 1's
-    clock 0 to its clock 199), from VDDA, the bias pin and VCCD, in uW."""
-    st = strobes(w, vccd)
-    if not st:
-        raise MeasureError("no comparator strobe: the frame never ran")
-    f0 = st[0] - STROBE_CLOCK * CLOCK
+    clock 0 to its clock 199), from VDDA, the bias pin and VCCD, in uW, and
+    the sequencer's own states checked against the frame table over the run."""
+    checked, bad, f0, first = frame_check(w, trim, vccd)
     f1 = f0 + frame.FRAME * CLOCK
     t = w["time"]
-    if f0 < t[0] or f1 > t[-1]:
+    if f1 > t[-1]:
         raise MeasureError("the run does not hold a whole frame after wake")
     sel = (t >= f0) & (t <= f1)
     def avg(name):
@@ -208,9 +257,13 @@ def power(w, vdd, vccd):
     # it: negative while it delivers. The bias source's 0 V meter (vbias) sits
     # with its + node on the source side, so its current is positive.
     ia, ib, ic = -avg("i(vdda)"), avg("i(vbias)"), -avg("i(vccd)")
-    return {"vdda_uw": 1e6 * vdd * ia, "ibias_uw": 1e6 * vdd * ib,
+    figs = {"vdda_uw": 1e6 * vdd * ia, "ibias_uw": 1e6 * vdd * ib,
             "vccd_uw": 1e6 * vccd * ic,
-            "avg_uw": 1e6 * (vdd * (ia + ib) + vccd * ic)}
+            "avg_uw": 1e6 * (vdd * (ia + ib) + vccd * ic),
+            "frame_clocks": checked, "frame_errors": bad}
+    if first is not None:
+        figs["first_error_us"] = 1e6 * first
+    return figs
 
 
 def main(argv=None):
@@ -222,6 +275,8 @@ def main(argv=None):
     ap.add_argument("--vccd", default=os.environ.get("SIGNOFF_VCCD"))
     ap.add_argument("--trim", type=int, default=8,
                     help="trim of the run (chan, power: the typical trim 8)")
+    ap.add_argument("--frame-check", action="store_true",
+                    help="chan: also check the sequencer's count and phases (logic as transistors)")
     a = ap.parse_args(argv)
     path = a.wave
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
@@ -236,10 +291,15 @@ def main(argv=None):
             if a.vdd is None:
                 raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
             figs = chan(w, a.ct_pf, float(a.vccd), a.trim, float(a.vdd))
+            if a.frame_check:
+                checked, bad, _, first = frame_check(w, a.trim, float(a.vccd))
+                figs.update(frame_clocks=checked, frame_errors=bad)
+                if first is not None:
+                    figs["first_error_us"] = 1e6 * first
         else:
             if a.vdd is None:
                 raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
-            figs = power(w, float(a.vdd), float(a.vccd))
+            figs = power(w, float(a.vdd), float(a.vccd), a.trim)
     except MeasureError as e:
         print(f"vtmeasure: {e}", file=sys.stderr)
         return 2

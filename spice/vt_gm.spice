@@ -5,7 +5,7 @@
 * (Lin, Ker, Wang, "Readout circuit with threshold voltage compensation", sec. 3.1).
 * M1r is N = 8 unit cells of M1, each its own instance so each draws its own
 * mismatch, with C_c' = 8 C_c and every switch scaled by 8 (N = 8, not the
-* plan's 4, so the ladder settles: see docs/design.md); it samples V_R from
+* plan's 4, so the ladder settles: see doc/design.md); it samples V_R from
 * the reference share and drives the ladder (dV_r stands for C_t at 2.5 pF).
 * ports (VDDA-level phases from vt_switches):
 *   vdda vss       supplies

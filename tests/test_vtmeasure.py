@@ -88,6 +88,14 @@ def synth(trim=7, frames=2, t0=4e-6, code="1100", glitch=None, overlap=False):
         bit = float(code[3 - j])
         w[f"code{j}"] = np.where(res2, VCCD * bit, VCCD)
     w["valid"] = np.where(res2, VCCD, 0.0)
+    # clock high in the first half of each clock, pd falling 9.5 clocks before
+    # frame 1, the count of the sequencer's wake and frame clocks
+    w["clk"] = np.where(((tt - t0) % 1e-6) < 0.5e-6 - 1e-12, VCCD, 0.0)
+    w["pd"] = np.where(tt < t0 - 9.5e-6, VCCD, 0.0)
+    cnt = np.where(clk >= 0, clk % 200, np.maximum(0, clk + 8))
+    cnt = np.where(tt < t0 - 9e-6, 0, cnt)
+    for i in range(8):
+        w[f"cnt{i}"] = np.where((cnt >> i) & 1, VCCD, 0.0)
     w["vint"] = np.full(n, 0.45)
     for j, v in enumerate([0.28, 0.39, 0.52, 0.72]):
         w[f"t{j}"] = np.full(n, v)
@@ -126,16 +134,68 @@ def test_chan_needs_two_frames():
         vm.chan(synth(frames=1), 2, VCCD, 7, VDD)
 
 
-def test_power_known_answer():
-    w = synth(frames=1)
+def power_run(trim=8, frames=1):
+    w = synth(trim=trim, frames=frames, t0=12e-6)
     n = len(w["time"])
     w["i(vdda)"] = np.full(n, -2e-6)
     w["i(vbias)"] = np.full(n, 1e-6)
     w["i(vccd)"] = np.full(n, -1e-6)
-    p = vm.power(w, VDD, VCCD)
+    return w
+
+
+def test_power_known_answer():
+    p = vm.power(power_run(), VDD, VCCD)
     assert p["avg_uw"] == pytest.approx(3.3 * 3 + 1.8, rel=1e-6)
     assert p["vdda_uw"] == pytest.approx(6.6) and p["ibias_uw"] == pytest.approx(3.3)
     assert p["vccd_uw"] == pytest.approx(1.8)
+    assert p["frame_errors"] == 0 and p["frame_clocks"] >= 209
+    assert "first_error_us" not in p
+
+
+def test_power_frame_window():
+    # VCCD draws 1 uA more during frame 1 only: the average sees all of it,
+    # and none of the current before clock 0 or after clock 199
+    w = power_run()
+    t = w["time"]
+    inside = (t >= 12e-6) & (t <= 212e-6)
+    w["i(vccd)"] = np.where(inside, -2e-6, -9e-6)
+    assert vm.power(w, VDD, VCCD)["vccd_uw"] == pytest.approx(3.6, rel=2e-3)
+
+
+def test_power_frame_check_catches_a_skipped_count():
+    w = power_run()
+    t = w["time"]
+    # cnt2 held low from clock 101 of frame 1 on: the count 101 -> 96 seen at
+    # transistor level
+    late = t >= 12e-6 + 101e-6
+    w["cnt2"] = np.where(late, 0.0, w["cnt2"])
+    p = vm.power(w, VDD, VCCD)
+    assert p["frame_errors"] > 0
+    assert p["first_error_us"] == pytest.approx(12 + 101, abs=0.1)
+
+
+def test_power_frame_check_phase_and_trim():
+    w = power_run(trim=8)
+    assert vm.power(w, VDD, VCCD, trim=8)["frame_errors"] == 0
+    assert vm.power(w, VDD, VCCD, trim=9)["frame_errors"] > 0    # T 93 against 87
+    w = power_run()
+    w["shr"] = w["shr"].copy()
+    i = np.searchsorted(w["time"], 12e-6 + 50.2e-6)
+    w["shr"][i:i + 5] = VCCD                     # shr on for half of clock 50
+    p = vm.power(w, VDD, VCCD)
+    assert p["frame_errors"] == 1
+    assert p["first_error_us"] == pytest.approx(62.0, abs=0.1)
+
+
+def test_power_needs_a_whole_frame():
+    w = power_run()
+    cut = w["time"] <= 150e-6
+    with pytest.raises(vm.MeasureError):
+        vm.power({k: v[cut] for k, v in w.items()}, VDD, VCCD)
+    w = power_run()
+    del w["cnt5"]
+    with pytest.raises(vm.MeasureError):
+        vm.power(w, VDD, VCCD)
 
 
 def test_wrdata_reading(tmp_path):
@@ -188,3 +248,16 @@ def test_bad_ngspice_logs_are_caught():
 def test_with_root_inlines_bench_includes():
     text = trimmed.with_root(".include $ROOT/benches/vt_seq_cosim.spice\n")
     assert "$ROOT" not in text and "sim_args" in text
+
+
+def test_trim_room_both_ends():
+    low, high = trimmed.trim_room(54.0)
+    assert low == pytest.approx(0.0, abs=1e-9) and high == pytest.approx(15.0, abs=0.1)
+    low, high = trimmed.trim_room(54.0 * 1.062 ** 2)
+    assert low == pytest.approx(2.0) and high == pytest.approx(13.0, abs=0.1)
+    low, high = trimmed.trim_room(134.2)             # past the longest T: negative
+    assert high < 0 and low > 15
+    low, high = trimmed.trim_room(40.0)              # below the shortest
+    assert low < 0
+    with pytest.raises(trimmed.TrimError):
+        trimmed.trim_room(0)

@@ -1,0 +1,204 @@
+Design review table
+===================
+
+The plan of the channel was reviewed before any circuit existed (DR-1 to
+DR-16), read again later (R2-1, R2-2), and the first cut on transistors was
+reviewed with short runs of the project's own benches (FC-1 to FC-5). Each
+finding is listed here with its failing case, its severity, the fix or the
+reason for none, and the bench, row or test that covers it. A row is a row
+of ``signoff/vastouch.toml`` (the project's own rows and the specification's).
+Every figure is from the schematic (transistors with estimated wire loads)
+and names its run. "full run" is ``signoff run signoff/vastouch.toml`` of
+the first cut, "sim" one ``signoff sim`` of a bench, and "scratch" a deck
+written for the question. Nothing here comes from a drawn layout or the
+model yet.
+
+Severity: *high* breaks a binding row or the part's safety, *medium* costs
+margin or the run budget, *low* is a reporting gap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 22 13
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - DR-1
+     - the trim table 64..118 sticks at its ends: slow needs 1.48 and fast
+       0.64 of the typical T
+     - high
+     - table round(54 * 1.062^n) = 54..133 clocks, C_s 40 pF
+     - trimmed prints trim and t_needed_over_t at every corner (rows
+       codes_corners, wake_second_frame)
+     - run (full run): typical 8 (1.033), slow 15 (1.543), fast 0 (0.622),
+       the five codes right at all three. Open: the picks lie at the
+       table's ends (trim_range in signoff/pending)
+   * - DR-2
+     - the auto-zero residual d left out of the decision; C_t = 0 reads 1110
+     - high
+     - taps placed from block runs of k, d, C_e; az takes every clock that
+       amp leaves
+     - azres (row az_residual at slow and fast, 85 C, the shortest az)
+     - met (full run): 0.032% slow, 0.019% fast
+   * - DR-3
+     - the V_c node's charge missing from the share equations; typical codes
+       read 1100, 1000, 0000, 0000, 0000
+     - high
+     - C_e, C_e' in the share equations; shr closed through amp; N*C_e'
+       near 1% of C_sr + C_ref
+     - ratio prints dv_v, dvc_v, dvr_v, dvcr_v
+     - run (sim, ratio, typical): electrode path -0.05%, replica -0.73%
+       delivered against shared
+   * - DR-4
+     - the nearest tap flips between seeds at 2 pF, so sigma/mean reads 6-8%
+     - medium
+     - vint_over_tap = V_int / T2 for every seed
+     - ratio (row ratio_spread); tests/test_vtmeasure.py tests the margin's
+       sign both ways
+     - run (full run): 0.15% over 30 seeds
+   * - DR-5
+     - V_c floating during dis lifts V_a above cut-off after wake
+     - high
+     - V_c, V_cr tied to VDDA whenever pd, dis or az
+     - ratio and chan print V_a after dis and at the end of az
+     - run (sim, ratio, typical): 0.0 V after dis, 2.5205 V at the end of
+       az in frames 1-3. The +-20 ns delayed dis shifter is not run yet
+   * - DR-6
+     - M1's floating drain dumps 8-15 mV onto C_int at amp start
+     - medium
+     - drains close one clock early onto the grounded C_int
+     - ratio prints vint_step_mv
+     - run (sim, ratio, typical): 0.32 mV
+   * - DR-7
+     - 39 whole-channel runs of transistor logic at 9 min each do not fit CI
+     - medium
+     - code benches co-simulate the gate netlist; trim picked on an
+       analog-only deck
+     - CI prints the seconds of each configuration; doc/failures.md has the
+       split of a chan run
+     - run: chan 3.1 min on one core against the 2 min budget; open, not
+       traded away
+   * - DR-8
+     - VDDA up with VCCD absent, or pd with the clock stopped, shorts VDDA
+       through the switches
+     - high
+     - pd shifter defaults to power-down; every switch drive gated by pd in
+       the VDDA domain; pd an asynchronous reset
+     - powerup (row powerup_current); tests/rtl/tb_vt_seq.sv raises pd in
+       every phase
+     - powerup met (full run): 0.007 uA at fast. pd in every phase on
+       transistors: not run yet (pd_each_phase in signoff/pending)
+   * - DR-9
+     - level shifters stick at ss, -40 C, VCCD 1.62 V, VDDA 3.6 V
+     - high
+     - shifters sized with margin at that crossing
+     - lshift (row lshift_crossing)
+     - met (full run): every shifter flips, 4.4 ns. chan at that crossing
+       not run yet (crossings)
+   * - DR-10
+     - code 0000 and a valid pulse reported during pd and frame 1
+     - medium
+     - code holds 1111 until frame 2's result; valid first rises with frame 2
+     - chan (row frame1_quiet); the RTL bench
+     - met (full run): frame 1 1111 with valid 0, frame 2 1100 with valid 1
+   * - DR-11
+     - power-down current rests on an undefined bias source
+     - high
+     - pin tied to VDDA in pd; the bench's source a cascoded kit pMOS mirror
+     - powerdown (rows powerdown_current, bias_parked); planted fault
+       bias_switch_on_in_pd
+     - met (full run): 0.011 uA at fast; the fault is caught
+   * - DR-12
+     - kickback of 6 fC per input gives 6.4 mV on a 1 pF tap
+     - medium
+     - each tap decoupled by C_int/4
+     - ratio prints kick_t0_mv, kick_t3_mv after the decision
+     - run (sim, ratio, typical): -0.8 mV on t0, -4.3 mV on t3. The kick
+       before the decision is not measured yet (FC-2)
+   * - DR-13
+     - with C_tap = C_int/4 the taps are 4% short at the strobe at fast
+     - medium
+     - N = 8 replica units (the plan's 4 was not enough)
+     - settle (row tap_settle, fast, trim 0)
+     - missed (full run): 0.42% against 0.2%; pending
+   * - DR-14
+     - decoded phase outputs glitch into the level shifters
+     - high
+     - every phase output straight from a flop
+     - chan (row phase_edges); power (row power_frame_table) checks every
+       clock of the transistor-level logic
+     - met (full run): 0 extra edges
+   * - DR-15
+     - tying ibias to VDDA shorts through the mirror's own diode
+     - high
+     - series switch opens between pin and diode in pd
+     - powerdown prints idda_ua and ibias_gap_mv
+     - met (full run): 0.011 uA at fast
+   * - DR-16
+     - the logic as transistors makes each whole-channel run 10-20 min
+     - medium
+     - code benches co-simulate the gate netlist; power and powerdown keep
+       the transistors
+     - chan_gates (``make chan-gates``): chan at typical, 2 pF, with the
+       logic as transistors, against the co-simulated chan
+     - see the DR-16 line in doc/failures.md
+   * - R2-1
+     - az opening on the edge that closes the drains discharges V_a by 0.5 V
+     - high
+     - az ends after clock 190-T, the drains close at 192-T
+     - chan (row az_drain_gap)
+     - met (full run): 998 ns
+   * - R2-2
+     - the auto-zero ends in weak inversion, so the decision ratio moves
+       with VDDA and heat (0.50 at 3.3 V, 27 C against 0.41 at 2.7 V, 85 C)
+     - high
+     - not fixed yet: the step k*dV against d, or an auto-zero end that
+       holds d, is the corners work
+     - chan at 2.7 V, 85 C (row codes_hot_low)
+     - met but thin (full run): 5.1 mV least margin at 1 pF; open
+       (hot_low_margin)
+   * - FC-1
+     - ff, 2.7 V, 85 C, trim 0, 1 pF: 6.1 mV of margin against 6.0 mV sigma
+       of comparator offset; about one part in ten reads 1111
+     - high
+     - not fixed yet: margin of at least 6 sigma plus kick at every corner
+       and crossing is the corners work
+     - chan at the crossings and a seeded comparator bench, not built yet
+     - open (hot_low_margin, fc_margin in signoff/pending)
+   * - FC-2
+     - the comparator bench sees no mismatch, no low common mode and no real
+       source impedance, and chan reads the margin before the kick
+     - high
+     - not fixed yet
+     - cmp rows on offset sigma and kick, not built yet
+     - open (fc_cmp_bench in signoff/pending)
+   * - FC-3
+     - the trim sits at both ends of its table, so layout parasitics cannot
+       be trimmed out
+     - medium
+     - not fixed yet: picks two steps inside the table on the extracted core
+     - trimmed prints the pick; room at each end not printed yet
+     - open (trim_range in signoff/pending)
+   * - FC-4
+     - the taps sag 1.2% from clock 193 and still fall while the comparators
+       decide
+     - medium
+     - not fixed yet: replica and ladder held steady through the strobe
+     - taps at the strobe against the end of amplification, not built yet
+     - open (fc_tap_sag in signoff/pending)
+   * - FC-5
+     - the transistor-level sequencer is under-resolved by the time step:
+       the count jumps 101 -> 96 at 113.5 us and the power bench gives no
+       figure
+     - high
+     - the clock's rising edge drawn in twelve pieces (vt_clk_fine), so the
+       steps through it stay near 0.1 ns; the bench checks the count and
+       phase lines on every clock (doc/failures.md)
+     - power (rows power, power_frame_table); tests/test_vtmeasure.py plants a
+       skipped count and a stray phase; tests/test_fineclock.py
+     - fixed (sim, power, typical): 0 clocks in error of 211, 10.1 uW in
+       13 minutes on one core. Under gear, with or without the fine edge,
+       the counter still failed (scratch runs, doc/failures.md)

@@ -39,7 +39,7 @@ res and cap low).
 | five codes at 2.7 V, 85 C, typical process | right | right; least margin 5.1 mV (1 pF) | full run, chan | schematic |
 | five codes at 125 C (stretch) | right | right at all three corners; least margin 3.9 mV | full run, trimmed | schematic |
 | sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% (the kit has no beta mismatch for this pMOS: optimistic) | full run, ratio | schematic |
-| average power, typical, 3.3/1.8 V | 30 uW | not measured: the sequencer at transistor level skips counts, so no frame completes (docs/failures.md); pending | full run, power | schematic |
+| average power, typical, 3.3/1.8 V, C_t = 5 pF | 30 uW | 10.1 uW: VDDA 6.15, bias pin 3.23, VCCD 0.74 (frame 1 after wake; count and phase lines right on all 211 clocks) | sim, power, typical | schematic, logic as transistors |
 | power-down VDDA current (bias pin included), fast | 1 uA | 0.011 uA | full run, powerdown | schematic |
 | power-down VCCD leakage, fast (reported) | none | 17 nA | full run, powerdown | schematic |
 | VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | full run, powerup | schematic |
@@ -104,11 +104,11 @@ typical 2 pF channel with the sequencer as transistors (about 30 minutes).
     flow/ mk/   Yosys script and the sequencer's make rules
     tests/      pytest tests, the sequencer's Icarus bench, cases, planted faults
     signoff/    the configuration, the locked limits' copy, the pending list
-    docs/       datasheet, design notes, design failures, design review table, plots
+    doc/       datasheet, design notes, design failures, design review table, plots
 
-docs/datasheet.md has the pins, conditions and figures; docs/design.md where
-the first cut departs from the plan and why; docs/failures.md each design
-failure met; docs/review.md the design review's findings with the run that
+doc/datasheet.md has the pins, conditions and figures; doc/design.md where
+the first cut departs from the plan and why; doc/failures.md each design
+failure met; doc/design_review.rst the design review's findings with the run that
 shows each.
 
 ## References

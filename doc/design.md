@@ -9,7 +9,7 @@ schematic (transistors, estimated wire loads), typical corner unless said.
 
 | item | plan | first cut | why |
 |---|---|---|---|
-| replica units N | 4 | 8 | with the tap capacitors at the ladder's high-R end its slowest time constant is the Elmore sum, about 0.23 T at N = 4: the taps were 0.6% short at the strobe at T = 82 and about 3.6% at T = 54. N = 8 halves the ladder's R (docs/failures.md) |
+| replica units N | 4 | 8 | with the tap capacitors at the ladder's high-R end its slowest time constant is the Elmore sum, about 0.23 T at N = 4: the taps were 0.6% short at the strobe at T = 82 and about 3.6% at T = 54. N = 8 halves the ladder's R (doc/failures.md) |
 | C_sr, C_ref | ~10 pF, ~2 pF | 20 pF, 4.4 pF | scaled with N, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 0.75% below the shared one (ratio, typical: dvr_v 0.5975 V, dvcr_v 0.5931 V; sim, ratio, typical, nominal) |
 | C_int | ~10 pF | 7 pF | V_int spans 0.20-1.0 V for C_t = 0..5 pF at the typical trim, inside the comparators' input range; with 10 pF it started at 0.14 V |
 | tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
@@ -51,7 +51,7 @@ large pad or ESD structure should count it into C_p.
   up in power-down when VCCD is absent (DR-8).
 - vt_gm ties V_a and V_ar to VDDA through pMOS on pd_hb.
 - vt_cmp takes pd_h, which sets its SR latch (q = 1). Without it the operating
-  point left a latch metastable, drawing 48 uA (docs/failures.md).
+  point left a latch metastable, drawing 48 uA (doc/failures.md).
 - The bias pin: in power-down a series nMOS opens between the pin and the
   mirror's diode, a pMOS ties the pin to VDDA, nb goes to ground and pb to VDDA
   (DR-11, DR-15).
@@ -73,9 +73,12 @@ VDDA 3.6 V (DR-9) they flip in 4.4 ns and still flip with the pull-downs cut to
 ## Sequencer
 
 vt_seq is 28 flops and about 125 gates of sky130_fd_sc_hd from Yosys. Its gate
-netlist runs in co-simulation in the code benches; at transistor level (power,
-powerdown) the counter skips in frame 1, cause not found yet
-(docs/failures.md), so the power row has no figure yet.
+netlist runs in co-simulation in the code benches and as the kit's transistors
+in power, powerdown and chan_gates. The benches that clock the transistor-level
+flops draw the clock's rising edge in twelve pieces (scripts/fineclock.py), so
+the simulator's steps resolve the flops' switching; with a plain 3 ns edge the
+counter skipped counts (doc/failures.md). The power bench checks the count and
+the phase lines against the frame table on every clock.
 
 ## What the first cut does not have yet
 

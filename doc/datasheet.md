@@ -59,7 +59,10 @@ synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
 | five codes at 2.7 V, 85 C, typical | right | all right; least margin 5.1 mV (1 pF, V_int 0.135 V) | full run, chan | schematic |
 | five codes at 125 C (stretch) | right | all right at all three corners; least margin 3.9 mV (slow, 3 pF) | full run, trimmed | schematic |
 | sigma/mean of V_int / tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% | full run, ratio | schematic; see the note on mismatch |
-| average power, typical | 30 uW | not measured: the sequencer at transistor level skips counts, so no frame completes (docs/failures.md); pending | full run, power | schematic |
+| average power, typical, C_t = 5 pF | 30 uW | 10.1 uW | sim, power | schematic, logic as transistors |
+| from VDDA (switches, M1 and M1r, ladder, comparators, bias mirror) | | 6.15 uW | sim, power | schematic |
+| from the bias pin's source (1 uA at VDDA) | | 3.23 uW | sim, power | schematic |
+| from VCCD (sequencer, level shifters' input side) | | 0.74 uW | sim, power | schematic |
 | power-down VDDA current, fast (bias pin included) | 1 uA | 0.011 uA | full run, powerdown | schematic |
 | power-down VCCD leakage, fast | reported | 17 nA | full run, powerdown | schematic |
 | power-up with VCCD absent, VDDA current | 1 uA | 0.007 uA (fast) | full run, powerup | schematic |
@@ -68,6 +71,15 @@ synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
 | comparator, +-3 mV decisions at 0.2-1.2 V | 0 errors | 0 | full run, cmp | schematic |
 | comparator kick per input per strobe | 6 fC budget | about 4 fC | block bench, direct runs at three corners | schematic |
 | level shifters at ss, -40 C, 3.6/1.62 V | flip within 50 ns | all flip, 4.4 ns | full run, lshift | schematic |
+
+Power: the power bench runs the whole macro with the sequencer as the kit's
+transistors and averages frame 1 after wake, the bias pin's 1 uA included.
+Its clock has the fine rising edge of the transistor-level benches, and the
+bench checks the sequencer's count and phase lines on every clock, so a
+wrongly simulated flop fails the run (row power_frame_table). It runs at
+reltol 1e-3. A scratch run of the same deck at the project's 1e-4 read
+10.22 uW in total, 1% more, with VCCD at 0.84 uW against 0.74 uW; it takes
+about twice as long (24 against 14 minutes on one core).
 
 Mismatch: the kit models only threshold mismatch for the 5 V pMOS
 (12 mV*um), which the auto-zero removes, and 2.7% of MIM and 2% of
@@ -83,7 +95,7 @@ this clocked circuit will be an estimate from .noise, and say so.
 
 ## Plots
 
-- docs/plots/codes_typical.png: V_int of frame 2 and the four taps against C_t,
+- doc/plots/codes_typical.png: V_int of frame 2 and the four taps against C_t,
   with the codes (`make demo`, chan at typical, schematic).
-- docs/plots/frame_typical.png: frame 2 at 2 pF in time, V_int against the taps
+- doc/plots/frame_typical.png: frame 2 at 2 pF in time, V_int against the taps
   and the phase lines (`make demo`, chan at typical, schematic).

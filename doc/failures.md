@@ -62,7 +62,7 @@ path alone, 100 us, 4.7 s; with the clock's PULSE source on its RC 19.9 s; with
 the adc_bridge into the co-simulation 36 s. cause: every clock edge is a
 breakpoint that restarts the time step. not changed: the clock is the bench's
 real source (1 kOhm, 3 ns edges); trtol and gear gave nothing, a smooth source
-was slower. The budget miss stands in docs/review.md (DR-7).
+was slower. The budget miss stands in doc/design_review.rst (DR-7).
 
 ## 2026-12-21 the amplification leaked away through the drain switches at 85 C
 seen: trimmed at fast read code 1000 at 2 pF although the trim search had left
@@ -81,23 +81,50 @@ the table's 2.46:1. fix: taps placed for T = 89.1 clocks, so the two ends are
 off by 2% each (typical then takes trim 8). Open: the picks sit at the
 table's ends, not within 1..14 (DR-1).
 
-## 2026-12-21 the power bench's sequencer skips counts at transistor level (open)
+## 2026-12-21 the power bench's sequencer skips counts at transistor level
 seen: power (full run, typical) printed no figure: no strobe in 218 us. A run
-saving the counter showed it jump from 101 to 96 and then loop 96..103 (a bit
-that had to set stayed 0; the flops' outputs fell together within 0.6 ns), at
-reltol 1e-3 and also at 1e-4 (from 99 to 96). The same gate netlist passes its
-Icarus bench (88,966 checks) and the co-simulated chan, where every cell has a
-unit delay. tried: one clkbuf_4 between the clk pin and the 28 flops (Yosys
-clkbufmap), for sharp clock edges at the flops: worse, the wake count itself
-failed (16 us run); reverted. cause: not found yet; a hold race at the
-transistor level or a mapping fault of one cell that only some counts expose
-were the candidates. Then the gate netlist alone at transistor level (scratch:
-vt_seq with its clock, pd and trim pins driven as in the power bench, reltol
-1e-3, 125 us) counted right through the wake and 114 clocks of frame 1, so the
-cell mapping holds and the fault comes with the analog blocks attached; pd and
-the flops' reset net stayed clean in the failing run. The next step is the
-interaction with the level shifters' inputs, or the simulator's accuracy at
-the large share event. The power row stays pending without a figure.
+saving the counter showed it jump from 101 to 96 and then loop 96..103, at
+reltol 1e-3 and also at 1e-4. The same gate netlist passes its Icarus bench
+and the co-simulated chan. A clock buffer between the pin and the 28 flops
+made it worse (reverted). The first cut left the cause open.
+
+## 2026-12-22 the skipped counts were the time step, not the circuit
+seen: the counter and phase lines checked against the frame table on every
+clock (scratch decks of the power bench, typical, 218 us, each alone on one
+core of eight busy ones):
+
+| integration | rising clock edge | clocks in error | first error | run |
+|---|---|---|---|---|
+| trap, reltol 1e-3 | 2 points (PULSE) | 106 of 216 | 11.5 us: dis a clock late; 113.5 us: count 101 -> 96 | 412 s |
+| gear, trtol 3 | 2 points | 214 | 3.5 us: the wake count stuck | 764 s |
+| gear, trtol 1 | 2 points | 111 | 31.5 us: count 19 -> 21 | 1,785 s |
+| gear | 12 pieces of 0.25 ns | 215 | 3.5 us: the wake count stuck | 1,387 s |
+| trap, reltol 1e-3 | 12 pieces of 0.25 ns | 0 | none | 832 s |
+| trap, reltol 1e-3 | 30 pieces of 0.1 ns, 10 more after | 0 | none | 1,514 s |
+
+cause: with a two-point edge ngspice crossed the clock edge in 0.3-1.7 ns
+steps (0.6 ns where the flops switch), while a dfrtp_1 switches in about
+0.2 ns. In one step the master latch closed, the slave opened and the count's
+next value reached D together, so the flops took wrong values (bit 1 of the
+count rose to 1.5 V and fell back inside one step). The supply current
+alternated sign from step to step, trap's ringing on an under-resolved edge.
+Under gear the flops failed even with the fine edge, and a tighter trtol
+only moved the first error; gear is not used for them.
+fix: benches that run the sequencer as transistors (power, chan_gates) take
+the clock from vt_clk_fine (build/vt_clk_fine.spice, written by
+scripts/fineclock.py): the same 3 ns ramp drawn in twelve pieces, so every
+corner is a breakpoint and the steps through the edge stay near 0.1 ns. The power bench checks the count and the eleven phase lines
+on every clock (row power_frame_table), so a flop that is simulated wrong
+fails the run. Power with 0.25 ns and 0.1 ns pieces agrees within 0.01%
+(10.116 and 10.115 uW).
+
+## 2026-12-22 a repeating PWL clock dropped its breakpoints
+seen: power (sim, typical) with the fine edge written once as a PWL with
+r=0 td=0.5u: 198 clocks in error from 15.5 us, where the step went from the
+start of the edge straight to 0.85 ns, past the corners at 0.25, 0.5 and
+0.75 ns; the edge before it was stepped through every corner. cause: the
+repeating PWL did not set the corners of every period as breakpoints. fix:
+scripts/fineclock.py writes every corner out, for 420 us.
 
 ## Comparator, first cut (vt_cmp bench)
 - wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
