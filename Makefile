@@ -5,9 +5,11 @@
 #   make test     the project's own tests (measurements, netlist writer, RTL bench)
 #   make signoff  signoff run on every configuration in signoff/ (what CI runs)
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
+#   make layout-png  doc/plots/vt_int_layout.png from the drawn vt_int
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
-# pytest by name), and the `signoff` command.
+# pytest by name), Magic for the layout, the klayout Python module for the
+# layout plot, and the `signoff` command.
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds sky130A)
@@ -15,20 +17,25 @@ endif
 export PDK_ROOT
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the layout plot needs the klayout module, which $(PYTHON_EXE) has where it is set
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff clean phases chan-gates pydeps
-all: seq phases build/vt_clk_fine.spice
+.PHONY: all demo test signoff clean phases chan-gates pydeps layout layout-png
+all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
-PYDEPS = numpy scipy matplotlib pytest
+PYDEPS = numpy scipy matplotlib pytest klayout
 pydeps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYDEPS)
 
 include mk/seq.mk
 
 # generated PWL phase sources of the analog-only benches (scripts/frame.py)
-PHASE_INCS = benches/phases_trim8.inc benches/phases_trim15.inc benches/phases_trim0.inc
+PHASE_INCS = benches/phases_trim8.inc benches/phases_trim15.inc benches/phases_trim0.inc \
+             benches/phases_pd_states.inc
 phases: $(PHASE_INCS)
 benches/phases_trim8.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 8 --frames 3 --t0 4e-6 > $@
@@ -36,11 +43,28 @@ benches/phases_trim15.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 15 --frames 1 --t0 4e-6 --stop 195 > $@
 benches/phases_trim0.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 0 --frames 1 --t0 4e-6 --stop 192 > $@
+benches/phases_pd_states.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 8 --pd-states --t0 2e-6 > $@
 
 # the fine-edged clock of the benches that run the sequencer as transistors
 build/vt_clk_fine.spice: scripts/fineclock.py
 	mkdir -p build
 	$(PYTHON) scripts/fineclock.py --stop 420e-6 > $@
+
+# drawn blocks: Magic runs in build/layout, where it may leave files of its own.
+# Magic exits 0 even when `gds write` fails, so the GDS is checked afterwards.
+LAYOUT_GDS = build/vt_int.gds
+layout: $(LAYOUT_GDS)
+build/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; echo "$*: Magic wrote no GDS" >&2; exit 1; }
+	mv build/layout/$*.gds $@
+
+layout-png: doc/plots/vt_int_layout.png
+doc/plots/vt_int_layout.png: build/vt_int.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-30.5,-37,-19,-28.5
 
 demo: pydeps all
 	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt

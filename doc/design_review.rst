@@ -87,10 +87,14 @@ margin or the run budget, *low* is a reporting gap.
      - high
      - pd shifter defaults to power-down; every switch drive gated by pd in
        the VDDA domain; pd an asynchronous reset
-     - powerup (row powerup_current); tests/rtl/tb_vt_seq.sv raises pd in
-       every phase
-     - powerup met (full run): 0.007 uA at fast. pd in every phase on
-       transistors: not run yet (pd_each_phase in signoff/pending)
+     - powerup (row powerup_current); pdphase (rows pd_each_phase_current,
+       pd_each_phase_switches): the analog blocks with pd raised in each of
+       the frame's 11 phase states and the phase lines frozen;
+       tests/rtl/tb_vt_seq.sv raises pd in every phase on the logic
+     - met: powerup 0.007 uA at fast (full run); pdphase 0.014 uA at fast,
+       0.0028 typical, 0.0013 slow, every switch drive at its power-down
+       level (sim, pdphase, each corner). The logic's own reset is run in
+       the RTL bench, not on transistors
    * - DR-9
      - level shifters stick at ss, -40 C, VCCD 1.62 V, VDDA 3.6 V
      - high

@@ -5,9 +5,10 @@ A deck writes its nodes with ngspice's `wrdata` (with `set wr_singlescale` and
 `set wr_vecnames`: one time column, a header of vector names). This script
 reads that file and prints figures as `name = number` for the sign-off tool.
 
-    chan   codes of frames 1 and 2, code_ok, margin_mv, phase edges, V_a (DR-5, 10, 14)
-    power  average power over the first whole frame after wake, split by supply,
-           and the sequencer's count and phase lines against the frame table
+    chan     codes of frames 1 and 2, code_ok, margin_mv, phase edges, V_a (DR-5, 10, 14)
+    power    average power over the first whole frame after wake, split by supply,
+             and the sequencer's count and phase lines against the frame table
+    pdphase  VDDA current and switch drives with pd raised in every phase (DR-8)
 
 The electrode's expected code: code[j] = 1 while C_t is below boundary j, with
 the boundaries at 0.5, 1.5, 2.5 and 4 pF; written code3..code0, so 1111 is no
@@ -266,9 +267,48 @@ def power(w, vdd, vccd, trim=8):
     return figs
 
 
+# VDDA-side switch drives and their power-down level (1 = VDDA): the grounds
+# and ties held, every other switch open
+PD_DRIVES = {"pd_h": 1, "rst_h": 1, "rsti_h": 1, "vct_h": 1, "dis_h": 0, "pre_h": 0,
+             "az_h": 0, "shr_h": 0, "amp_h": 0, "rep_h": 0, "sin_h": 0, "cmp_h": 0}
+PD_SETTLED = 1.5e-6     # the last part of each pd window is measured
+
+
+def pdphase(w, vdd, trim=8, t0=2e-6):
+    """pd raised in every state of the frame with the phases frozen: the VDDA
+    current (bias pin included) at the end of each pd window, and the switch
+    drives that are not at their power-down level there."""
+    t = w["time"]
+    states = frame.frame_states(frame.trim_table()[trim])
+    worst, bad, per_state = -math.inf, 0, []
+    for k in range(len(states)):
+        end = t0 + (k + 1) * frame.PD_WINDOW - 10e-9
+        start = end - PD_SETTLED
+        if end > t[-1]:
+            raise MeasureError(f"the run ends before pd window {k}")
+        sel = (t >= start) & (t <= end)
+        if np.count_nonzero(sel) < 2:
+            raise MeasureError(f"pd window {k} has fewer than two time points")
+        span = t[sel][-1] - t[sel][0]
+        ia = -float(trapezoid(signal(w, "i(vdda)")[sel], t[sel])) / span
+        ib = float(trapezoid(signal(w, "i(vbias)")[sel], t[sel])) / span
+        idda = 1e6 * (ia + ib)
+        per_state.append(idda)
+        worst = max(worst, idda)
+        for name, level in PD_DRIVES.items():
+            v = value_at(w, name, end)
+            if (v > 0.9 * vdd) if level else (v < 0.1 * vdd):
+                continue
+            bad += 1
+    figs = {"idda_max_ua": worst, "switch_errors": bad, "states": len(states)}
+    for k, idda in enumerate(per_state):
+        figs[f"idda_s{k}_ua"] = idda
+    return figs
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=("chan", "power"))
+    ap.add_argument("what", choices=("chan", "power", "pdphase"))
     ap.add_argument("wave", help="wrdata file (relative to $SIGNOFF_DIR if set)")
     ap.add_argument("--ct-pf", default=os.environ.get("SIGNOFF_CT_PF"))
     ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
@@ -296,10 +336,14 @@ def main(argv=None):
                 figs.update(frame_clocks=checked, frame_errors=bad)
                 if first is not None:
                     figs["first_error_us"] = 1e6 * first
-        else:
+        elif a.what == "power":
             if a.vdd is None:
                 raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
             figs = power(w, float(a.vdd), float(a.vccd), a.trim)
+        else:
+            if a.vdd is None:
+                raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
+            figs = pdphase(w, float(a.vdd), a.trim)
     except MeasureError as e:
         print(f"vtmeasure: {e}", file=sys.stderr)
         return 2

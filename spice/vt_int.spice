@@ -12,5 +12,4 @@ XCI in vss sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 * keeps its off-state leakage at ff, 85 C near 5 pA (0.42/0.5: 160 pA, 1% of
 * V_int in 100 us); about 40 kOhm on, 0.3 us on 7 pF.
 XMR in rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_in in vss 10f
 .ends vt_int

@@ -261,3 +261,62 @@ def test_trim_room_both_ends():
     assert low < 0
     with pytest.raises(trimmed.TrimError):
         trimmed.trim_room(0)
+
+
+def pd_run(idda_ua=0.01, stray=None):
+    """Waveforms of the pdphase bench: pd windows from 2 us, drives at their
+    power-down levels while pd is high; `stray` = (drive, window) left wrong."""
+    n_states = len(frame.frame_states(87))
+    dt = 0.05e-6
+    tt = np.arange(int((2e-6 + n_states * frame.PD_WINDOW) / dt) + 2) * dt
+    w = {"time": tt}
+    rel = (tt - 2e-6) % frame.PD_WINDOW
+    window = np.floor((tt - 2e-6) / frame.PD_WINDOW).astype(int)
+    pd_high = (tt < 2e-6) | (rel < frame.PD_FALL) | (rel >= frame.PD_RISE)
+    w["i(vdda)"] = np.where(pd_high, -idda_ua * 1e-6, -5e-6)
+    w["i(vbias)"] = np.where(pd_high, 0.0, 1e-6)
+    for name, level in vm.PD_DRIVES.items():
+        w[name] = np.where(pd_high, VDD * level, VDD * 0.5)
+    if stray:
+        name, k = stray
+        w[name] = np.where(window == k, VDD * (1 - vm.PD_DRIVES[name]), w[name])
+    return w
+
+
+def test_pdphase_known_answer():
+    f = vm.pdphase(pd_run(idda_ua=0.02), VDD)
+    assert f["states"] == 11 and f["switch_errors"] == 0
+    assert f["idda_max_ua"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_pdphase_worst_state_and_stray_switch():
+    w = pd_run()
+    win = np.floor((w["time"] - 2e-6) / frame.PD_WINDOW).astype(int)
+    for k, extra in ((2, 0.5e-6), (9, 0.3e-6)):         # two states draw more
+        w["i(vdda)"] = np.where(win == k, w["i(vdda)"] - extra, w["i(vdda)"])
+    f = vm.pdphase(w, VDD)
+    assert f["idda_max_ua"] == pytest.approx(0.51, rel=1e-3)
+    assert f["idda_s9_ua"] == pytest.approx(0.31, rel=1e-3)
+    assert vm.pdphase(pd_run(stray=("amp_h", 5)), VDD)["switch_errors"] == 1
+    assert vm.pdphase(pd_run(stray=("rsti_h", 0)), VDD)["switch_errors"] == 1
+
+
+def test_pdphase_short_or_missing_run_fails():
+    w = pd_run()
+    cut = w["time"] <= 40e-6
+    with pytest.raises(vm.MeasureError):
+        vm.pdphase({k: v[cut] for k, v in w.items()}, VDD)
+    w = pd_run()
+    del w["vct_h"]
+    with pytest.raises(vm.MeasureError):
+        vm.pdphase(w, VDD)
+
+
+def test_pd_state_sources():
+    states, phases, pd = frame.pd_state_sources(87, 2e-6)
+    assert len(states) == 11 and states[0][0] == 0 and states[-1][0] == 196
+    # pd falls and rises once in every window
+    assert sum(1 for a, b in zip(pd, pd[1:]) if a[1] == 1 and b[1] == 0) == 11
+    # amp is on in the windows of clocks 105 and 106 only
+    amp_on = [t for t, v in phases["amp"] if v == 1]
+    assert amp_on[0] == pytest.approx(2e-6 + 5 * frame.PD_WINDOW + 3e-9)

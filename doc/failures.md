@@ -149,3 +149,27 @@ scripts/fineclock.py writes every corner out, for 420 us.
 - the co-simulated Icarus image can't be run twice, so a deck whose .control
   runs the analysis must quit before the batch run repeats it. fix: `run`,
   `wrdata`, `quit` in the .control of chan and power.
+
+## Integrator layout, first cut (layout/vt_int.tcl)
+- Magic's full DRC found 16 via2.4a and 8 met3.4 errors at both via stacks
+  (a Magic run on the written GDS, before signoff). cause: via1, via2 and via3
+  were painted on one 0.7 um box, so metal2 and metal3 ended exactly at the
+  via area and did not enclose the cuts that Magic places in it. fix: a metal2
+  and metal3 box 0.1 um larger is painted under each stack first; DRC clean in
+  Magic and KLayout afterwards.
+- C_int came out 0.31 pF (4.4%) above the schematic in the extracted run
+  (cint, every corner), and V_int over tap 2 fell from 0.827 to 0.794 (ratio,
+  typical, 30 seeds). cause: 299 fF of it is in the kit's bare 59 x 59 um MIM
+  cell, where Magic counts metal4 over metal3 (84 aF/um2) across the plate
+  although the MIM's own top plate lies between them. The wiring itself adds
+  7 fF. fix: none in the layout, because the overlap is not physical.
+- With the extracted vt_int in the channel, codes_hot_low fails: at 2.7 V,
+  85 C (typical process, trim 8) 1, 2 and 3 pF read 1111, 1110 and 1100,
+  least margins -0.35, -1.52 and +0.26 mV (chan, signoff sim, typical, a
+  scratch configuration with vt_int's layout key). At 3.3 V the five codes
+  hold with 43-131 mV. cause: the 4.4% more C_int lowers V_int by as much,
+  and the row had only 5.1 mV of margin on the schematic (FC-1). fix: not
+  yet. The channel's benches keep vt_int's schematic until the margin is
+  rebuilt and the taps are placed again from extracted runs; vt_int's own
+  configuration (signoff/vt_int.toml) judges its DRC, LVS and extracted
+  capacitance.
