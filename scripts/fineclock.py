@@ -2,12 +2,13 @@
 """Fine-edged clock for benches that run the sequencer as the kit's transistors.
 
 The clock is the benches' usual one: 1 MHz, 3 ns linear edges, first rising
-edge at 0.5 us, behind 1 kOhm. Its rising edge is drawn as one ramp in twelve
+edge at 0.5 us, behind 1 kOhm. Each edge is drawn as one ramp in twelve
 pieces. Each corner of a PWL is a breakpoint, so ngspice steps through the edge
-in about 0.1 ns while the flops switch (clk-to-Q about 0.2 ns); with a
-two-point edge it took 0.6 ns steps there and the counter skipped counts. The
-points are written out one by one, because a repeating PWL (r=0) dropped the
-corners of some of its later periods.
+in about 0.1 ns while the flops switch (clk-to-Q about 0.2 ns). With a
+two-point rising edge it took 0.6 ns steps there and the counter skipped
+counts; with a two-point falling edge a set flop's slave latch flipped now and
+then. The points are written out one by one, because a repeating PWL (r=0)
+dropped the corners of some of its later periods.
 """
 import argparse
 import sys
@@ -31,8 +32,9 @@ def points(stop, pieces=PIECES):
         rise = FIRST_RISE + k * PERIOD
         if rise > stop:
             break
+        fall = rise + HIGH
         pts += [(rise + i * EDGE / pieces, (i, pieces)) for i in range(pieces + 1)]
-        pts += [(rise + HIGH, (1, 1)), (rise + HIGH + EDGE, 0)]
+        pts += [(fall + i * EDGE / pieces, (pieces - i, pieces)) for i in range(pieces + 1)]
         k += 1
     return pts
 

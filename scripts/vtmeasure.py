@@ -193,7 +193,9 @@ def chan(w, ct_pf, vccd, trim, vdd):
 
 
 WAKE_EDGES = 9      # clock edges from pd's release to frame 1's clock 0
-SAMPLE_AFTER = 0.45e-6
+# each clock is sampled before and after its falling edge: a latch upset at the
+# falling edge shows only in the second half
+SAMPLES_AFTER = (0.25e-6, 0.75e-6)
 
 
 def expected_clock(e, trim):
@@ -219,7 +221,7 @@ def frame_check(w, trim, vccd):
         raise MeasureError("pd never falls")
     rise = [tc for tc, s in edges(t, signal(w, "clk"), vccd / 2)
             if s > 0 and tc > pd_fall[0]]
-    rise = [tc for tc in rise if tc + SAMPLE_AFTER <= t[-1]]
+    rise = [tc for tc in rise if tc + SAMPLES_AFTER[-1] <= t[-1]]
     if len(rise) <= WAKE_EDGES:
         raise MeasureError(f"{len(rise)} clock edges after pd falls: no frame started")
     bits = [signal(w, f"cnt{i}") for i in range(8)]
@@ -227,14 +229,15 @@ def frame_check(w, trim, vccd):
     outs = [signal(w, n) for n in ("code3", "code2", "code1", "code0", "valid")]
     bad, first = 0, None
     for e, te in enumerate(rise):
-        ts = te + SAMPLE_AFTER
         want_cnt, want_on = expected_clock(e, trim)
-        got_cnt = sum(int(np.interp(ts, t, b) > vccd / 2) << i for i, b in enumerate(bits))
-        got_on = {ph for ph, v in lines.items() if np.interp(ts, t, v) > vccd / 2}
-        got_out = [int(np.interp(ts, t, v) > vccd / 2) for v in outs]
         frame2_result = e >= WAKE_EDGES + frame.FRAME + 196
-        ok = got_cnt == want_cnt and got_on == want_on and \
-            (frame2_result or got_out == [1, 1, 1, 1, 0])
+        ok = True
+        for ts in (te + d for d in SAMPLES_AFTER):
+            got_cnt = sum(int(np.interp(ts, t, b) > vccd / 2) << i for i, b in enumerate(bits))
+            got_on = {ph for ph, v in lines.items() if np.interp(ts, t, v) > vccd / 2}
+            got_out = [int(np.interp(ts, t, v) > vccd / 2) for v in outs]
+            ok = ok and got_cnt == want_cnt and got_on == want_on and \
+                (frame2_result or got_out == [1, 1, 1, 1, 0])
         if not ok:
             bad += 1
             if first is None:

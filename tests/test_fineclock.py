@@ -35,21 +35,23 @@ def test_known_values():
     assert value(pts, 3.5e-6 + 3e-9) == pytest.approx(VCCD)           # later periods
 
 
-def test_rising_edge_in_pieces_falling_edge_plain():
+def test_both_edges_in_pieces():
     pts = fineclock.points(2e-6)
     rise = [t for t, _ in pts if 0.5e-6 <= t <= 0.5e-6 + 3e-9 + 1e-15]
     assert len(rise) == 13
     assert max(b - a for a, b in zip(rise, rise[1:])) == pytest.approx(0.25e-9)
-    fall = [t for t, _ in pts if 1.0e-6 <= t <= 1.0e-6 + 3e-9 + 1e-15]
-    assert len(fall) == 2
+    fall = [(t, v) for t, v in pts if 1.0e-6 <= t <= 1.0e-6 + 3e-9 + 1e-15]
+    assert len(fall) == 13
+    assert volts(fall[0][1]) == pytest.approx(VCCD) and volts(fall[-1][1]) == 0.0
+    assert [volts(v) for _, v in fall] == sorted((volts(v) for _, v in fall), reverse=True)
     times = [t for t, _ in pts]
     assert times == sorted(times) and len(set(times)) == len(times)
 
 
 def test_covers_the_stop_time():
     pts = fineclock.points(213e-6)
-    rises = [t for t, v in pts if v == (1, 12)]
-    assert len(rises) == 213 and rises[-1] == pytest.approx(212.5e-6 + 0.25e-9)
+    firsts = [t for (t, v), (_, prev) in zip(pts[1:], pts) if v == (1, 12) and volts(prev) == 0]
+    assert len(firsts) == 213 and firsts[-1] == pytest.approx(212.5e-6 + 0.25e-9)
 
 
 def test_subckt_text():
@@ -59,6 +61,7 @@ def test_subckt_text():
     assert re.search(r"^R1 src out 1k$", text, re.M)
     assert "r=" not in text                      # no repeating PWL
     assert text.count("{vccd}") == 2 * 3         # top of each rise and start of fall
+    assert text.count("{vccd*11/12}") == 2 * 3   # one corner on each edge
 
 
 def test_bad_arguments_fail():

@@ -187,6 +187,17 @@ def test_power_frame_check_phase_and_trim():
     assert p["first_error_us"] == pytest.approx(62.0, abs=0.1)
 
 
+def test_power_frame_check_sees_the_second_half_of_a_clock():
+    # rst pulses high from the falling clock edge of clock 191 to the next
+    # rising edge, the upset seen once at transistor level
+    w = power_run()
+    t = w["time"]
+    w["rst"] = np.where((t >= 12e-6 + 191.5e-6) & (t < 12e-6 + 192e-6), VCCD, w["rst"])
+    p = vm.power(w, VDD, VCCD)
+    assert p["frame_errors"] == 1
+    assert p["first_error_us"] == pytest.approx(12 + 191, abs=0.1)
+
+
 def test_power_needs_a_whole_frame():
     w = power_run()
     cut = w["time"] <= 150e-6
