@@ -20,8 +20,8 @@
 //   c = 191-T         shr vct rsti            az open a clock before any drain switch
 //   c = 192-T         shr amp rep rsti        vct opens; drains land on grounded C_int
 //   c = 193-T..192    shr sin amp rep         amplification, T clocks
-//   c = 193           rep
-//   c = 194           rep cmp                 comparators strobe on the settled ladder
+//   c = 193           rep sin                 sin holds V_cr, so the taps stay put
+//   c = 194           rep sin cmp             comparators strobe on the settled ladder
 //   c = 195           rep                     code takes q at the edge ending c = 195
 //   c = 196..199      dis rst vct rsti        back to reset
 //
@@ -152,7 +152,7 @@ module vt_seq (
       ph_d[4]  = (s <= 9'd192) | tail;                        // rsti: ..192-T
       ph_d[3]  = (s >= 9'd192) && (nc <= 8'd192);             // amp: 192-T..192
       ph_d[2]  = (s >= 9'd192) && (nc <= LATCH);              // rep: 192-T..195
-      ph_d[1]  = (s >= 9'd193) && (nc <= 8'd192);             // sin: 193-T..192
+      ph_d[1]  = (s >= 9'd193) && (nc <= STROBE);             // sin: 193-T..194
       ph_d[0]  = (nc == STROBE);                              // cmp: 194
     end
   end

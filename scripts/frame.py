@@ -12,8 +12,9 @@ bench, the trim search) and for the tests that compare the two.
     c = 191-T         shr vct rsti
     c = 192-T         shr amp rep rsti
     c = 193-T..192    shr sin amp rep
-    c = 193, 195      rep
-    c = 194           rep cmp
+    c = 193           rep sin
+    c = 194           rep sin cmp
+    c = 195           rep
     c = 196..199      dis rst vct rsti
 """
 import argparse
@@ -48,9 +49,11 @@ def phases_on(c, t):
         return {"shr", "amp", "rep", "rsti"}
     if c <= 192:
         return {"shr", "sin", "amp", "rep"}
+    if c == 193:
+        return {"rep", "sin"}
     if c == 194:
-        return {"rep", "cmp"}
-    if c <= 195:
+        return {"rep", "sin", "cmp"}
+    if c == 195:
         return {"rep"}
     return {"dis", "rst", "vct", "rsti"}
 

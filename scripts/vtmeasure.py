@@ -185,6 +185,10 @@ def chan(w, ct_pf, vccd, trim, vdd):
     taps = [value_at(w, f"t{j}", tb) for j in range(4)]
     f["margin_mv"] = margin_mv(vint, taps, want)
     f["vint_f2"] = vint
+    # FC-4: each tap at the strobe against its value at the end of amplification
+    t_amp_end = st[1] - CLOCK - 20e-9
+    f["tap_drift_pct"] = 100.0 * max(
+        abs(taps[j] / value_at(w, f"t{j}", t_amp_end) - 1.0) for j in range(4))
     f1 = st[0] - STROBE_CLOCK * CLOCK
     ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * CLOCK - 4 * CLOCK, trim, vccd)
     f["phase_edge_excess"] = sum(abs(v) for v in ex.values())

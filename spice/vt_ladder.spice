@@ -4,6 +4,11 @@
 * V_int at the code boundaries C_t = 0.5, 1.5, 2.5, 4 pF (tt, 27 C, 3.3 V,
 * the bench's 20 kOhm / 5 pF line and no pad), for T = 89.1 clocks:
 * R_j = V_int(b_j) / I_r with I_r = 0.52 uA; taps 0.28, 0.43, 0.60, 0.88 V.
+* The first placement was made while the taps still sagged after the end of
+* amplification (sin open, V_cr floating). With sin held through the strobe
+* the taps stand 0.12, 0.23, 0.50 and 1.19% higher there (t0..t3, typical), so
+* each R_j is scaled down by as much, which keeps the strobe's taps and the
+* trim picks where they were.
 * T = 89.1 centres the process corners in the trim table: at 27 C, 3.3 V the
 * fast corner needs 0.594 and the slow corner 1.523 times the typical T, and
 * 89.1 * 0.594 / 54 = 133 / (89.1 * 1.523) = 0.98 (trimmed, first cut). The
@@ -13,17 +18,17 @@
 * poly 0.35 um wide, about 1.0 kOhm per um of length at tt; long segments keep the
 * mismatch (2%/sqrt(w*l)) and the voltage coefficient small.
 * R from t0 to ground: 0.54 MOhm, V(t0) = V_int at C_t = 0.5 pF
-XR0 t0 vss vss sky130_fd_pr__res_high_po w=0.35 l=540.0
+XR0 t0 vss vss sky130_fd_pr__res_high_po w=0.35 l=539.4
 * t1 - t0: 0.28 MOhm (1.5 pF boundary)
-XR1 t1 t0 vss sky130_fd_pr__res_high_po w=0.35 l=280.9
-* t2 - t1: 0.33 MOhm (2.5 pF boundary)
-XR2 t2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=327.4
-* t3 - t2: 0.56 MOhm (4 pF boundary)
-XR3 t3 t2 vss sky130_fd_pr__res_high_po w=0.35 l=561.2
+XR1 t1 t0 vss sky130_fd_pr__res_high_po w=0.35 l=279.7
+* t2 - t1: 0.32 MOhm (2.5 pF boundary)
+XR2 t2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=323.6
+* t3 - t2: 0.55 MOhm (4 pF boundary)
+XR3 t3 t2 vss sky130_fd_pr__res_high_po w=0.35 l=546.9
 * tap decoupling: about C_int/4 of the same MIM on each tap, so a comparator's
 * kickback moves tap and V_int alike (DR-12); 29.4 x 29.4 um, about 1.75 pF.
-* Slowest ladder time constant (Elmore, top tap) about 1.75p * (0.54+0.82+1.15+1.71)M
-* = 7.4 us, below T_min/6 = 9 us at T = 54 clocks (DR-13).
+* Slowest ladder time constant (Elmore, top tap) about 1.75p * (0.54+0.82+1.14+1.69)M
+* = 7.3 us, below T_min/6 = 9 us at T = 54 clocks (DR-13).
 XC0 t0 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XC2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4

@@ -33,8 +33,11 @@ def test_trim_table_and_frame():
     assert "az" not in frame.phases_on(191 - t, t)          # az open a clock before ...
     assert "amp" not in frame.phases_on(191 - t, t)
     assert {"amp", "rep"} <= frame.phases_on(192 - t, t)    # ... the drains close
-    amp_clocks = sum("sin" in frame.phases_on(c, t) for c in range(200))
-    assert amp_clocks == t
+    amp_clocks = sum("amp" in frame.phases_on(c, t) for c in range(200))
+    assert amp_clocks == t + 1                               # 192-T lands the drain
+    assert {"sin", "rep", "cmp"} <= frame.phases_on(194, t)  # V_cr held through the strobe
+    assert "sin" not in frame.phases_on(195, t)              # a clock before vct ties V_c
+    assert "vct" in frame.phases_on(196, t)
     with pytest.raises(ValueError):
         frame.phases_on(200, t)
     with pytest.raises(ValueError):
@@ -122,6 +125,18 @@ def test_chan_wrong_code_and_glitch():
     assert vm.chan(w, 1, VCCD, 7, VDD)["margin_mv"] == pytest.approx(40.0)
     g = vm.chan(synth(glitch=("shr", 150e-6)), 2, VCCD, 7, VDD)
     assert g["phase_edge_excess"] == 2
+
+
+def test_chan_tap_drift():
+    assert vm.chan(synth(), 2, VCCD, 7, VDD)["tap_drift_pct"] == pytest.approx(0.0)
+    w = synth()
+    t = w["time"]
+    st = vm.strobes(w, VCCD)[1]
+    # t3 falls 1.2% during clock 193, the others hold; then a rise of t1 by 3%
+    w["t3"] = np.where(t > st - 0.8e-6, 0.72 * 0.988, 0.72)
+    assert vm.chan(w, 2, VCCD, 7, VDD)["tap_drift_pct"] == pytest.approx(1.2, rel=1e-3)
+    w["t1"] = np.where(t > st - 0.5e-6, 0.39 * 1.03, 0.39)
+    assert vm.chan(w, 2, VCCD, 7, VDD)["tap_drift_pct"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_chan_drain_overlap():

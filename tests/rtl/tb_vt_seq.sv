@@ -73,8 +73,8 @@ module tb_vt_seq;
     else if (c == 191 - t)    return on(SHR, VCT, RSTI);
     else if (c == 192 - t)    return on(SHR, AMP, REP, RSTI);
     else if (c <= 192)        return on(SHR, SIN, AMP, REP);
-    else if (c == 193)        return on(REP);
-    else if (c == 194)        return on(REP, CMP);
+    else if (c == 193)        return on(REP, SIN);
+    else if (c == 194)        return on(REP, SIN, CMP);
     else if (c == 195)        return on(REP);
     else                      return on(DIS, RST, VCT, RSTI);
   endfunction
