@@ -170,15 +170,23 @@ margin or the run budget, *low* is a reporting gap.
      - high
      - not fixed yet: margin of at least 6 sigma plus kick at every corner
        and crossing is the corners work
-     - chan at the crossings and a seeded comparator bench, not built yet
+     - chan at the crossings, not run yet; cmpoff at ff, 2.7 V, 85 C,
+       0.1 V reads 4.5 mV sigma from 30 seeds (sim)
      - open (hot_low_margin, fc_margin in signoff/pending)
    * - FC-2
      - the comparator bench sees no mismatch, no low common mode and no real
        source impedance, and chan reads the margin before the kick
      - high
-     - not fixed yet
-     - cmp rows on offset sigma and kick, not built yet
-     - open (fc_cmp_bench in signoff/pending)
+     - cmpoff: one comparator on a floating vt_int and on t3 of vt_ladder,
+       the other three comparators on V_int and their own taps, offset found
+       by a binary search to 0.2 mV at 0.1, 0.3, 0.6 and 1.2 V; chan's margin
+       is not changed yet
+     - cmpoff (stretch rows cmp_offset_sigma, cmp_offset_mean and five kick
+       rows, 30 seeds at every corner)
+     - run (sim, cmpoff): offset sigma 4.4-4.6 mV over every corner and
+       common mode from 30 seeds, 5.15 mV from 300 seeds (typical, 0.1 V),
+       mean 0.2-1.6 mV; kick before the decision 0.7-2.4 mV more on the tap
+       than on V_int. Open: chan's margin after the kick (fc_chan_kick)
    * - FC-3
      - the trim sits at both ends of its table, so layout parasitics cannot
        be trimmed out
@@ -190,15 +198,17 @@ margin or the run budget, *low* is a reporting gap.
      - the taps sag 1.2% from clock 193 and still fall while the comparators
        decide
      - medium
-     - not fixed yet: replica and ladder held steady through the strobe
-     - taps at the strobe against the end of amplification, not built yet
-     - open (fc_tap_sag in signoff/pending)
+     - sin held through clocks 193 and 194 (frame change CH-1, reviewed
+       below), ladder re-placed for the held taps
+     - chan prints tap_drift_pct (row tap_hold, typical, 2 pF)
+     - fixed (sim, chan, typical): 0.0059% from the end of amplification to
+       the strobe, against 1.18% before (ratio deck, 30 seeds)
    * - FC-5
      - the transistor-level sequencer is under-resolved by the time step:
        the count jumps 101 -> 96 at 113.5 us and the power bench gives no
        figure
      - high
-     - the clock's rising edge drawn in twelve pieces (vt_clk_fine), so the
+     - the clock's edges drawn in eight pieces each (vt_clk_fine), so the
        steps through it stay near 0.1 ns; the bench checks the count and
        phase lines on every clock (doc/failures.md)
      - power (rows power, power_frame_table); tests/test_vtmeasure.py plants a
@@ -206,3 +216,63 @@ margin or the run budget, *low* is a reporting gap.
      - fixed (sim, power, typical): 0 clocks in error of 211, 10.1 uW in
        13 minutes on one core. Under gear, with or without the fine edge,
        the counter still failed (scratch runs, doc/failures.md)
+
+Review of the frame change CH-1
+-------------------------------
+
+CH-1 holds sin closed through clocks 193 and 194 (it opened with amp at 193),
+so that V_cr stays tied to V_R while M1r feeds the ladder through the strobe
+(FC-4). It was reviewed before it was built by one reviewer who had no part
+in it, with the specification, the plan, the earlier findings and the
+project's circuits, and with scratch runs of the project's decks (ratio at
+three corners, about 60 trim-search decks, a pd-in-clock-194 deck, the RTL
+and gate-netlist benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - CH-1-F1
+     - the taps had been placed with the sag in them: held, t2 stands 0.50%
+       higher, the typical trim search picks 9 instead of 8 (r(8) 0.9632,
+       r(9) 1.0324) and the residual at trim 8 grows to -3.68%, past the
+       plan's 3.5%
+     - medium
+     - each R_j of the ladder scaled down by the rise of its tap (0.12, 0.23,
+       0.50, 1.19% for t0..t3)
+     - trimmed at typical (row codes_corners) prints trim and
+       trim_residual_pct
+     - fixed (sim, trimmed, typical): trim 8, residual -3.10%
+   * - CH-1-F2
+     - at 2.7 V, 85 C the least margins shrink with the sag gone and the
+       taps left where they were: 5.10 -> 4.94 mV (1 pF), 6.66 -> 6.18 mV
+       (2 pF); FC-1's case 6.11 -> 5.85 mV
+     - medium
+     - the same re-placement; the margin itself stays FC-1's open item
+     - chan at 2.7 V, 85 C (row codes_hot_low)
+     - run (sim, chan, typical process): 5.25 mV at 1 pF, 6.89 mV at 2 pF,
+       12.0 mV at 3 pF; still thin (fc_margin)
+   * - CH-1-F3
+     - two tests keep their own frame table: the RTL bench reports 128
+       failed checks at clocks 193 and 194, and a pytest case counts sin's
+       clocks as T
+     - low
+     - both tables updated with the change
+     - tests/rtl/tb_vt_seq.sv (RTL and gate netlist), tests/test_vtmeasure.py
+     - fixed (make test)
+
+Cases the reviewer worked through without a fault: V_c and V_cr stay at V_F
+and V_R through 194 (today V_cr rose 12.6 mV at 193); M1's open drain goes
+to VDDA; sin opening at 195 moves V_cr, V_ar and the taps, but nothing samples
+them before the reset at 196 and q holds; sin opens 999 ns before vct and dis
+close; the kick on t3 across the strobe reads -0.61 mV against -4.30 mV
+before, so most of the DR-12 figure was the sag; pd raised in clock 194 peaks
+V_c at 3.53 V against 3.64 V before; power of the analog path is unchanged
+(4.7586 against 4.7577 uW); sin still comes from a flop and rises and falls
+once a frame.

@@ -2,9 +2,9 @@
 """Fine-edged clock for benches that run the sequencer as the kit's transistors.
 
 The clock is the benches' usual one: 1 MHz, 3 ns linear edges, first rising
-edge at 0.5 us, behind 1 kOhm. Each edge is drawn as one ramp in twelve
+edge at 0.5 us, behind 1 kOhm. Each edge is drawn as one ramp in eight
 pieces. Each corner of a PWL is a breakpoint, so ngspice steps through the edge
-in about 0.1 ns while the flops switch (clk-to-Q about 0.2 ns). With a
+in 0.04-0.15 ns while the flops switch (clk-to-Q about 0.2 ns). With a
 two-point rising edge it took 0.6 ns steps there and the counter skipped
 counts; with a two-point falling edge a set flop's slave latch flipped now and
 then. The points are written out one by one, because a repeating PWL (r=0)
@@ -17,7 +17,7 @@ PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 EDGE = 3e-9
 HIGH = 0.5e-6
-PIECES = 12
+PIECES = 8
 
 
 def points(stop, pieces=PIECES):

@@ -38,10 +38,10 @@ def test_known_values():
 def test_both_edges_in_pieces():
     pts = fineclock.points(2e-6)
     rise = [t for t, _ in pts if 0.5e-6 <= t <= 0.5e-6 + 3e-9 + 1e-15]
-    assert len(rise) == 13
-    assert max(b - a for a, b in zip(rise, rise[1:])) == pytest.approx(0.25e-9)
+    assert len(rise) == 9
+    assert max(b - a for a, b in zip(rise, rise[1:])) == pytest.approx(0.375e-9)
     fall = [(t, v) for t, v in pts if 1.0e-6 <= t <= 1.0e-6 + 3e-9 + 1e-15]
-    assert len(fall) == 13
+    assert len(fall) == 9
     assert volts(fall[0][1]) == pytest.approx(VCCD) and volts(fall[-1][1]) == 0.0
     assert [volts(v) for _, v in fall] == sorted((volts(v) for _, v in fall), reverse=True)
     times = [t for t, _ in pts]
@@ -50,8 +50,8 @@ def test_both_edges_in_pieces():
 
 def test_covers_the_stop_time():
     pts = fineclock.points(213e-6)
-    firsts = [t for (t, v), (_, prev) in zip(pts[1:], pts) if v == (1, 12) and volts(prev) == 0]
-    assert len(firsts) == 213 and firsts[-1] == pytest.approx(212.5e-6 + 0.25e-9)
+    firsts = [t for (t, v), (_, prev) in zip(pts[1:], pts) if v == (1, 8) and volts(prev) == 0]
+    assert len(firsts) == 213 and firsts[-1] == pytest.approx(212.5e-6 + 0.375e-9)
 
 
 def test_subckt_text():
@@ -61,7 +61,7 @@ def test_subckt_text():
     assert re.search(r"^R1 src out 1k$", text, re.M)
     assert "r=" not in text                      # no repeating PWL
     assert text.count("{vccd}") == 2 * 3         # top of each rise and start of fall
-    assert text.count("{vccd*11/12}") == 2 * 3   # one corner on each edge
+    assert text.count("{vccd*7/8}") == 2 * 3     # one corner on each edge
 
 
 def test_bad_arguments_fail():

@@ -37,6 +37,17 @@ large pad or ESD structure should count it into C_p.
   signal step. The code benches drive matched edges; the routed macro may not.
   chan prints az_drain_gap_ns, the time from az opening to the drain switches
   closing at the switches' own gates (998 ns, typical).
+- sin stays closed through clocks 193 and 194, after amp and shr open at 193,
+  and opens at the edge that starts 195 (a departure from the plan, whose sin
+  opened with amp). With sin open, V_cr floated while M1r still fed the
+  ladder, and the charge of sin's opening moved V_ar: t3 fell 1.18% between
+  the end of amplification and the strobe and was still falling while the
+  comparators decided (FC-4). Held, it moves 0.006% (chan prints
+  tap_drift_pct, row tap_hold). M1's drain is open from 193, so its current
+  goes nowhere then. sin opens a whole clock before vct ties V_c at 196. The
+  taps were placed with the sag in them, so the ladder's resistors were scaled
+  down by the rise that holding sin brings (0.12, 0.23, 0.50, 1.19% for t0..t3
+  at typical), which keeps the typical trim at 8.
 - The strobe (cmp) is high during clock 194 only; code takes q at the edge that
   ends clock 195.
 - Phase names: amp is M1's drain switch (onto C_int), rep the replica's drain
@@ -75,7 +86,7 @@ VDDA 3.6 V (DR-9) they flip in 4.4 ns and still flip with the pull-downs cut to
 vt_seq is 28 flops and about 125 gates of sky130_fd_sc_hd from Yosys. Its gate
 netlist runs in co-simulation in the code benches and as the kit's transistors
 in power, powerdown and chan_gates. The benches that clock the transistor-level
-flops draw the clock's rising edge in twelve pieces (scripts/fineclock.py), so
+flops draw both of the clock's edges in eight pieces (scripts/fineclock.py), so
 the simulator's steps resolve the flops' switching; with a plain 3 ns edge the
 counter skipped counts (doc/failures.md). The power bench checks the count and
 the phase lines against the frame table on every clock.

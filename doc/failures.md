@@ -99,8 +99,13 @@ core of eight busy ones):
 | gear, trtol 3 | 2 points | 214 | 3.5 us: the wake count stuck | 764 s |
 | gear, trtol 1 | 2 points | 111 | 31.5 us: count 19 -> 21 | 1,785 s |
 | gear | 12 pieces of 0.25 ns | 215 | 3.5 us: the wake count stuck | 1,387 s |
+| trap, reltol 1e-3 | 6 pieces of 0.5 ns | 0 | none | 598 s |
+| trap, reltol 1e-3 | 8 pieces of 0.375 ns | 0 | none | 670 s |
 | trap, reltol 1e-3 | 12 pieces of 0.25 ns | 0 | none | 832 s |
 | trap, reltol 1e-3 | 30 pieces of 0.1 ns, 10 more after | 0 | none | 1,514 s |
+
+These runs sampled each clock once, before its falling edge (see the upset at
+the falling edge below).
 
 cause: with a two-point edge ngspice crossed the clock edge in 0.3-1.7 ns
 steps (0.6 ns where the flops switch), while a dfrtp_1 switches in about
@@ -112,11 +117,12 @@ Under gear the flops failed even with the fine edge, and a tighter trtol
 only moved the first error; gear is not used for them.
 fix: benches that run the sequencer as transistors (power, chan_gates) take
 the clock from vt_clk_fine (build/vt_clk_fine.spice, written by
-scripts/fineclock.py): the same 3 ns ramp drawn in twelve pieces, so every
-corner is a breakpoint and the steps through the edge stay near 0.1 ns. The power bench checks the count and the eleven phase lines
-on every clock (row power_frame_table), so a flop that is simulated wrong
-fails the run. Power with 0.25 ns and 0.1 ns pieces agrees within 0.01%
-(10.116 and 10.115 uW).
+scripts/fineclock.py): the same 3 ns ramp drawn in pieces, so every corner
+is a breakpoint and the steps through the edge stay near 0.1 ns. The power
+bench checks the count and the eleven phase lines on every clock (row
+power_frame_table), so a flop that is simulated wrong fails the run. Power
+with 0.5, 0.375, 0.25 and 0.1 ns pieces agrees within 0.04% (10.117, 10.113,
+10.116 and 10.115 uW).
 
 ## 2026-12-22 a repeating PWL clock dropped its breakpoints
 seen: power (sim, typical) with the fine edge written once as a PWL with
@@ -125,6 +131,35 @@ start of the edge straight to 0.85 ns, past the corners at 0.25, 0.5 and
 0.75 ns; the edge before it was stepped through every corner. cause: the
 repeating PWL did not set the corners of every period as breakpoints. fix:
 scripts/fineclock.py writes every corner out, for 420 us.
+
+## 2026-12-22 the taps fell through the compare clock (FC-4)
+seen: t3 fell 1.18% from the end of amplification (clock 193) to the strobe
+(ratio deck, typical, trim 8, 30 seeds: -1.19..-1.16%) and was still falling
+while the comparators decided. cause: sin opened with amp at 193 while rep
+kept M1r on the ladder, so V_cr floated and the charge of sin's opening moved
+V_ar by about 11 mV; the taps then ran toward a new value with the ladder's
+7 us time constant. Holding shr as well made no further difference (-0.006%
+with sin held, -0.00002% with sin and shr held). fix: sin held through clock
+194 (the frame change was reviewed before it was built: doc/design_review.rst,
+CH-1). The review found that the taps had been placed with the sag in them:
+with sin held the typical trim search picked 9 instead of 8, and the residual
+at trim 8 grew to -3.68%. fix: each of the ladder's R_j scaled down by the
+rise of its tap (0.12, 0.23, 0.50, 1.19%); trimmed at typical then picks 8
+again with -3.10% of residual, and chan's margins at typical read 70.5, 59.5,
+66.9, 70.9, 175.0 mV (sim, chan and trimmed, typical).
+
+## 2026-12-22 a set flop upset at the falling clock edge
+seen: chan_gates (sequencer as transistors, reltol 1e-4, typical) read the
+right code but phase_edge_excess = 2: rst rose at the falling clock edge of
+clock 191 of frame 1 and fell at the next rising edge. A scratch power deck at
+reltol 1e-4 showed the same at clock 101. The frame check, which sampled each
+clock once before its falling edge, saw neither. cause: the falling edge was
+still a two-point ramp, so the dfstp's slave latch was stepped over coarsely.
+fix: scripts/fineclock.py draws the falling edge in pieces too, and the
+frame check samples each clock before and after its falling edge. Both edges
+in eight pieces of 0.375 ns: power 10.207 uW, 0 clocks in error, 15.4 min
+(sim, power, typical); in twelve of 0.25 ns: 10.203 uW, 0 in error, 21 min.
+The bench keeps eight, within its 20 minutes on one core.
 
 ## Comparator, first cut (vt_cmp bench)
 - wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
@@ -137,6 +172,45 @@ scripts/fineclock.py writes every corner out, for 420 us.
   on vss.
 - "timestep too small" at a strobe edge with trapezoidal integration and a 2 ns
   step. fix in the bench: gear, reltol 1e-4, 1 ns step (cause not found).
+
+## Comparator offset and kick bench (cmpoff, FC-2)
+Runs are `signoff sim` of cmpoff and scratch copies of its deck, one
+comparator on t3 at tt, 3.3 V, 27 C unless stated.
+- the other three comparators as a plain 24 fF on V_int (their input
+  capacitance, from .ac) gave a nominal offset of 1.6, 4.2 and -0.4 mV at
+  0.1, 0.6 and 1.2 V, against 0.1, 0.8 and 1.4 mV with all four comparators
+  on V_int. cause: in the channel V_int takes four kicks in one strobe, and a
+  comparator far from its flip kicks its input less than one near it. fix:
+  the three other comparators are in the bench, each on its own tap. A first
+  version drew three times one extra comparator's input current from V_int
+  through controlled sources (within 0.5 mV of four comparators, at half the
+  cost); those ideal sources between blocks were replaced by the comparators
+  themselves (typical, 0.1 V, 30 seeds: sigma 4.42 against 4.43 mV).
+- 0.4 s for each search step with alterparam and reset, more than the
+  transient itself (0.14 s). cause: reset reads the kit's models again. fix: the
+  levels are set with alter, which needs no reset; the mismatch sample then
+  stays by construction.
+- the flip moved with the time step: 2.37 mV at slow, 1.2 V with the bench's
+  50 ns maximum step, against 0.77 mV with 2 ns steps at reltol 1e-5, and
+  decisions near the flip took up to 400 ns instead of 100 ns. cause: the
+  default charge tolerance (chgtol, 10 fC) let the step grow through the
+  StrongARM's integration, where the pair's differential charge is
+  attocoulombs. fix: chgtol 1e-15 in the deck. All twelve nominal cases (three
+  corners, four common modes) then equal the 2 ns reference within 0.001 mV,
+  for about 30% more time. A looser reltol is no way out: with chgtol 1e-15,
+  3e-4 and 1e-3 read 4.6 and 3.2 mV at slow, 1.2 V. The cmp and chan decks
+  have not been checked for the same error.
+- a trial row on a measure of the search loop gave no value: "printed 10
+  times, and a statistic needs one value a sample". cause: `meas` in a
+  .control loop prints its result on every step, and signoff reads each
+  print as a figure. fix: the loop's measures go to /dev/null.
+- 30 seeds read 4.4-4.6 mV of offset sigma at every corner and common mode,
+  and 300 seeds 5.15 mV (typical, 0.1 V, the first version of the deck). The
+  pair alone, 100 pairs in one deck, reads 5.0 mV, as the kit's 12 mV*um on
+  12 um2 gives (4.9 mV). Over those 100 pairs, the sigma of 30 seeds ranged
+  from 3.6 to 6.5 mV, so the 6.3 mV that the review of the first cut read for
+  the pair from 16 seeds lies within the spread of a small sample. The
+  30-seed rows read about 14% low at the project's seeds.
 
 ## Sequencer, first cut (tests/rtl/tb_vt_seq.sv, Yosys)
 - 11,657 false X reports: Icarus 13 evaluates !$isunknown() wrongly inside
