@@ -8,10 +8,11 @@ finding is listed here with its failing case, its severity, the fix or the
 reason for none, and the bench, row or test that covers it. A row is a row
 of ``signoff/vastouch.toml`` (the project's own rows and the specification's).
 Every figure is from the schematic (transistors with estimated wire loads)
-and names its run. "full run" is ``signoff run signoff/vastouch.toml`` of
-the first cut, "sim" one ``signoff sim`` of a bench, and "scratch" a deck
-written for the question. Nothing here comes from a drawn layout or the
-model yet.
+unless it says extracted, and names its run. "CI run" is ``.ci/run`` on a
+clean clone of 2026-12-22 (``signoff run signoff/vastouch.toml`` with every
+bench at every corner), "full run" the same command on the first cut, "sim"
+one ``signoff sim`` of a bench, and "scratch" a deck written for the
+question. Nothing here comes from the model yet.
 
 Severity: *high* breaks a binding row or the part's safety, *medium* costs
 margin or the run budget, *low* is a reporting gap.
@@ -33,16 +34,17 @@ margin or the run budget, *low* is a reporting gap.
      - table round(54 * 1.062^n) = 54..133 clocks, C_s 40 pF
      - trimmed prints trim and t_needed_over_t at every corner (rows
        codes_corners, wake_second_frame)
-     - run (full run): typical 8 (1.033), slow 15 (1.543), fast 0 (0.622),
+     - run (CI run): typical 8 (1.032), slow 15 (1.539), fast 0 (0.623),
        the five codes right at all three. Open: the picks lie at the
-       table's ends (trim_range in signoff/pending)
+       table's ends, slow 0.11 steps beyond it (trim_range in
+       signoff/pending)
    * - DR-2
      - the auto-zero residual d left out of the decision; C_t = 0 reads 1110
      - high
      - taps placed from block runs of k, d, C_e; az takes every clock that
        amp leaves
      - azres (row az_residual at slow and fast, 85 C, the shortest az)
-     - met (full run): 0.032% slow, 0.019% fast
+     - met (CI run): 0.032% slow, 0.019% fast
    * - DR-3
      - the V_c node's charge missing from the share equations; typical codes
        read 1100, 1000, 0000, 0000, 0000
@@ -58,7 +60,7 @@ margin or the run budget, *low* is a reporting gap.
      - vint_over_tap = V_int / T2 for every seed
      - ratio (row ratio_spread); tests/test_vtmeasure.py tests the margin's
        sign both ways
-     - run (full run): 0.15% over 30 seeds
+     - run (CI run): 0.153% over 30 seeds
    * - DR-5
      - V_c floating during dis lifts V_a above cut-off after wake
      - high
@@ -91,56 +93,56 @@ margin or the run budget, *low* is a reporting gap.
        pd_each_phase_switches): the analog blocks with pd raised in each of
        the frame's 11 phase states and the phase lines frozen;
        tests/rtl/tb_vt_seq.sv raises pd in every phase on the logic
-     - met: powerup 0.007 uA at fast (full run); pdphase 0.014 uA at fast,
-       0.0028 typical, 0.0013 slow, every switch drive at its power-down
-       level (sim, pdphase, each corner). The logic's own reset is run in
-       the RTL bench, not on transistors
+     - met (CI run): powerup 0.007 uA at fast; pdphase 0.015 uA at fast,
+       every switch drive at its power-down level at every corner. The
+       logic's own reset is run in the RTL bench, not on transistors
    * - DR-9
      - level shifters stick at ss, -40 C, VCCD 1.62 V, VDDA 3.6 V
      - high
      - shifters sized with margin at that crossing
      - lshift (row lshift_crossing)
-     - met (full run): every shifter flips, 4.4 ns. chan at that crossing
-       not run yet (crossings)
+     - met (CI run): every shifter flips; 4.4 ns in a direct run at that
+       crossing (first cut). chan at that crossing not run yet (crossings)
    * - DR-10
      - code 0000 and a valid pulse reported during pd and frame 1
      - medium
      - code holds 1111 until frame 2's result; valid first rises with frame 2
      - chan (row frame1_quiet); the RTL bench
-     - met (full run): frame 1 1111 with valid 0, frame 2 1100 with valid 1
+     - met (CI run): frame 1 1111 with valid 0, frame 2 1100 with valid 1
    * - DR-11
      - power-down current rests on an undefined bias source
      - high
      - pin tied to VDDA in pd; the bench's source a cascoded kit pMOS mirror
      - powerdown (rows powerdown_current, bias_parked); planted fault
        bias_switch_on_in_pd
-     - met (full run): 0.011 uA at fast; the fault is caught
+     - met (CI run): 0.011 uA at fast; the fault is caught
    * - DR-12
      - kickback of 6 fC per input gives 6.4 mV on a 1 pF tap
      - medium
      - each tap decoupled by C_int/4
      - ratio prints kick_t0_mv, kick_t3_mv after the decision
-     - run (sim, ratio, typical): -0.8 mV on t0, -4.3 mV on t3. The kick
-       before the decision is not measured yet (FC-2)
+     - run (CI run, ratio, typical): -0.14 mV on t0, -0.57 mV on t3; the
+       first cut's -0.8 and -4.3 mV were mostly the taps' sag (FC-4). The
+       kick before the decision: cmpoff (FC-2)
    * - DR-13
      - with C_tap = C_int/4 the taps are 4% short at the strobe at fast
      - medium
      - N = 8 replica units (the plan's 4 was not enough)
      - settle (row tap_settle, fast, trim 0)
-     - missed (full run): 0.42% against 0.2%; pending
+     - missed (CI run): 0.42% against 0.2%; pending
    * - DR-14
      - decoded phase outputs glitch into the level shifters
      - high
      - every phase output straight from a flop
      - chan (row phase_edges); power (row power_frame_table) checks every
        clock of the transistor-level logic
-     - met (full run): 0 extra edges
+     - met (CI run): 0 extra edges; 0 clocks in error of 210 in power
    * - DR-15
      - tying ibias to VDDA shorts through the mirror's own diode
      - high
      - series switch opens between pin and diode in pd
      - powerdown prints idda_ua and ibias_gap_mv
-     - met (full run): 0.011 uA at fast
+     - met (CI run): 0.011 uA at fast
    * - DR-16
      - the logic as transistors makes each whole-channel run 10-20 min
      - medium
@@ -148,13 +150,17 @@ margin or the run budget, *low* is a reporting gap.
        the transistors
      - chan_gates (``make chan-gates``): chan at typical, 2 pF, with the
        logic as transistors, against the co-simulated chan
-     - see the DR-16 line in doc/failures.md
+     - run (sim, chan_gates and chan, typical, 2 pF): both read 1100 in
+       frame 2 and 1111 with valid 0 in frame 1; margin 66.891 against
+       66.92 mV, V_int 0.49927 against 0.49926 V; the transistor-level
+       sequencer right on all 413 clocks, no extra phase edge; 57 minutes
+       on one core (reltol 1e-4, both clock edges in twelve pieces)
    * - R2-1
      - az opening on the edge that closes the drains discharges V_a by 0.5 V
      - high
      - az ends after clock 190-T, the drains close at 192-T
      - chan (row az_drain_gap)
-     - met (full run): 998 ns
+     - met (CI run): 997 ns
    * - R2-2
      - the auto-zero ends in weak inversion, so the decision ratio moves
        with VDDA and heat (0.50 at 3.3 V, 27 C against 0.41 at 2.7 V, 85 C)
@@ -162,7 +168,7 @@ margin or the run budget, *low* is a reporting gap.
      - not fixed yet: the step k*dV against d, or an auto-zero end that
        holds d, is the corners work
      - chan at 2.7 V, 85 C (row codes_hot_low)
-     - met but thin (full run): 5.1 mV least margin at 1 pF; open
+     - met but thin (CI run): 5.2 mV least margin at 1 pF; open
        (hot_low_margin)
    * - FC-1
      - ff, 2.7 V, 85 C, trim 0, 1 pF: 6.1 mV of margin against 6.0 mV sigma
@@ -201,8 +207,8 @@ margin or the run budget, *low* is a reporting gap.
      - sin held through clocks 193 and 194 (frame change CH-1, reviewed
        below), ladder re-placed for the held taps
      - chan prints tap_drift_pct (row tap_hold, typical, 2 pF)
-     - fixed (sim, chan, typical): 0.0059% from the end of amplification to
-       the strobe, against 1.18% before (ratio deck, 30 seeds)
+     - fixed (CI run, chan, typical): 0.0059% from the end of amplification
+       to the strobe, against 1.18% before (ratio deck, 30 seeds)
    * - FC-5
      - the transistor-level sequencer is under-resolved by the time step:
        the count jumps 101 -> 96 at 113.5 us and the power bench gives no
@@ -213,8 +219,8 @@ margin or the run budget, *low* is a reporting gap.
        phase lines on every clock (doc/failures.md)
      - power (rows power, power_frame_table); tests/test_vtmeasure.py plants a
        skipped count and a stray phase; tests/test_fineclock.py
-     - fixed (sim, power, typical): 0 clocks in error of 211, 10.1 uW in
-       13 minutes on one core. Under gear, with or without the fine edge,
+     - fixed (CI run, power): 0 clocks in error of 210, 10.2 uW; 15.4
+       minutes on one core (sim). Under gear, with or without the fine edge,
        the counter still failed (scratch runs, doc/failures.md)
 
 Review of the frame change CH-1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fine-edged clock for benches that run the sequencer as the kit's transistors.
+"""Fine-edged clock for the transistor-level benches.
 
 The clock is the benches' usual one: 1 MHz, 3 ns linear edges, first rising
 edge at 0.5 us, behind 1 kOhm. Each edge is drawn as one ramp in eight

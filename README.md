@@ -22,38 +22,46 @@ V_th and mobility cancel between signal and reference.
 
 ## Results
 
-Figures of the first cut: schematic (transistors with junction areas and
-estimated wire loads), ngspice 45, sky130A. "full run" is `signoff run
-signoff/vastouch.toml` of 2026-12-21 in the work tree, the same command CI
-runs; "sim" names a `signoff sim` of one bench. No figure comes from a drawn
-layout or from the model yet. The corners are typical (tt, 3.3/1.8 V, 27 C),
-slow (ss, 2.7/1.62 V, -40 C, res and cap high) and fast (ff, 3.6/1.98 V, 85 C,
-res and cap low).
+Figures are from the schematic (transistors with junction areas and
+estimated wire loads), ngspice 45, sky130A. "CI run" is `.ci/run` on a clean
+clone of 2026-12-22, whose `signoff run signoff/vastouch.toml` ran every bench
+at every corner with 30 fixed seeds; "sim" names a `signoff sim` of one bench.
+No channel figure comes from a drawn layout or from the model yet; vt_int is
+drawn and judged on its own (last rows). The corners are typical (tt,
+3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res and cap high) and fast (ff,
+3.6/1.98 V, 85 C, res and cap low).
 
 | figure | limit | value | run | source |
 |---|---|---|---|---|
-| codes for C_t = 0, 1, 2, 3, 5 pF at typical (frame 2) | 1111 1110 1100 1000 0000 | 1111 1110 1100 1000 0000; margins 70.6, 59.1, 66.4, 70.3, 174.0 mV | full run, chan | schematic |
-| the five codes at slow and fast after trim | right | right at both; least margin 40.3 mV (fast, 1 pF) | full run, trimmed | schematic |
-| trim picked at 27 C, 3.3 V (t_needed_over_t) | in 1..14 (plan) | typical 8 (1.033), slow 15 (1.543), fast 0 (0.622) | full run, trimmed | schematic |
-| second frame after enable, 2 pF | 1100 | 1100 at typical, slow and fast | full run, trimmed | schematic |
-| five codes at 2.7 V, 85 C, typical process | right | right; least margin 5.1 mV (1 pF) | full run, chan | schematic |
-| five codes at 125 C (stretch) | right | right at all three corners; least margin 3.9 mV | full run, trimmed | schematic |
-| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.15% (the kit has no beta mismatch for this pMOS: optimistic) | full run, ratio | schematic |
-| average power, typical, 3.3/1.8 V, C_t = 5 pF | 30 uW | 10.1 uW: VDDA 6.15, bias pin 3.23, VCCD 0.74 (frame 1 after wake; count and phase lines right on all 211 clocks) | sim, power, typical | schematic, logic as transistors |
-| power-down VDDA current (bias pin included), fast | 1 uA | 0.011 uA | full run, powerdown | schematic |
-| power-down VCCD leakage, fast (reported) | none | 17 nA | full run, powerdown | schematic |
-| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | full run, powerup | schematic |
-| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | 0.032% slow, 0.019% fast | full run, azres | schematic |
-| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.42%: missed, pending | full run, settle | schematic |
-| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 at all three corners | full run, cmp | schematic |
-| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | full run, lshift | schematic |
-| az opens before the drain switches close | >= 500 ns | 998 ns | full run, chan | schematic |
+| codes for C_t = 0, 1, 2, 3, 5 pF at typical (frame 2) | 1111 1110 1100 1000 0000 | 1111 1110 1100 1000 0000; margins 70.5, 59.5, 66.9, 70.9, 175.0 mV | CI run, chan | schematic |
+| the five codes at slow and fast after trim | right | right at both; least margin 40.3 mV (fast, 1 pF) | CI run, trimmed | schematic |
+| trim picked at 27 C, 3.3 V (t_needed_over_t; steps left below, above) | in 1..14 (plan) | typical 8 (1.032; 8.45, 6.53), slow 15 (1.539; 15.09, -0.11), fast 0 (0.623; 0.06, 14.93) | CI run, trimmed | schematic |
+| second frame after enable, 2 pF | 1100 | 1100 at typical, slow and fast | CI run, trimmed | schematic |
+| five codes at 2.7 V, 85 C, typical process | right | right; least margin 5.2 mV (1 pF) | CI run, chan | schematic |
+| five codes at 125 C (stretch) | right | right at all three corners; least margin 4.9 mV (slow, 3 pF) | CI run, trimmed | schematic |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.153% (the kit has no beta mismatch for this pMOS: optimistic) | CI run, ratio | schematic |
+| average power, typical, 3.3/1.8 V, C_t = 5 pF | 30 uW | 10.2 uW: VDDA 6.15, bias pin 3.23, VCCD 0.82 (frame 1 after wake) | CI run, power | schematic, logic as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | CI run, power | schematic |
+| power-down VDDA current (bias pin included), fast | 1 uA | 0.011 uA | CI run, powerdown | schematic |
+| power-down VCCD leakage, fast (reported) | none | 18 nA | CI run, powerdown | schematic |
+| pd raised in each of the frame's 11 phase states, phase lines frozen (DR-8) | 1 uA, every switch at its pd level | 0.015 uA at fast; every switch right | CI run, pdphase | schematic |
+| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | CI run, powerup | schematic |
+| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | 0.032% slow, 0.019% fast | CI run, azres | schematic |
+| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.42%: missed, pending | CI run, settle | schematic |
+| taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.006% | CI run, chan | schematic |
+| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 at all three corners | CI run, cmp | schematic |
+| comparator offset sigma, 0.1-1.2 V, driven as in the channel (stretch) | none yet | 4.36-4.59 mV from 30 seeds at every corner; 5.15 mV from 300 seeds (typical, 0.1 V) | CI run, cmpoff; sim, cmpoff | schematic |
+| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | CI run, lshift | schematic |
+| az opens before the drain switches close | >= 500 ns | 997 ns | CI run, chan | schematic |
+| chan with the sequencer as transistors against co-simulation, typical, 2 pF (DR-16) | codes equal | 1100 both; margin 66.89 against 66.92 mV | sim, chan_gates and chan | schematic |
+| vt_int drawn: area, DRC, LVS | clean | 60.9 x 66.1 um; DRC and LVS clean; C_int 7.30 pF extracted against 7.00 pF | CI run, signoff/vt_int.toml | extracted |
 | model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
-| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical | schematic run's time |
+| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical (first cut) | schematic run's time |
+| the power run (logic as transistors) | 20 min on one core | 15.4 min (sim); 19 min inside the CI run | sim and CI run, power | schematic run's time |
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
-`.ci/run` on a clean clone (2026-12-21, 8 cores): tests 35 passed, SIGNOFF
-OPEN, 2,046 s of wall time, the same figures as the full run.
+The CI run: 55 tests passed, SIGNOFF OPEN for vastouch (every failing row is
+pending), SIGNOFF PASS for vt_int, 1,478 s of wall time on 8 cores.
 
 ## Sign-off
 
@@ -62,23 +70,35 @@ on the machine; it is not part of this repository. It runs every bench of
 signoff/vastouch.toml at the corners, with the fixed-seed mismatch run, and
 holds each figure to the specification's locked rows
 (signoff/vastouch.limits.toml, an exact copy of the lock). Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. While rows stand in
-signoff/pending the verdict is SIGNOFF OPEN: this first cut is not signed off.
+the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml
+judges the drawn vt_int (DRC, LVS, its extracted capacitance) and passes.
+While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
+the release is not signed off. Open now: the model and its agreement row,
+the logic bench and reset test, the OpenROAD flow, the ladder's settling at
+fast (0.42% against 0.2%), the layout of the other blocks and the extracted
+rows, the margin against comparator offset at low VDDA and heat, the trim
+picks at the table's ends, and the crossings.
 
 ## Use
 
 Two commands do all on a fresh machine of this kind (ngspice 45, Icarus
-Verilog, Yosys with read_slang, the sky130A kit under $PDK_ROOT, python3):
+Verilog, Yosys with read_slang, Magic, the sky130A kit under $PDK_ROOT,
+python3 with pip):
 
     make demo    # the channel at typical: codes for C_t = 0, 1, 2, 3, 5 pF and the plots
     make test    # the project's tests: measurements, netlist writer, sequencer bench
 
-`make` alone builds the sequencer's views (Yosys to sky130_fd_sc_hd, the
-transistor netlist, the co-simulation image) and the generated PWL includes;
-`make signoff` runs `signoff run` on every configuration; `.ci/run` is CI
-(installs numpy, scipy, matplotlib and pytest, builds, tests, signs off,
-prints signoff/pending and the wall time). `make chan-gates` runs the
-typical 2 pF channel with the sequencer as transistors (about 30 minutes).
+Each of the two installs the Python packages it imports (numpy, scipy,
+matplotlib, pytest, klayout) with pip first. `make demo` writes its plots
+under build/plots. `make` alone builds the sequencer's views (Yosys to
+sky130_fd_sc_hd, the transistor netlist, the co-simulation image), the
+generated PWL includes, the fine-edged clock of the transistor-level benches
+and the drawn blocks' GDS (Magic, the kit's device generators: vt_int so
+far); `make signoff` runs `signoff run` on every configuration; `.ci/run` is
+CI (installs, builds, tests, signs off, prints signoff/pending and the wall
+time). `make chan-gates` runs the typical 2 pF channel with the sequencer as
+transistors (about an hour on one core), and `make layout-png` draws
+doc/plots/vt_int_layout.png from the GDS.
 
 ## Pins
 
@@ -100,15 +120,16 @@ typical 2 pF channel with the sequencer as transistors (about 30 minutes).
     spice/      the five analog blocks (one a file) and the top levels (vastouch.spice)
     rtl/        the sequencer vt_seq.sv
     benches/    ngspice decks of the benches, the bench's world, generated phase PWL
-    scripts/    frame table, measurements, trim search, plots, Yosys JSON to SPICE
+    scripts/    frame table, measurements, trim search, fine clock, plots, Yosys JSON to SPICE
+    layout/     Magic Tcl of the drawn blocks, from the kit's device generators
     flow/ mk/   Yosys script and the sequencer's make rules
     tests/      pytest tests, the sequencer's Icarus bench, cases, planted faults
-    signoff/    the configuration, the locked limits' copy, the pending list
-    doc/       datasheet, design notes, design failures, design review table, plots
+    signoff/    the configurations, the locked limits' copy, the pending list
+    doc/        datasheet, design notes, design failures, design review table, plots
 
 doc/datasheet.md has the pins, conditions and figures; doc/design.md where
-the first cut departs from the plan and why; doc/failures.md each design
-failure met; doc/design_review.rst the design review's findings with the run that
+the design departs from the plan and why; doc/failures.md each design failure
+met; doc/design_review.rst the design review's findings with the run that
 shows each.
 
 ## References

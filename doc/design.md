@@ -1,8 +1,8 @@
-# Design notes: where the first cut departs from the plan, and why
+# Design notes: where the design departs from the plan, and why
 
 The plan is the architecture of the channel (blocks, ports, frame, budgets,
-benches) as amended by its design review (DR-1..DR-16). The first cut follows
-it except where listed here. Every figure names the run that gave it; all are
+benches) as amended by its design review (DR-1..DR-16) and by the reviewed
+frame change CH-1. The design follows it except where listed here. Every figure names the run that gave it; all are
 schematic (transistors, estimated wire loads), typical corner unless said.
 
 ## Sizes that moved
@@ -14,7 +14,7 @@ schematic (transistors, estimated wire loads), typical corner unless said.
 | C_int | ~10 pF | 7 pF | V_int spans 0.20-1.0 V for C_t = 0..5 pF at the typical trim, inside the comparators' input range; with 10 pF it started at 0.14 V |
 | tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
 | M1 | 0.42/25 um, stacked | 0.6/20 um, one device | L = 20 um lies inside the kit's bins; W = 0.6 gives 17-85 nA over C_t = 0..5 pF |
-| ladder | about 3 MOhm | 1.71 MOhm to the top tap | follows N = 8; taps 0.28, 0.43, 0.60, 0.88 V, placed for T = 89.1 clocks |
+| ladder | about 3 MOhm | 1.69 MOhm to the top tap | follows N = 8; taps 0.28, 0.43, 0.60, 0.88 V at the strobe, placed for T = 89.1 clocks, then scaled for the taps held by CH-1 |
 | dis, C_int reset and both drain switches (nMOS) | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2; the drain switches' leak had moved the auto-zero point of M1 39 mV away from M1r's |
 
 ## The electrode's world
@@ -91,8 +91,21 @@ the simulator's steps resolve the flops' switching; with a plain 3 ns edge the
 counter skipped counts (doc/failures.md). The power bench checks the count and
 the phase lines against the frame table on every clock.
 
-## What the first cut does not have yet
+## Layout
 
-The real-number model, the sequencer's bench around it and its flow, the drawn
-core, the crossings outside CI, and the planted faults for the model, the
-layout and the logic: each is a key in signoff/pending.
+vt_int is drawn (layout/vt_int.tcl, Magic with the kit's device generators)
+and judged by its own configuration, signoff/vt_int.toml: DRC and LVS clean,
+C_int 7.30 pF extracted against 7.00 pF on the schematic (typical). Of the
+0.30 pF, 299 fF lie inside the kit's bare MIM cell, where the extraction
+counts metal4 over metal3 across the plate; the wiring adds 7 fF. The
+channel's benches still simulate vt_int's schematic, because with the
+extracted netlist the five codes at 2.7 V, 85 C miss at 1, 2 and 3 pF
+(doc/failures.md). The taps and the trim table are to be placed again from
+extracted runs once the margin at low VDDA and heat is rebuilt.
+
+## What the design does not have yet
+
+The real-number model, the sequencer's bench around it and its flow, the rest
+of the drawn core and the extracted rows, the crossings outside CI, the
+margin against comparator offset at 2.7 V, 85 C, and the planted faults for
+the model, the layout and the logic: each is a key in signoff/pending.

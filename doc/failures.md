@@ -148,6 +148,16 @@ rise of its tap (0.12, 0.23, 0.50, 1.19%); trimmed at typical then picks 8
 again with -3.10% of residual, and chan's margins at typical read 70.5, 59.5,
 66.9, 70.9, 175.0 mV (sim, chan and trimmed, typical).
 
+## 2026-12-22 chan with the sequencer as transistors (DR-16)
+seen: the first cut's chan_gates stopped after 60 minutes before frame 2.
+cause: the plain clock edge and the project's reltol 1e-4 (three times the
+cost of 1e-3), on a loaded machine. With the fine clock it ran to its end in
+57 minutes on one core (sim, chan_gates, typical, 2 pF): code 1100 in frame 2
+and 1111 with valid 0 in frame 1, as the co-simulated chan; margin 66.891 mV
+against 66.92 mV and V_int 0.49927 V against 0.49926 V; the sequencer right
+on all 413 clocks, no extra phase edge. The run had both edges in twelve
+pieces; the bench now draws them in eight.
+
 ## 2026-12-22 a set flop upset at the falling clock edge
 seen: chan_gates (sequencer as transistors, reltol 1e-4, typical) read the
 right code but phase_edge_excess = 2: rst rose at the falling clock edge of
