@@ -1,7 +1,7 @@
 vastouch chan_gates: chan with the sequencer as the kit's transistors, C_t = 2 pF (DR-16, run by hand)
 * As benches/chan.sp, but the sequencer is its gate netlist at transistor level
 * (build/vt_seq.spice) driving the level shifters directly, to compare codes with
-* the co-simulated chan (DR-16); about 30 minutes. pd is high for
+* the co-simulated chan (DR-16); about an hour on one core. pd is high for
 * 2 us; frame 2's code and valid are read after its strobe.
 .include $ROOT/spice/vastouch.spice
 .include $ROOT/benches/world.spice
@@ -10,7 +10,7 @@ vastouch chan_gates: chan with the sequencer as the kit's transistors, C_t = 2 p
 .param trim=8
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
-* clock: 1 MHz, 3 ns edges, 1 kOhm source, its rising edge drawn fine for the
+* clock: 1 MHz, 3 ns edges, 1 kOhm source, both edges drawn fine for the
 * transistor-level flops
 Xclk clk vt_clk_fine
 * power-down for the first 2 us

@@ -4,7 +4,8 @@ Vccd vccd 0 {vccd}
 Vbb  vddb 0 {vdd}
 Vcm  cmref 0 {cm}
 
-* bias line, as on the chip
+* bias line: 1 uA copied 1:1 by a 4/4 nMOS pair into the chip's own 2/4 pMOS
+* diode, so pb sits where the channel's does
 Iref  vddb nref 1u
 XMNR  nref nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB  pb nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,7 +19,8 @@ Vclkb clkb_s 0 PULSE({vdd} 0 0.3u 3n 3n 997n 10u)
 Rclk  clk_s  cmp_h  2k
 Rclkb clkb_s cmp_hb 2k
 
-* integrator, charged through vt_gm's drain switch, floating from 0.1 us
+* integrator, charged through a copy of vt_gm's 0.42/2 drain switch (the same
+* charge on opening), floating from 0.1 us
 Vamp  amp_s 0 PWL(0 {vdd} 0.1u {vdd} 0.103u 0)
 Ramp  amp_s amp_h 2k
 Vlev  lev 0 {cm}
@@ -30,7 +32,7 @@ cw_vint vint 0 20f
 * ladder fed at t3 by a current standing for M1r's drain
 * The comparator sits on t3 at every common mode: the other taps then lie below
 * V_int, as at the 4 pF boundary, and t3 stays below VDDA up to 1.2 V. t3 has
-* the largest Thevenin resistance (1.71 MOhm), so its kick recovers slowest.
+* the largest Thevenin resistance (1.69 MOhm), so its kick recovers slowest.
 * Up to the decision each tap acts as its own 1.75 pF alone, because the
 * ladder's time constants (0.5 us and more) are long against the decision.
 Ir    vdda t3 0.35u

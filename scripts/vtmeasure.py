@@ -89,6 +89,15 @@ def signal(w, name):
         raise MeasureError(f"signal {name} missing from the waveforms")
 
 
+def window_mean(w, name, start, end):
+    """Time average of a signal over [start, end], by the trapezoid rule."""
+    t = w["time"]
+    sel = (t >= start) & (t <= end)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"fewer than two time points in {start:.4g}..{end:.4g} s")
+    return float(trapezoid(signal(w, name)[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
 def value_at(w, name, t):
     tt = w["time"]
     if not tt[0] <= t <= tt[-1]:
@@ -258,13 +267,12 @@ def power(w, vdd, vccd, trim=8):
     t = w["time"]
     if f1 > t[-1]:
         raise MeasureError("the run does not hold a whole frame after wake")
-    sel = (t >= f0) & (t <= f1)
-    def avg(name):
-        return float(trapezoid(signal(w, name)[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     # a supply's current, as ngspice reports it, flows from its + node through
     # it: negative while it delivers. The bias source's 0 V meter (vbias) sits
     # with its + node on the source side, so its current is positive.
-    ia, ib, ic = -avg("i(vdda)"), avg("i(vbias)"), -avg("i(vccd)")
+    ia = -window_mean(w, "i(vdda)", f0, f1)
+    ib = window_mean(w, "i(vbias)", f0, f1)
+    ic = -window_mean(w, "i(vccd)", f0, f1)
     figs = {"vdda_uw": 1e6 * vdd * ia, "ibias_uw": 1e6 * vdd * ib,
             "vccd_uw": 1e6 * vccd * ic,
             "avg_uw": 1e6 * (vdd * (ia + ib) + vccd * ic),
@@ -293,13 +301,8 @@ def pdphase(w, vdd, trim=8, t0=2e-6):
         start = end - PD_SETTLED
         if end > t[-1]:
             raise MeasureError(f"the run ends before pd window {k}")
-        sel = (t >= start) & (t <= end)
-        if np.count_nonzero(sel) < 2:
-            raise MeasureError(f"pd window {k} has fewer than two time points")
-        span = t[sel][-1] - t[sel][0]
-        ia = -float(trapezoid(signal(w, "i(vdda)")[sel], t[sel])) / span
-        ib = float(trapezoid(signal(w, "i(vbias)")[sel], t[sel])) / span
-        idda = 1e6 * (ia + ib)
+        idda = 1e6 * (window_mean(w, "i(vbias)", start, end)
+                      - window_mean(w, "i(vdda)", start, end))
         per_state.append(idda)
         worst = max(worst, idda)
         for name, level in PD_DRIVES.items():
