@@ -5,6 +5,8 @@
 #   make test     the project's own tests (measurements, netlist writer, RTL bench)
 #   make signoff  signoff run on every configuration in signoff/ (what CI runs)
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
+#   make crossings   the five codes at the crossings outside the corners (about
+#                    20 minutes on 8 cores; the datasheet keeps the result)
 #   make layout-png  doc/plots/vt_int_layout.png from the drawn vt_int
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
@@ -23,7 +25,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff clean phases chan-gates pydeps layout layout-png
+.PHONY: all demo test signoff clean phases chan-gates crossings pydeps layout layout-png
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -73,6 +75,10 @@ demo: pydeps all
 # DR-16, by hand: chan at typical, 2 pF, with the sequencer as the kit's transistors
 chan-gates: all
 	$(SIGNOFF) sim signoff/vastouch.toml chan_gates --corner typical | tee build/chan_gates.txt
+
+# the crossings of process, passives, supply and temperature, by hand
+crossings: all
+	$(SIGNOFF) run signoff/crossings/vastouch_crossings.toml | tee build/crossings.txt
 
 test: pydeps all
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 vastouch azres: the transconductor's current at the end of auto-zero over its amplification current (DR-2)
 * vt_gm on a supply of its own, so I(Vgm) is M1's and M1r's current alone.
-* Longest trim (15, T = 133 clocks), so the shortest auto-zero (54 clocks); one
+* Longest trim (15, T = 143 clocks), so the shortest auto-zero (44 clocks); one
 * frame from power-down, C_t = 2 pF, phases from PWL at VCCD levels through 2 kOhm.
-* az ends after clock 190 - T = 57 (t = 62 us); amplification runs from 60 to 193 (t = 64-197 us).
+* az ends after clock 190 - T = 47 (t = 52 us); amplification runs from 50 to 193 (t = 54-197 us).
 .include $ROOT/benches/world.spice
 .include $ROOT/benches/phases_trim15.inc
 Vdda vdda 0 {vdd}
@@ -19,9 +19,9 @@ Xgm vdda_gm 0 v_f v_r dis_h az_hb vct_hb sin_h sin_hb amp_h rep_h pd_hb vint t3 
 Xint vint rsti_h 0 vt_int
 Xlad t0 t1 t2 t3 0 vt_ladder
 .tran 20n 200u 0 100n
-.meas tran i_az avg i(vgm) from=61.5u to=61.95u
+.meas tran i_az avg i(vgm) from=51.5u to=51.95u
 .meas tran i_amp avg i(vgm) from=150u to=160u
 .meas tran az_residual param='i_az/i_amp'
 .meas tran i_amp_na param='-1e9*i_amp'
-.meas tran va_az find v(xgm.va) at=61.95u
+.meas tran va_az find v(xgm.va) at=51.95u
 .end

@@ -1,5 +1,5 @@
 vastouch settle: the taps at the strobe against their final value, shortest trim (DR-13)
-* Trim 0 (T = 54 clocks): the ladder has the least time. One frame from
+* Trim 0 (T = 48 clocks): the ladder has the least time. One frame from
 * power-down; after clock 192 the phases hold (shr, sin, amp, rep), so M1r keeps
 * feeding the ladder with its V_cr still on V_R, and the taps reach their final
 * value 60 us later. The taps are read where the strobe would be (clock 194).

@@ -282,3 +282,88 @@ before, so most of the DR-12 figure was the sag; pd raised in clock 194 peaks
 V_c at 3.53 V against 3.64 V before; power of the analog path is unchanged
 (4.7586 against 4.7577 uW); sin still comes from a flop and rises and falls
 once a frame.
+
+Review of the size and trim-table change CH-2
+---------------------------------------------
+
+CH-2 answers FC-1 and FC-3. C_s falls from 40 to 18 pF, so the share step
+dV (0.8-1.1 V at 3.3 V) stands well above M1's auto-zero offset d; M1 and
+each replica unit become three 0.42/20 um pMOS in series, so the current
+stays where it was; C_c grows to 0.25 pF so k stays near 0.8; C_sr and C_ref
+become 27.2 and 12.8 pF. The trim table becomes 48..143 clocks in steps of
+6-8% (it was round(54 * 1.062^n), 54..133), because the corners' T_needed
+now spans 2.19:1, and the taps are placed again. It was reviewed before it
+was built by one reviewer who had no part in it, with the specification, the
+plan, the earlier findings and the project's circuits, and with scratch runs
+of the project's decks at every trim they needed (ratio-type decks at 16
+conditions, the trim picks on real frames, azres, settle, chan at typical,
+the RTL and gate-netlist benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - CH-2-F1
+     - the proposed table round(48 * 1.075^n) has uneven steps after
+       rounding (55 -> 60 is 9.1%), so the residual reaches 4.35%, not
+       3.75%. A part that needs T = 57.4 picks 55 (r 0.958) and at 2.7 V,
+       85 C, 3 pF keeps 0.73 mV against t2 (scratch, ff at T = 53). The
+       spacing at 3 pF against t2 is 9.3%; the drift to 2.7 V, 85 C takes
+       3.9-4.6% and the residual up to 4.35%, which leaves 1-4 mV
+     - high
+     - table integers picked so that no step exceeds 8.2% (48, 51, 55, 59,
+       63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143), so the residual
+       is at most 4.0%. The rest of the budget does not close with a 4-bit
+       trim and the ladder's +514 ppm/K: a part at the worst residual keeps
+       a few millivolts at 2.7 V, 85 C (doc/failures.md, three attempts)
+     - trimmed at the corners, make crossings; the worst-residual case is
+       the pending row fc_margin
+     - table fixed; the worst-residual margin stays open
+   * - CH-2-F2
+     - the taps placed for T = 84.5 left fast 1.97 steps from the short end
+       (the corners' geometric mean T_needed 81.5 against the table's 82.6)
+     - medium
+     - taps placed for T = 85.9, about 2.2 steps at each end; the crossings
+       with passives against the process (ss with res and cap low, ff with
+       both high) span 2.42:1 and keep about 1.4 steps, which the table
+       can't widen without a larger residual
+     - trimmed (trim_room_low_steps, trim_room_high_steps)
+     - fixed at the corners; the crossings' room is reported
+   * - CH-2-F3
+     - the table change broke the frame script's range check (the trim
+       search crashes at T = 142), trimmed's room in steps (ln 1.062),
+       azres's window (it read 1.0 inside amplification), ratio's reset and
+       auto-zero instants, the generated phase includes and four tests
+     - low
+     - all moved with the table; the room uses the table's mean step
+     - tests/test_vtmeasure.py, tests/rtl/tb_vt_seq.sv, azres (row
+       az_residual), ratio
+     - fixed (make test; sim, azres 0.028% at ff, 85 C)
+   * - CH-2-F4
+     - the proposal's figures scaled V_int from T = 87 with the auto-zero
+       held at 100 clocks; on real frames each trim step moves the taps
+       0.9-2.9% through d, and ff with res and cap high picks 13, not 14
+     - low
+     - picks, room and margins are taken from real frames (trimmed, chan)
+     - trimmed, make crossings
+     - fixed
+
+Cases the reviewer worked through without a fault: the lowest V_a and V_ar
+are 0.86 and 0.91 V; M1's drain stays far from saturation's edge; sin settles
+V_c to V_F within 0.4 mV; the shared levels match the share equations to
+0.1%; the highest V_int at 5 pF is 1.14 V at slow and 1.77 V at tt, -40 C,
+3.6 V; the auto-zero residual at T = 142 is 0.021% and 0.027% (ss and ff,
+85 C), though C_a (0.32 pF) is above the plan's C_int/40; the taps settle to
+0.106% at T = 48, fast; N * C_e' is 0.76-0.98% of C_sr + C_ref, which leaves
+about 8 fF for extraction at ff, -40 C, 3.6 V; the integrator's reset step is
+at most 2.5 mV; ratio_spread is 0.26% (30 seeds, typical); power rises by
+about 0.4 uW (hand); no feedback loop or self-biased node is added. Not
+checked by the reviewer: power, powerdown, powerup, pdphase and lshift, any
+extracted netlist, the comparator above 1.2 V of common mode (the taps now
+reach 1.44 V and V_int 1.77 V at 3.6 V).

@@ -63,26 +63,26 @@ module vt_seq (
   localparam logic [7:0] BACK   = 8'd196;  // first clock of the reset tail
   localparam logic [7:0] WAKE   = 8'd7;    // wake clocks 0..7
 
-  // T = round(54 * 1.062^trim)
+  // T: about 48 * 1.075^trim, no step above 8.2%
   logic [7:0] t_amp;
   always_comb begin
     case (trim)
-      4'd0:  t_amp = 8'd54;
-      4'd1:  t_amp = 8'd57;
-      4'd2:  t_amp = 8'd61;
-      4'd3:  t_amp = 8'd65;
-      4'd4:  t_amp = 8'd69;
-      4'd5:  t_amp = 8'd73;
-      4'd6:  t_amp = 8'd77;
-      4'd7:  t_amp = 8'd82;
-      4'd8:  t_amp = 8'd87;
-      4'd9:  t_amp = 8'd93;
-      4'd10: t_amp = 8'd99;
-      4'd11: t_amp = 8'd105;
-      4'd12: t_amp = 8'd111;
-      4'd13: t_amp = 8'd118;
-      4'd14: t_amp = 8'd125;
-      default: t_amp = 8'd133;
+      4'd0:  t_amp = 8'd48;
+      4'd1:  t_amp = 8'd51;
+      4'd2:  t_amp = 8'd55;
+      4'd3:  t_amp = 8'd59;
+      4'd4:  t_amp = 8'd63;
+      4'd5:  t_amp = 8'd68;
+      4'd6:  t_amp = 8'd73;
+      4'd7:  t_amp = 8'd79;
+      4'd8:  t_amp = 8'd85;
+      4'd9:  t_amp = 8'd91;
+      4'd10: t_amp = 8'd98;
+      4'd11: t_amp = 8'd106;
+      4'd12: t_amp = 8'd114;
+      4'd13: t_amp = 8'd123;
+      4'd14: t_amp = 8'd133;
+      default: t_amp = 8'd143;
     endcase
   end
 

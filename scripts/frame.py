@@ -24,16 +24,20 @@ FRAME = 200
 PHASES = ("dis", "rst", "pre", "vct", "az", "shr", "rsti", "amp", "rep", "sin", "cmp")
 
 
+# about 48 * 1.075^n, the integers picked so that no step exceeds 8.2%
+TRIM_TABLE = (48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143)
+
+
 def trim_table():
-    """Amplification clocks for trim 0..15: round(54 * 1.062^n)."""
-    return [int(54 * 1.062 ** n + 0.5) for n in range(16)]
+    """Amplification clocks for trim 0..15."""
+    return list(TRIM_TABLE)
 
 
 def phases_on(c, t):
     """Set of phases that are on during clock c (0..199) of a frame with T = t."""
     if not 0 <= c < FRAME:
         raise ValueError(f"clock {c} outside the frame")
-    if not 54 <= t <= 133:
+    if not trim_table()[0] <= t <= trim_table()[-1]:
         raise ValueError(f"T = {t} outside the trim table")
     if c <= 3:
         return {"dis", "rst", "pre", "vct", "rsti"}

@@ -5,7 +5,7 @@ whole channel at the corner with it.
 1. At the corner's process but 27 C and 3.3 V (1.8 V logic), a one-frame deck
    of the analog path alone (phases from scripts/frame.py, so the auto-zero
    length follows T) measures r(n) = V_int / V(t2) at C_t = 2.5 pF, the 2.5 pF
-   boundary, for trim n. r grows with T = round(54 * 1.062^n); a binary search
+   boundary, for trim n. r grows with T (48..143 clocks in steps of 6-8%); a binary search
    finds the smallest n with r >= 1, and of n and n - 1 the one with r nearer
    1 (in log) is the trim. T_needed = T_n / r(n).
 2. benches/chan.sp at the corner itself (its temperature and supplies) with
@@ -149,12 +149,12 @@ def chan_deck(header, netlist, trim):
 
 
 def trim_room(t_needed):
-    """Steps of the table (ratio 1.062) left between T_needed and its shortest
+    """Steps of the table (its mean ratio, 1.075) left between T_needed and its shortest
     and longest T; negative when T_needed lies outside the table."""
     if not t_needed > 0:
         raise TrimError(f"T_needed = {t_needed!r} clocks is not a time")
     table = frame.trim_table()
-    step = math.log(1.062)
+    step = math.log(table[-1] / table[0]) / (len(table) - 1)
     return math.log(t_needed / table[0]) / step, math.log(table[-1] / t_needed) / step
 
 

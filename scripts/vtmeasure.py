@@ -29,6 +29,9 @@ BOUNDARIES_PF = (0.5, 1.5, 2.5, 4.0)
 CLOCK = 1e-6
 STROBE_CLOCK = 194          # cmp is on during clock 194 of a frame
 READ_AFTER = 2.5e-6         # code is registered at the start of clock 196
+# the comparators decide within 100 ns of the strobe at slow (cmpoff); their
+# kick on V_int and the taps before that counts against the margin
+DECIDE_WITHIN = 100e-9
 
 
 class MeasureError(Exception):
@@ -192,7 +195,10 @@ def chan(w, ct_pf, vccd, trim, vdd):
     tb = st[1] - 5e-9                           # just before frame 2's strobe
     vint = value_at(w, "vint", tb)
     taps = [value_at(w, f"t{j}", tb) for j in range(4)]
-    f["margin_mv"] = margin_mv(vint, taps, want)
+    f["margin_pre_mv"] = margin_mv(vint, taps, want)
+    f["margin_mv"] = min(
+        margin_mv(value_at(w, "vint", tk), [value_at(w, f"t{j}", tk) for j in range(4)], want)
+        for tk in np.arange(tb, st[1] + DECIDE_WITHIN, 1e-9))
     f["vint_f2"] = vint
     # FC-4: each tap at the strobe against its value at the end of amplification
     t_amp_end = st[1] - CLOCK - 20e-9

@@ -19,6 +19,7 @@
 *   pd_hb          0: power-down, V_a and V_ar tied to VDDA so both are off
 *   out            M1's drain switch output, to vt_int
 *   lad            M1r's drain switch output, to the ladder top
+.param ccw=11.03
 .subckt vt_gm vdda vss v_f v_r dis_h az_hb vct_hb sin_h sin_hb amp_h rep_h pd_hb out lad
 
 *---- main path --------------------------------------------------------------
@@ -27,10 +28,12 @@
 * in T = 82 clocks. Long L keeps the gate area (12 um2) for Vth matching, keeps
 * the channel-length modulation between V_int and the ladder top small, and
 * keeps the current, and so d and the power, small.
-XM1 dm va vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM1A dm va m1b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1B m1b va m1c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1C m1c va vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * C_c: 8.5 x 8.5 um MIM, about 0.15 pF; k = C_c/(C_c + C_gate + C_par) near 0.8
 * with M1's 25 fF gate. Bottom plate (c1) on the driven V_c node.
-XCC va vc sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCC va vc sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
 * dis: nMOS 0.42/2; empties 0.2 pF from 2.3 V in far less than the 4 clocks.
 * L = 2, not 0.5: off, a 0.42/0.5 nMOS leaks 160 pA at ff, 85 C (V_DS 2.4 V),
 * which pulled V_a down 0.9 mV/us during amplification; 0.42/2 leaks 5 pA.
@@ -53,23 +56,39 @@ XMO dm amp_h out vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=
 XMP va pd_hb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *---- replica path: N = 8 unit cells of everything above -----------------------
-XM1R1 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R2 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R3 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R4 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R5 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R6 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R7 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XM1R8 dr var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XM1R1A dr var r1b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R1B r1b var r1c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R1C r1c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R2A dr var r2b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R2B r2b var r2c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R2C r2c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R3A dr var r3b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R3B r3b var r3c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R3C r3c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R4A dr var r4b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R4B r4b var r4c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R4C r4c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R5A dr var r5b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R5B r5b var r5c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R5C r5c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R6A dr var r6b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R6B r6b var r6c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R6C r6c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R7A dr var r7b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R7B r7b var r7c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R7C r7c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R8A dr var r8b vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R8B r8b var r8c vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM1R8C r8c var vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * C_c' = 8 C_c, eight units like C_c
-XCCR1 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR2 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR3 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR4 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR5 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR6 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR7 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCCR8 var vcr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCCR1 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR2 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR3 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR4 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR5 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR6 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR7 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+XCCR8 var vcr sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
 * switches: eight times the width of the main path's, so injected charge scales
 XMDR var dis_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=2 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMAR var az_hb dr vdda sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3

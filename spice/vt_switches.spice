@@ -35,12 +35,14 @@
 * rst, pre and shr are used inside this block only.
 
 * capacitor sizes: C = 2 fF/um2 * (w + 0.15)(l + 0.15) in the kit's model
-* C_s: four 10.0 pF units; C_sr: two 10.0 pF units; C_ref: two 2.2 pF squares.
-* C_sr and C_ref are twice the plan's because the replica is N = 8 units (its
-* V_cr node is twice as large); V_R keeps C_ref/(C_sr + C_ref) of the plan.
-.param cs_w = 70.56
-.param csr_w = 70.56
-.param cref_w = 33.02
+* C_s: four 4.5 pF units, 18 pF, so dV (0.8-1.1 V at 3.3 V) stands well above
+* M1's auto-zero offset d and the ratio to the taps barely moves with VDDA.
+* C_sr: two 13.6 pF units; C_ref: two 6.4 pF units. C_ref/(C_sr + C_ref) = 0.32
+* puts dV_r near the 2.5 pF boundary's dV; the 40 pF sum keeps the eight
+* replica units' load on V_R near 1% of it.
+.param cs_w = 47.28
+.param csr_w = 82.31
+.param cref_w = 56.42
 
 *------------------------------------------------------------------------------
 * Level shifter: VCCD-side inverter for the complement, cross-coupled pMOS on
@@ -151,13 +153,13 @@ XGVCT vdda vss vct_s pd_h vct_hb vct_h vt_sw_gate
 * electrode: 1/0.5 nMOS, about 2-4 kOhm at 2.7 V (hand estimate), small beside
 * the 20 kOhm line
 XMRE sense rst_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_ref: minimum nMOS (about 8 kOhm, 40 ns on 4.4 pF); least charge on opening
+* C_ref: minimum nMOS (about 8 kOhm, 0.1 us on 12.8 pF); least charge on opening
 XMRR v_r rst_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *---- precharge: C_s and C_sr to VDDA ----------------------------------------
-* C_s: 1/0.5 pMOS, about 10 kOhm: 0.4 us on 40 pF against >= 54 us of pre
+* C_s: 1/0.5 pMOS, about 10 kOhm: 0.2 us on 18 pF against >= 46 us of pre
 XMPF v_f pre_hb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_sr: minimum pMOS, about 25 kOhm: 0.5 us on 20 pF
+* C_sr: minimum pMOS, about 25 kOhm: 0.7 us on 27.2 pF
 XMPR v_rs pre_hb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *---- share: transmission gates, pass 0..VDDA --------------------------------
@@ -165,7 +167,7 @@ XMPR v_rs pre_hb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 * VSG = 2.2 V), the nMOS the low start of the electrode (1/0.5)
 XMSFP v_f shr_hb sense vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSFN v_f shr_h sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* v_rs to v_r: 12 pF and no line; minimum devices settle in tens of ns
+* v_rs to v_r: 40 pF and no line; minimum devices settle in about 0.2 us
 XMSRP v_rs shr_hb v_r vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSRN v_rs shr_h v_r vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -26,9 +26,9 @@ def test_expected_codes():
 
 
 def test_trim_table_and_frame():
-    assert frame.trim_table() == [54, 57, 61, 65, 69, 73, 77, 82, 87, 93, 99, 105,
-                                  111, 118, 125, 133]
-    t = 82
+    assert frame.trim_table() == [48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106,
+                                  114, 123, 133, 143]
+    t = 80
     assert "az" in frame.phases_on(190 - t, t)
     assert "az" not in frame.phases_on(191 - t, t)          # az open a clock before ...
     assert "amp" not in frame.phases_on(191 - t, t)
@@ -139,6 +139,26 @@ def test_chan_tap_drift():
     assert vm.chan(w, 2, VCCD, 7, VDD)["tap_drift_pct"] == pytest.approx(3.0, rel=1e-3)
 
 
+def test_chan_margin_counts_the_kick():
+    w = synth(code="1100")
+    t = w["time"]
+    st = vm.strobes(w, VCCD)[1]
+    # V_int kicked 7 mV down toward t1 for 30 ns inside the decision window
+    fine = np.sort(np.concatenate([t, st + np.arange(0, 100e-9, 5e-9)]))
+    for name in w:
+        if name != "time":
+            w[name] = np.interp(fine, t, w[name])
+    w["time"] = fine
+    w["vint"] = np.where((fine > st + 18e-9) & (fine < st + 52e-9), 0.443, 0.45)
+    f = vm.chan(w, 2, VCCD, 7, VDD)
+    assert f["margin_pre_mv"] == pytest.approx(60.0)
+    assert f["margin_mv"] == pytest.approx(53.0, abs=0.5)
+    # the same kick after the decision window leaves the margin alone
+    w2 = synth(code="1100")
+    w2["vint"] = np.where(w2["time"] > st + 0.5e-6, 0.443, 0.45)
+    assert vm.chan(w2, 2, VCCD, 7, VDD)["margin_mv"] == pytest.approx(60.0)
+
+
 def test_chan_drain_overlap():
     f = vm.chan(synth(overlap=True), 2, VCCD, 7, VDD)
     assert f["az_drain_gap_ns"] < 0
@@ -192,7 +212,7 @@ def test_power_frame_check_catches_a_skipped_count():
 def test_power_frame_check_phase_and_trim():
     w = power_run(trim=8)
     assert vm.power(w, VDD, VCCD, trim=8)["frame_errors"] == 0
-    assert vm.power(w, VDD, VCCD, trim=9)["frame_errors"] > 0    # T 93 against 87
+    assert vm.power(w, VDD, VCCD, trim=9)["frame_errors"] > 0    # T 91 against 85
     w = power_run()
     w["shr"] = w["shr"].copy()
     i = np.searchsorted(w["time"], 12e-6 + 50.2e-6)
@@ -246,8 +266,8 @@ def test_cli_fails_on_missing_input(tmp_path, capsys):
                     "--vccd", "1.8", "--vdd", "3.3"]) == 2
 
 
-@pytest.mark.parametrize("t_needed, want", [(80, 7), (79.5, 7), (79, 6), (40, 0),
-                                             (200, 15), (133, 15), (54, 0)])
+@pytest.mark.parametrize("t_needed, want", [(80, 7), (77.5, 7), (75.5, 6), (40, 0),
+                                             (200, 15), (143, 15), (48, 0)])
 def test_pick_trim(t_needed, want):
     table = frame.trim_table()
     assert trimmed.pick_trim(lambda n: table[n] / t_needed) == want
@@ -256,8 +276,8 @@ def test_pick_trim(t_needed, want):
 def test_pick_trim_both_orders():
     # the nearer of the two neighbours wins whichever side it lies on
     table = frame.trim_table()
-    below = math.sqrt(table[6] * table[7]) * 1.01      # nearer 82
-    above = math.sqrt(table[6] * table[7]) * 0.99      # nearer 77
+    below = math.sqrt(table[6] * table[7]) * 1.01      # nearer 79
+    above = math.sqrt(table[6] * table[7]) * 0.99      # nearer 73
     assert trimmed.pick_trim(lambda n: table[n] / below) == 7
     assert trimmed.pick_trim(lambda n: table[n] / above) == 6
 
@@ -277,11 +297,11 @@ def test_with_root_inlines_bench_includes():
 
 
 def test_trim_room_both_ends():
-    low, high = trimmed.trim_room(54.0)
+    low, high = trimmed.trim_room(48.0)
     assert low == pytest.approx(0.0, abs=1e-9) and high == pytest.approx(15.0, abs=0.1)
-    low, high = trimmed.trim_room(54.0 * 1.062 ** 2)
+    low, high = trimmed.trim_room(48.0 * (143 / 48) ** (2 / 15))
     assert low == pytest.approx(2.0) and high == pytest.approx(13.0, abs=0.1)
-    low, high = trimmed.trim_room(134.2)             # past the longest T: negative
+    low, high = trimmed.trim_room(150.0)             # past the longest T: negative
     assert high < 0 and low > 15
     low, high = trimmed.trim_room(40.0)              # below the shortest
     assert low < 0

@@ -3,7 +3,7 @@
 // For trims 0, 7 and 15 it runs the sequencer through wake and three frames
 // after each power-down, and checks after every rising clock edge:
 //   - every phase line against the frame table (written here once more, from
-//     the specification, with T = round(54 * 1.062^trim) computed in reals);
+//     the specification, with T from the trim table typed in here);
 //   - code and valid: 1111 and 0 from pd until frame 2's result, then q as it
 //     stood at the edge ending c = 195 (q carries the frame's value only in
 //     c = 195, so an early or late latch reads its complement);
@@ -82,7 +82,12 @@ module tb_vt_seq;
   localparam logic [NPH-1:0] PD_PH = (1 << RST) | (1 << VCT) | (1 << RSTI);
 
   function automatic int t_of(input int n);
-    return int'($floor(54.0 * (1.062 ** n) + 0.5));
+    case (n)
+      0: return 48;   1: return 51;   2: return 55;   3: return 59;
+      4: return 63;   5: return 68;   6: return 73;   7: return 79;
+      8: return 85;   9: return 91;  10: return 98;  11: return 106;
+      12: return 114; 13: return 123; 14: return 133; default: return 143;
+    endcase
   endfunction
 
   // q the bench offers in frame f: only during c = 195 (see above)

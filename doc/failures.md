@@ -171,6 +171,51 @@ in eight pieces of 0.375 ns: power 10.207 uW, 0 clocks in error, 15.4 min
 (sim, power, typical); in twelve of 0.25 ns: 10.203 uW, 0 in error, 21 min.
 The bench keeps eight, within its 20 minutes on one core.
 
+## 2026-12-22 the margin at 2.7 V, 85 C was a few millivolts (FC-1)
+seen: 5.2 mV of least margin at C_t = 1 pF (chan, tt, 2.7 V, 85 C, CI run of
+2026-12-22) against a comparator offset sigma of about 5 mV. Block runs of
+V_int over t2 at C_t = 2 pF (ratio, tt) moved -5.0% from 3.3 to 2.7 V, -5.7%
+from 27 to 85 C and -10.4% for both. cause: k*dV was 0.30-0.53 V against
+d = -0.14 to -0.16 V, so the overdrive (k*dV + d) of the main path and of the
+replica moved apart with VDDA and with d's drift, and the signal at 2.7 V,
+85 C was 0.41 of the typical one. The res_high_po ladder adds +514 ppm/K
+(about 3% from 27 to 85 C), which no size in the channel takes out.
+attempts (block runs, schematic, taps scaled to the new placement, V_int
+scaled linearly in T; scratch sweep over the corners and crossings):
+1. C_s 40 -> 18 pF, M1 three 0.42/20 um in series, C_c 0.15 -> 0.25 pF,
+   C_sr 27.2 pF and C_ref 12.8 pF. The ratio then moves -0.76% at 2.7 V,
+   -3.15% at 85 C and -3.9% for both. At the corners' own trims the least
+   margin of the corners and crossings is 13.4 mV (ff, 85 C, 2.7 V, C_t = 3 pF),
+   and the whole channel at tt, 2.7 V, 85 C gives 29.6 mV (chan, sim). Kept.
+2. C_s 25 pF with two 0.42/20 um in series: with a continuous trim the least
+   margin rose to 22.9 mV, but at ff, -40 C, 3.6 V the 5 pF code failed
+   (3.7 mV the wrong way at the corner's trim). Not kept.
+3. M1 units 0.48/20 um (14% more current for more signal at the weak end):
+   the ss, 85 C, 2.7 V case fell from 25.8 to 14.4 mV with a continuous trim,
+   because V_int compresses near the top at low VDDA. Not kept.
+4. C_ref/(C_sr + C_ref) of 0.24 and 0.40 to trade d's drift against the
+   resistor's: the ratio still moved -3.5% and -2.8% from 27 to 85 C. The
+   tempco is the ladder's, so the reference stays at 0.32.
+still open: the residual after trim (up to 4.0% with the new table) and the
+drift to 2.7 V, 85 C (3.9-4.6%) take most of the 9.3% between the 3 pF point
+and t2, so a part at the worst residual keeps 1-4 mV there (CH-2-F1). The
+ladder's tempco can't be cancelled with res_high_po alone, and a 4-bit table
+over the kit's 2.2:1 spread of R * C can't step finer than about 8%.
+
+## 2026-12-22 the corner trims sat at both ends of the table (FC-3)
+seen: slow needed 0.11 steps beyond the longest T and fast had 0.06 steps left
+(trimmed, CI run of 2026-12-22). cause: the kit's res and cap corners alone move
+T_needed 2.32 times (block runs: tt with res and cap high needs 2.32 times the T
+of tt with both low); the MOS corners move it by under 6%. With the sizes of
+the margin fix the slow/fast spread is 2.19, against the 2.46 span of
+54 * 1.062^n. fix: a table of 48..143 clocks (frame change CH-2), about
+48 * 1.075^n with the integers picked so that no step exceeds 8.2%; plain
+rounding of 48 * 1.075^n had a 9.1% step (55 -> 60) and a 4.35% residual
+(CH-2-F1). The taps were placed for T = 85.9 so that slow and fast sit about
+two steps from the ends. The shortest auto-zero is then 44 clocks; its
+residual current is 0.028% of the amplification current (azres, ff, 85 C),
+and the taps settle to 0.11% at trim 0 (settle, fast).
+
 ## Comparator, first cut (vt_cmp bench)
 - wrong at 3 mV (tt): a 2 uA tail and an early tail cut kicked 12 fC into the
   inputs, 3.6 mV differential on unequal loads. fix: 0.5 uA tail, cut gated by
