@@ -7,7 +7,7 @@
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
 #   make crossings   the five codes at the crossings outside the corners (about
 #                    20 minutes on 8 cores; the datasheet keeps the result)
-#   make layout-png  doc/plots/vt_int_layout.png from the drawn vt_int
+#   make layout-png  the plots of the drawn blocks (vt_int, vt_gm)
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -55,8 +55,8 @@ build/vt_clk_fine.spice: scripts/fineclock.py
 
 # drawn blocks: Magic runs in build/layout, where it may leave files of its own.
 # Magic exits 0 even when `gds write` fails, so the GDS is checked afterwards.
-LAYOUT_GDS = build/vt_int.gds
-layout: $(LAYOUT_GDS)
+LAYOUT_GDS = build/vt_int.gds build/vt_gm.gds
+layout: $(LAYOUT_GDS) build/lvs/vt_gm.spice
 build/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@ build/layout/$*.gds
@@ -64,9 +64,18 @@ build/%.gds: layout/%.tcl
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; echo "$*: Magic wrote no GDS" >&2; exit 1; }
 	mv build/layout/$*.gds $@
 
-layout-png: doc/plots/vt_int_layout.png
+# vt_gm's schematic keeps its estimated wire loads (cw_*) for the channel's
+# runs; LVS and the block's own configuration take it without them, because an
+# ideal capacitor can't be drawn
+build/lvs/vt_gm.spice: spice/vt_gm.spice
+	mkdir -p build/lvs
+	grep -v '^cw_' $< > $@
+
+layout-png: doc/plots/vt_int_layout.png doc/plots/vt_gm_layout.png
 doc/plots/vt_int_layout.png: build/vt_int.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-30.5,-37,-19,-28.5
+doc/plots/vt_gm_layout.png: build/vt_gm.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-21.5,-1,21.5,30 --width=640
 
 demo: pydeps all
 	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt
