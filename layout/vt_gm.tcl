@@ -26,7 +26,8 @@ load vt_gm_units
 # The devices are placed turned by 90 degrees (channel vertical, gate contact
 # on the right). Positions below are the centre of their diffusion contacts,
 # in um from the slice centre. amp and dis sit under the d and va trunks, and
-# the vc trunk is the bottom plate's own metal4 strip.
+# the vc trunk is the bottom plate's own metal4 strip. A smaller C_c moves
+# right, so that its strip stays clear of the stubs.
 set pitch [expr {max(14.0, $ccw + 3.0)}]
 set xstack {-5.78 -3.78 -1.78}
 set xp1 0.42
@@ -34,7 +35,8 @@ set xp2 2.82
 set xsinn 5.0
 set xd -1.78
 set xva -0.4
-set xvc [expr {$ccw / 2.0 + 0.67}]
+set xvc [expr {max(6.185, $ccw / 2.0 + 0.67)}]
+set xcap [expr {$xvc - $ccw / 2.0 - 0.67}]
 
 # pick the x of each metal2 stub from a gate or a switch output
 array set slot {amp -0.9 dis 0.5 pd 1.4 az 2.0 vct 3.8 sinp 4.4 v 5.0 sinn 5.9 out -1.78}
@@ -162,8 +164,8 @@ proc stack {xc k role} {
 
 # the MIM of one slice with its two metal4 trunks down to yplate and yvc
 proc mim {xc k yplate yvc} {
-    global cap ycap xva xvc
-    getcell $cap child 0 0 parent [internal $xc] [internal $ycap]
+    global cap ycap xcap xva xvc
+    getcell $cap child 0 0 parent [internal [expr {$xc + $xcap}]] [internal $ycap]
     identify xc$k
     trunk [expr {$xc + $xva}] $yplate $ycap
     trunk [expr {$xc + $xvc}] $yvc $ycap
