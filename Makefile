@@ -56,20 +56,13 @@ build/vt_clk_fine.spice: scripts/fineclock.py
 # drawn blocks: Magic runs in build/layout, where it may leave files of its own.
 # Magic exits 0 even when `gds write` fails, so the GDS is checked afterwards.
 LAYOUT_GDS = build/vt_int.gds build/vt_gm.gds
-layout: $(LAYOUT_GDS) build/lvs/vt_gm.spice
+layout: $(LAYOUT_GDS)
 build/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@ build/layout/$*.gds
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; echo "$*: Magic wrote no GDS" >&2; exit 1; }
 	mv build/layout/$*.gds $@
-
-# vt_gm's schematic keeps its estimated wire loads (cw_*) for the channel's
-# runs; LVS and the block's own configuration take it without them, because an
-# ideal capacitor can't be drawn
-build/lvs/vt_gm.spice: spice/vt_gm.spice
-	mkdir -p build/lvs
-	grep -v '^cw_' $< > $@
 
 layout-png: doc/plots/vt_int_layout.png doc/plots/vt_gm_layout.png
 doc/plots/vt_int_layout.png: build/vt_int.gds scripts/layout_png.py
@@ -87,7 +80,7 @@ chan-gates: all
 
 # the crossings of process, passives, supply and temperature, by hand
 crossings: all
-	$(SIGNOFF) run signoff/crossings/vastouch_crossings.toml | tee build/crossings.txt
+	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed | tee build/crossings.txt
 
 test: pydeps all
 	$(PYTHON) -m pytest -q tests

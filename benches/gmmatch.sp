@@ -1,5 +1,5 @@
 vt_gm gmmatch: replica drain current over M1's after one auto-zero and a common step
-* One frame of vt_gm alone at the typical trim (T = 87 clocks of 1 us): pd for
+* One frame of vt_gm alone with 87 clocks of amplification (1 us each): pd for
 * 2 us, dis from 4 us, az from 8 to 108 us, vct to 109 us, drain switches from
 * 109 us, sin from 110 us. The VDDA-level phase lines come through 2 kOhm with
 * 3 ns edges, and both drains are held at 0.8 V, so the replica should carry

@@ -103,6 +103,19 @@ extracted netlist the five codes at 2.7 V, 85 C miss at 1, 2 and 3 pF
 (doc/failures.md). The taps and the trim table are to be placed again from
 extracted runs once the margin at low VDDA and heat is rebuilt.
 
+## Stability and start-up
+
+The channel has no amplifier in feedback. Its only loops and self-biased
+nodes are these, each with the bench that shows it:
+
+| loop or node | what sets it | bench |
+|---|---|---|
+| M1 and M1r diode-connected through az | settles towards cut-off each frame from V_a = 0 (dis), one pole of C_a against M1's falling g_m | azres (current left at the end of the shortest auto-zero), ratio (V_a at the end of auto-zero equal in frames 1-3, DR-5) |
+| level shifters (cross-coupled pMOS) | driven from both sides by the VCCD inverter and input; the pd shifter's sizes make it come up in power-down when VCCD is absent | lshift (flip at the split-supply crossing), powerup (VDDA ramped with VCCD at 0) |
+| comparator latch and its SR latch | reset each strobe; pd sets the SR latch, so none waits metastable | pdphase, powerdown |
+| bias mirror | no self-bias: the 1 uA comes from outside, and pd parks both mirror gates | powerdown |
+| sequencer flops | asynchronous set or reset while pd is high, so the frame starts from a known state | tests/rtl (reset test), chan (frame 1 quiet) |
+
 ## What the design does not have yet
 
 The real-number model, the sequencer's bench around it and its flow, the rest
