@@ -7,14 +7,17 @@ schematic (transistors, estimated wire loads), typical corner unless said.
 
 ## Sizes that moved
 
-| item | plan | first cut | why |
+| item | plan | now | why |
 |---|---|---|---|
+| C_s | 40 pF | 18 pF | dV of 0.8-1.1 V (3.3 V) against M1's auto-zero offset d of about -0.2 V, so the ratio of V_int to the taps moves 3.9% from 27 C, 3.3 V to 85 C, 2.7 V instead of 10.4% (CH-2, FC-1) |
 | replica units N | 4 | 8 | with the tap capacitors at the ladder's high-R end its slowest time constant is the Elmore sum, about 0.23 T at N = 4: the taps were 0.6% short at the strobe at T = 82 and about 3.6% at T = 54. N = 8 halves the ladder's R (doc/failures.md) |
-| C_sr, C_ref | ~10 pF, ~2 pF | 20 pF, 4.4 pF | scaled with N, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 0.75% below the shared one (ratio, typical: dvr_v 0.5975 V, dvcr_v 0.5931 V; sim, ratio, typical, nominal) |
+| C_sr, C_ref | ~10 pF, ~2 pF | 27.2 pF, 12.8 pF | scaled with N and with the larger C_c, so N*C_e' stays near 1% of C_sr + C_ref (DR-3): the delivered step dV_r is 1.04% below the shared one with vt_gm extracted (ratio, typical: dvr_v 1.0603 V, dvcr_v 1.0493 V; sim) |
 | C_int | ~10 pF | 7 pF | V_int spans 0.20-1.0 V for C_t = 0..5 pF at the typical trim, inside the comparators' input range; with 10 pF it started at 0.14 V |
 | tap capacitors | C_int/4 | 1.75 pF = C_int/4 | kept at C_int/4 (DR-12) |
-| M1 | 0.42/25 um, stacked | 0.6/20 um, one device | L = 20 um lies inside the kit's bins; W = 0.6 gives 17-85 nA over C_t = 0..5 pF |
-| ladder | about 3 MOhm | 1.69 MOhm to the top tap | follows N = 8; taps 0.28, 0.43, 0.60, 0.88 V at the strobe, placed for T = 89.1 clocks, then scaled for the taps held by CH-1 |
+| M1 and each replica unit | 0.42/25 um, stacked | three 0.42/20 um in series | the kit's bins end at L = 20 um; with the larger step of C_s = 18 pF the 60 um channel keeps the current at 40-110 nA over C_t = 0..5 pF |
+| C_c | 0.1-0.2 pF | 0.25 pF | k near 0.8 with the stack's gate |
+| ladder | about 3 MOhm | 1.64 MOhm to the top tap | follows N = 8; taps 0.43, 0.55, 0.68, 0.87 V at typical, centred so the slow and fast trims keep two steps of room with vt_gm and vt_int extracted |
+| trim table | round(54 * 1.062^n), 54..133 | 48..143 clocks, steps of 6-8% | the kit's res and cap corners move T_needed 2.2:1 between slow and fast; the old span left no room (FC-3, CH-2) |
 | dis, C_int reset and both drain switches (nMOS) | minimum | L = 2 um | off-state leakage at ff, 85 C: 160 pA at L = 0.5, 5 pA at L = 2; the drain switches' leak had moved the auto-zero point of M1 39 mV away from M1r's |
 
 ## The electrode's world
@@ -93,15 +96,27 @@ the phase lines against the frame table on every clock.
 
 ## Layout
 
-vt_int is drawn (layout/vt_int.tcl, Magic with the kit's device generators)
-and judged by its own configuration, signoff/vt_int.toml: DRC and LVS clean,
-C_int 7.30 pF extracted against 7.00 pF on the schematic (typical). Of the
-0.30 pF, 299 fF lie inside the kit's bare MIM cell, where the extraction
-counts metal4 over metal3 across the plate; the wiring adds 7 fF. The
-channel's benches still simulate vt_int's schematic, because with the
-extracted netlist the five codes at 2.7 V, 85 C miss at 1, 2 and 3 pF
-(doc/failures.md). The taps and the trim table are to be placed again from
-extracted runs once the margin at low VDDA and heat is rebuilt.
+vt_int and vt_gm are drawn in Magic with the kit's device generators
+(layout/vt_int.tcl, layout/vt_gm.tcl). Each is judged by its own
+configuration (signoff/vt_int.toml, signoff/vt_gm.toml: DRC, LVS and one row
+on the extracted block), and the channel's benches simulate their extracted
+netlists through the layout key of signoff/vastouch.toml.
+
+vt_int: C_int is 7.30 pF extracted against 7.00 pF on the schematic
+(typical). Of the 0.30 pF, 299 fF lie inside the kit's bare MIM cell, where
+the extraction counts metal4 over metal3 across the plate; the wiring adds
+7 fF.
+
+vt_gm is eleven identical slices in a row, each with its C_c, its
+three-device stack and its seven switches. M1 is the middle slice, four
+replica units lie on either side, and the end slices hold a dummy stack and
+a dummy MIM. Every slice is drawn by the same procedure and only the track it
+taps differs. The main path's va, vc and dm pieces are one eighth of the
+replica's tracks, with vdda shields between the two groups. Extracted, va
+carries 37.2 fF of wiring against 36.9 fF for each replica unit's share of
+var, and the replica's current is 8.003-8.006 times M1's at the three
+corners (row gm_ratio, window 7.8-8.2). A slip that draws va across the whole
+block, which LVS can't see, moves the ratio to 8.8-8.9 (planted fault).
 
 ## Stability and start-up
 
