@@ -111,7 +111,7 @@ doc/plots/vt_int_layout.png from the GDS.
 | ibias | analog in | near 1 V | 1 uA into the pin from a VDDA-side source; tied to VDDA inside in power-down |
 | clk | in | VCCD | 1 MHz |
 | pd | in | VCCD | 1 = power-down; asynchronous; the macro also defaults to power-down while VCCD is absent |
-| trim[3:0] | in | VCCD | static; T = round(54 * 1.062^trim) clocks of amplification |
+| trim[3:0] | in | VCCD | static; T = 48..143 clocks of amplification (table in rtl/vt_seq.sv) |
 | code[3:0] | out | VCCD | code[j] = 1 while V_int is below tap j (C_t below 0.5, 1.5, 2.5, 4 pF); 1111 = no touch |
 | valid | out | VCCD | 0 from pd until frame 2's result, then 1 |
 

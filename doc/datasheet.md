@@ -22,7 +22,7 @@ written for the question.
 | clock | 1 MHz, 3 ns edges through 1 kOhm |
 | bias | 1 uA into ibias from a cascoded kit pMOS mirror on VDDA |
 | electrode | 20 kOhm / 5 pF line in ten sections, C_t at the far end, no pad |
-| trim | 8 (T = 87 clocks) at typical; picked per process at 27 C, 3.3 V |
+| trim | 8 (T = 85 clocks) at typical; picked per process at 27 C, 3.3 V |
 
 ## Pins
 
@@ -35,18 +35,18 @@ written for the question.
 | ibias | analog in | about 1 V at 1 uA | bias current in; tied to VDDA inside in power-down |
 | clk | digital in | VCCD | 1 MHz; 200 clocks a frame |
 | pd | digital in | VCCD | 1 = power-down, asynchronous; also the state while VCCD is absent |
-| trim[3:0] | digital in | VCCD | static; T = round(54 * 1.062^trim) = 54..133 clocks |
+| trim[3:0] | digital in | VCCD | static; T = 48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143 clocks |
 | code[3:0] | digital out | VCCD | code[j] = 1 while V_int < tap j; 1111 no touch, 0000 full touch |
 | valid | digital out | VCCD | 0 from pd until frame 2's result, then 1 |
 
 ## Function
 
 Each frame: auto-zero of M1 and its replica M1r (V_a to VDDA - |Vth| - d on
-C_c), precharge of C_s (40 pF) to VDDA with the electrode grounded, charge
+C_c), precharge of C_s (18 pF) to VDDA with the electrode grounded, charge
 share (V_F = C_s/(C_s + C_x) VDDA), amplification for T clocks (V_c steps from
 VDDA to V_F, M1's current charges C_int = 7 pF), then the four comparators
 strobe V_int against the ladder taps, which M1r (8 units, sampling the
-reference share of C_sr = 20 pF and C_ref = 4.4 pF) feeds. Code and valid are
+reference share of C_sr = 27.2 pF and C_ref = 12.8 pF) feeds. Code and valid are
 registered at the end of clock 195. The replica's input switch (sin) stays
 closed through the strobe, so the taps hold still while the comparators
 decide. After pd falls: two clocks of
