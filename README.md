@@ -22,6 +22,17 @@ V_th and mobility cancel between signal and reference.
 
 ## Results
 
+**Stale table:** the figures table below comes from the CI run of commit
+6db92e4. That run was made before the size and trim-table change CH-2 and
+before vt_gm was drawn, so it does not describe the design as it stands.
+Figures for the current design, from sim runs of 2026-12-22 with vt_gm and
+vt_int extracted and the comparators as schematics: typical codes right with
+least margin 46 mV (chan); slow and fast right after trim, least 39.7 and
+37.7 mV, trim room 2.17 and 2.43 steps (trimmed); tt at 2.7 V, 85 C least
+10.2 mV (chan); the six crossings right, least 10.2 mV (make crossings);
+power 9.89 uW (power); ratio_spread 0.230% (ratio, 30 seeds). No CI run of
+the current design exists yet.
+
 Figures are from the schematic (transistors with junction areas and
 estimated wire loads), ngspice 45, sky130A. "CI run" is `.ci/run` on a clean
 clone of 2026-12-22, whose `signoff run signoff/vastouch.toml` ran every bench
