@@ -81,8 +81,8 @@ alter ir dc = $irs
 * If one end never decides its way, the flip lies beyond it (2.5 sigma out),
 * and 7 more halvings search the next 25.6 mV on that side. Levels are set by
 * alter: alterparam needs a reset, which reads the kit's models again (0.4 s).
-* q is read 290 ns after the strobe, past the slowest decision near the flip
-* (115 ns at slow).
+* q is read 690 ns after the strobe, past the slowest decision near the flip
+* (about 450 ns at slow, 1.2 V).
 setplot const
 let lo = -0.0128
 let hi = 0.0128
@@ -99,9 +99,9 @@ while hi - lo > 0.00021
   if step = 7
     tran 50n 1.4u 0 50n
   else
-    tran 50n 0.6u 0 50n
+    tran 50n 1.0u 0 50n
   end
-  meas tran qv find v(q) at=0.59u > /dev/null
+  meas tran qv find v(q) at=0.99u > /dev/null
   meas tran vi find v(vint) at=0.29u > /dev/null
   meas tran vt find v(t3) at=0.29u > /dev/null
   let dd = vi - vt
