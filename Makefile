@@ -7,7 +7,7 @@
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
 #   make crossings   the five codes at the crossings outside the corners (about
 #                    20 minutes on 8 cores; the datasheet keeps the result)
-#   make layout-png  the plots of the drawn blocks (vt_int, vt_gm)
+#   make layout-png  the plots of the drawn blocks (vt_int, vt_gm, vt_cmp)
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -55,7 +55,7 @@ build/vt_clk_fine.spice: scripts/fineclock.py
 
 # drawn blocks: Magic runs in build/layout, where it may leave files of its own.
 # Magic exits 0 even when `gds write` fails, so the GDS is checked afterwards.
-LAYOUT_GDS = build/vt_int.gds build/vt_gm.gds
+LAYOUT_GDS = build/vt_int.gds build/vt_gm.gds build/vt_cmp.gds
 layout: $(LAYOUT_GDS)
 build/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -64,11 +64,13 @@ build/%.gds: layout/%.tcl
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; echo "$*: Magic wrote no GDS" >&2; exit 1; }
 	mv build/layout/$*.gds $@
 
-layout-png: doc/plots/vt_int_layout.png doc/plots/vt_gm_layout.png
+layout-png: doc/plots/vt_int_layout.png doc/plots/vt_gm_layout.png doc/plots/vt_cmp_layout.png
 doc/plots/vt_int_layout.png: build/vt_int.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-30.5,-37,-19,-28.5
 doc/plots/vt_gm_layout.png: build/vt_gm.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-21.5,-1,21.5,30 --width=640
+doc/plots/vt_cmp_layout.png: build/vt_cmp.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --width=480
 
 demo: pydeps all
 	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt

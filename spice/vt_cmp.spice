@@ -87,16 +87,4 @@ XMPD  qlb  pd_h  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad={0.29*0.
 XMOP  q    qlb   vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XMON  q    qlb   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
-* ---- undrawn wiring ----
-cw_gp   gp   vss 2f
-cw_gm   gm   vss 2f
-cw_tail tail vss 3f
-cw_xp   xp   vss 3f
-cw_xm   xm   vss 3f
-cw_op   op   vss 3f
-cw_om   om   vss 3f
-cw_ql   ql   vss 2f
-cw_qlb  qlb  vss 2f
-cw_q    q    vss 5f
-cw_nd   nd   vss 2f
 .ends vt_cmp
