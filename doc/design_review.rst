@@ -52,8 +52,8 @@ margin or the run budget, *low* is a reporting gap.
      - C_e, C_e' in the share equations; shr closed through amp; N*C_e'
        near 1% of C_sr + C_ref
      - ratio prints dv_v, dvc_v, dvr_v, dvcr_v
-     - run (sim, ratio, typical): electrode path -0.05%, replica -0.73%
-       delivered against shared
+     - run (sim, ratio, typical, vt_gm and vt_int extracted, sizes of CH-2):
+       the replica's delivered step 1.04% below its shared step (plan 1%)
    * - DR-4
      - the nearest tap flips between seeds at 2 pF, so sigma/mean reads 6-8%
      - medium
@@ -129,7 +129,7 @@ margin or the run budget, *low* is a reporting gap.
      - medium
      - N = 8 replica units (the plan's 4 was not enough)
      - settle (row tap_settle, fast, trim 0)
-     - missed (CI run): 0.42% against 0.2%; pending
+     - met (sim, settle, fast, T = 48, sizes of CH-2): 0.11%
    * - DR-14
      - decoded phase outputs glitch into the level shifters
      - high
@@ -174,11 +174,15 @@ margin or the run budget, *low* is a reporting gap.
      - ff, 2.7 V, 85 C, trim 0, 1 pF: 6.1 mV of margin against 6.0 mV sigma
        of comparator offset; about one part in ten reads 1111
      - high
-     - not fixed yet: margin of at least 6 sigma plus kick at every corner
-       and crossing is the corners work
-     - chan at the crossings, not run yet; cmpoff at ff, 2.7 V, 85 C,
-       0.1 V reads 4.5 mV sigma from 30 seeds (sim)
-     - open (hot_low_margin, fc_margin in signoff/pending)
+     - C_s 18 pF against C_x for a step that moves less with VDDA and d
+       (CH-2), and a comparator whose pair's gates are held by switches
+       through the decision, so a 24/5 um pair a side fits: offset sigma
+       1.64-1.87 mV at every corner and common mode (cmpoff rows, 30 seeds)
+     - trimmed (row code_margin, 13 mV = 6 sigma with 14% for the small
+       sample, every corner); ``make crossings`` (row
+       code_margin_crossings)
+     - met at the corners (sim, trimmed, typical: 45.7 mV least); the
+       crossings are listed in signoff/pending (fc_margin) until their run
    * - FC-2
      - the comparator bench sees no mismatch, no low common mode and no real
        source impedance, and chan reads the margin before the kick
@@ -189,17 +193,21 @@ margin or the run budget, *low* is a reporting gap.
        is not changed yet
      - cmpoff (stretch rows cmp_offset_sigma, cmp_offset_mean and five kick
        rows, 30 seeds at every corner)
-     - run (sim, cmpoff): offset sigma 4.4-4.6 mV over every corner and
-       common mode from 30 seeds, 5.15 mV from 300 seeds (typical, 0.1 V),
-       mean 0.2-1.6 mV; kick before the decision 0.7-2.4 mV more on the tap
-       than on V_int. Open: chan's margin after the kick (fc_chan_kick)
+     - run (signoff run of the cmpoff rows, second comparator): offset
+       sigma 1.64-1.87 mV at 0.1-1.2 V at every corner and 1.67-1.81 mV at
+       1.5-1.8 V (typical, fast), mean within 0.40 mV, kick before the
+       decision 0.05-0.17 mV, decision within 318 ns (row cmp_decide_ns).
+       chan's margin is the least over the strobe and 600 ns after it
    * - FC-3
      - the trim sits at both ends of its table, so layout parasitics cannot
        be trimmed out
      - medium
-     - not fixed yet: picks two steps inside the table on the extracted core
-     - trimmed prints the pick; room at each end not printed yet
-     - open (trim_range in signoff/pending)
+     - table of 48..143 clocks with steps of at most 8.2% (CH-2), taps
+       placed again for the extracted vt_gm and vt_int
+     - trimmed prints trim, trim_room_low_steps and trim_room_high_steps
+       at every corner
+     - run (sim, trimmed, second comparator, ladder placed for it): typical
+       8, slow 13 with 2.32 steps left, fast 3 with 2.37
    * - FC-4
      - the taps sag 1.2% from clock 193 and still fall while the comparators
        decide

@@ -29,9 +29,9 @@ BOUNDARIES_PF = (0.5, 1.5, 2.5, 4.0)
 CLOCK = 1e-6
 STROBE_CLOCK = 194          # cmp is on during clock 194 of a frame
 READ_AFTER = 2.5e-6         # code is registered at the start of clock 196
-# the comparators decide within 100 ns of the strobe at slow (cmpoff); their
-# kick on V_int and the taps before that counts against the margin
-DECIDE_WITHIN = 100e-9
+# the comparators decide within 600 ns of the strobe (cmpoff's cmp_decide_ns);
+# any kick on V_int and the taps before that counts against the margin
+DECIDE_WITHIN = 600e-9
 
 
 class MeasureError(Exception):

@@ -155,7 +155,7 @@ def test_chan_margin_counts_the_kick():
     assert f["margin_mv"] == pytest.approx(53.0, abs=0.5)
     # the same kick after the decision window leaves the margin alone
     w2 = synth(code="1100")
-    w2["vint"] = np.where(w2["time"] > st + 0.5e-6, 0.443, 0.45)
+    w2["vint"] = np.where(w2["time"] > st + 0.7e-6, 0.443, 0.45)
     assert vm.chan(w2, 2, VCCD, 7, VDD)["margin_mv"] == pytest.approx(60.0)
 
 

@@ -26,12 +26,13 @@ V_th and mobility cancel between signal and reference.
 6db92e4. That run was made before the size and trim-table change CH-2 and
 before vt_gm was drawn, so it does not describe the design as it stands.
 Figures for the current design, from sim runs of 2026-12-22 with vt_gm and
-vt_int extracted and the comparators as schematics: typical codes right with
-least margin 46 mV (chan); slow and fast right after trim, least 39.7 and
-37.7 mV, trim room 2.17 and 2.43 steps (trimmed); tt at 2.7 V, 85 C least
-10.2 mV (chan); the six crossings right, least 10.2 mV (make crossings);
-power 9.89 uW (power); ratio_spread 0.230% (ratio, 30 seeds). No CI run of
-the current design exists yet.
+vt_int extracted, the second comparator as a schematic and the ladder placed
+for it: the five codes right at typical (trim 8), slow (trim 13) and fast
+(trim 3), least margins 51.2, 38.2 and 39.6 mV, trim room 2.32 steps at slow
+and 2.37 at fast (trimmed); comparator offset sigma 1.64-1.87 mV (cmpoff, 30
+seeds). Before the second comparator: power 9.89 uW (power), ratio_spread
+0.230% (ratio, 30 seeds), the six crossings right with 10.2 mV least (make
+crossings). The CI run of this design replaces this table.
 
 Figures are from the schematic (transistors with junction areas and
 estimated wire loads), ngspice 45, sky130A. "CI run" is `.ci/run` on a clean
@@ -104,12 +105,12 @@ matplotlib, pytest, klayout) with pip first. `make demo` writes its plots
 under build/plots. `make` alone builds the sequencer's views (Yosys to
 sky130_fd_sc_hd, the transistor netlist, the co-simulation image), the
 generated PWL includes, the fine-edged clock of the transistor-level benches
-and the drawn blocks' GDS (Magic, the kit's device generators: vt_int so
-far); `make signoff` runs `signoff run` on every configuration; `.ci/run` is
+and the drawn blocks' GDS (Magic, the kit's device generators: vt_int,
+vt_gm, vt_cmp); `make signoff` runs `signoff run` on every configuration; `.ci/run` is
 CI (installs, builds, tests, signs off, prints signoff/pending and the wall
 time). `make chan-gates` runs the typical 2 pF channel with the sequencer as
 transistors (about an hour on one core), and `make layout-png` draws
-doc/plots/vt_int_layout.png from the GDS.
+the three layout plots in doc/plots from the GDS.
 
 ## Pins
 

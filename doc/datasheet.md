@@ -58,12 +58,13 @@ synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
 6db92e4. That run was made before the size and trim-table change CH-2 and
 before vt_gm was drawn, so it does not describe the design as it stands.
 Figures for the current design, from sim runs of 2026-12-22 with vt_gm and
-vt_int extracted and the comparators as schematics: typical codes right with
-least margin 46 mV (chan); slow and fast right after trim, least 39.7 and
-37.7 mV, trim room 2.17 and 2.43 steps (trimmed); tt at 2.7 V, 85 C least
-10.2 mV (chan); the six crossings right, least 10.2 mV (make crossings);
-power 9.89 uW (power); ratio_spread 0.230% (ratio, 30 seeds). No CI run of
-the current design exists yet.
+vt_int extracted, the second comparator as a schematic and the ladder placed
+for it: the five codes right at typical (trim 8), slow (trim 13) and fast
+(trim 3), least margins 51.2, 38.2 and 39.6 mV, trim room 2.32 steps at slow
+and 2.37 at fast (trimmed); comparator offset sigma 1.64-1.87 mV (cmpoff, 30
+seeds). Before the second comparator: power 9.89 uW (power), ratio_spread
+0.230% (ratio, 30 seeds), the six crossings right with 10.2 mV least (make
+crossings). The CI run of this design replaces this table.
 
 | figure | limit | value | run | source |
 |---|---|---|---|---|
@@ -113,13 +114,16 @@ an estimate, not a run.
 Comparator offset: the cmpoff bench drives one comparator as the channel does,
 from the floating C_int and from tap t3 behind the ladder, with the other
 three comparators on V_int and their own taps, and finds by binary search the
-V_int - tap at which q flips, read just before the strobe. The offset
-therefore already holds the kick taken before the decision, and a margin must
-not add it again. Its sigma, 5.15 mV from 300 seeds, is far below the least
-code margin at typical (59.5 mV) but not at 2.7 V, 85 C, where the least
-margin is 5.2 mV. The 30-seed rows read about 14% below the 300-seed figure at
-the project's seeds. The kick up to the decision raises the tap more than
-V_int, by 0.8 to 2.5 mV, which moves the mean offset positive.
+V_int - tap at which q flips, read just before the strobe. The comparator
+holds its pair's gates with two switches that open as the strobe starts, so
+the pair decides on the sampled inputs and its charge does not reach V_int or
+the tap. The offset sigma is 1.64-1.87 mV at every corner and at common modes
+of 0.1-1.2 V, and 1.67-1.81 mV at 1.5 and 1.8 V (typical and fast), from 30
+seeds; the mean stays within 0.40 mV, the kick before the decision is
+0.05-0.17 mV and every decision takes under 320 ns (cmpoff rows, run of
+2026-12-22, schematic). A 30-seed sigma read about 14% below a 300-seed one
+on the earlier comparator, so the code-margin row asks for 13 mV, six times
+1.87 mV with that allowance.
 
 Noise: not run. ngspice has no periodic noise analysis; a noise figure for
 this clocked circuit will be an estimate from .noise, and say so.
@@ -135,3 +139,5 @@ build/plots); the committed ones come from the chan runs of the CI run.
   and the phase lines (chan at typical, schematic).
 - doc/plots/vt_int_layout.png: the drawn integrator, whole and around its
   reset switch (`make layout-png`, scripts/layout_png.py).
+- doc/plots/vt_gm_layout.png and doc/plots/vt_cmp_layout.png: the drawn
+  transconductor and comparator (`make layout-png`).

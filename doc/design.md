@@ -73,7 +73,7 @@ large pad or ESD structure should count it into C_p.
 ## Bias
 
 1 uA into ibias feeds an nMOS diode (2/4 um); a 1:1 copy feeds a pMOS diode
-(2/4 um) whose gate line pb biases the four comparator tails (1/4 um, 0.5 uA
+(2/4 um) whose gate line pb biases the four comparator tails (2/4 um, 1 uA
 each, switched on only during the strobe). So the bias costs 1 uA from the
 outside source and 1 uA from VDDA all the time.
 
@@ -96,10 +96,10 @@ the phase lines against the frame table on every clock.
 
 ## Layout
 
-vt_int and vt_gm are drawn in Magic with the kit's device generators
-(layout/vt_int.tcl, layout/vt_gm.tcl). Each is judged by its own
-configuration (signoff/vt_int.toml, signoff/vt_gm.toml: DRC, LVS and one row
-on the extracted block), and the channel's benches simulate their extracted
+vt_int, vt_gm and vt_cmp are drawn in Magic with the kit's device generators
+(layout/vt_int.tcl, layout/vt_gm.tcl, layout/vt_cmp.tcl). Each is judged by
+its own configuration (signoff/vt_int.toml, signoff/vt_gm.toml,
+signoff/vt_cmp.toml: DRC, LVS and one row on the extracted block), and the channel's benches simulate their extracted
 netlists through the layout key of signoff/vastouch.toml.
 
 vt_int: C_int is 7.30 pF extracted against 7.00 pF on the schematic
@@ -117,6 +117,17 @@ carries 37.2 fF of wiring against 36.9 fF for each replica unit's share of
 var, and the replica's current is 8.003-8.006 times M1's at the three
 corners (row gm_ratio, window 7.8-8.2). A slip that draws va across the whole
 block, which LVS can't see, moves the ratio to 8.8-8.9 (planted fault).
+
+vt_cmp (44.84 x 53.22 um) is drawn in five rows: the hold switches, the
+input pair as D A B B A D in 12/5 um fingers with dummies, the mirrored
+latch pMOS around the tail, the nMOS latch and reset row, and the logic.
+The net pairs gp/gm, xp/xm and op/om swap track levels at the centre line,
+so each net sees the same neighbours as its partner, and every riser of an
+unpaired net (clk_b first of all) is drawn twice, mirrored. A clk_b riser
+between the pair's inner gates first gave -30.7 mV of offset. Extracted, the
+flip lies at +0.84 to +1.20 mV at the three corners against 0.00 to 0.15 mV
+on the schematic (row cmp_flip, window -1 to +2 mV); gp and gm carry 11.8
+and 11.6 fF of wiring.
 
 ## Stability and start-up
 

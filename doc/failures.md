@@ -267,6 +267,66 @@ comparator on t3 at tt, 3.3 V, 27 C unless stated.
   the pair from 16 seeds lies within the spread of a small sample. The
   30-seed rows read about 14% low at the project's seeds.
 
+## Comparator, second cut (cmpoff, FC-1)
+Runs are scratch copies of cmpoff with 30 seeds at typical, slow and fast and
+common modes of 0.1-1.2 V, then the cmpoff rows (2026-12-22).
+- a larger pair alone did not lower the offset: its channel and overlap charge
+  kicked V_int and the tap apart by more as the pair grew. fix: nMOS hold
+  switches open at the strobe, so the pair's gates float while it decides and
+  its charge stays on them. The pair then grew to 24/5 um a side.
+- with the gates floating the pair gains only about 8 before the latch
+  conducts, so the latch's own mismatch counted: latch pMOS at 2/2 um gave
+  1.3 mV of offset sigma, at 4/4 um 0.5 mV. Latch nMOS at 1/0.5 um latched
+  before the pMOS at ff, 85 C (1.6 mV). fix: 4/4 and 1/2 um.
+- hold switches at L = 0.5 um leaked off the floating gates at 85 C (0.5 mV of
+  sigma alone). fix: L = 2 um.
+- at slow (2.7 V, -40 C) no comparator flipped at a common mode of 1.5 V: the
+  tail runs out of headroom above about 1.3 V. The cm 1.5 and 1.8 V rows run
+  at typical and fast only, where V_int reaches that high.
+- result: offset sigma 1.64-1.87 mV at every corner and common mode from 0.1
+  to 1.0 V (30 seeds, against 4.4-4.6 mV before), mean within 0.21 mV, kick
+  before the decision 0.05-0.17 mV, decision within 277 ns.
+
+## Comparator layout (layout/vt_cmp.tcl)
+Runs are `signoff run signoff/vt_cmp.toml` (cmpflip, no mismatch).
+- extracted offset -30.7 mV: the clk_b riser ran 12 um between the pair's
+  inner (gm) gates, 1.31 fF of clk_b on gm against 0.51 fF on gp, and the
+  floating gates took the strobe edge. fix: clk_b rises outside the pair as a
+  mirrored twin, and so does every other unpaired riser.
+- then +20.6 mV: tracks on fixed levels gave each net of a pair other
+  neighbours (gp beside inp/inm, om beside clk_b, xp beside tail). fix: each
+  pair swaps levels at the centre line; +0.84 to +1.20 mV at the three corners.
+- met3.2 notches where the metal3 L was narrower than the via2 pads. fix:
+  metal3 rectangles that enclose the pads.
+- the bias track under both halves of op/om made it worse (+2.0 to +2.9 mV);
+  taken out again. still open: about 1 mV from the small leftovers (gp/gm to
+  clk_b 0.28 against 0.22 fF, the ABBA row not mirror-symmetric for gp).
+
+## 2026-12-22 the second comparator moved the typical trim to 9
+seen: typical picked trim 9 with t_needed_over_t 1.052 (trimmed, sim). cause:
+the four comparators' pairs and hold switches load V_int, which fell about 2%,
+while the taps rose 1.2%. fix: the ladder scaled down 3-5% so that each tap
+sits at V_int of its boundary at T = 85.9 (block runs at T = 85): typical
+trim 8 (1.012), slow 13 with 2.32 steps left, fast 3 with 2.37 (trimmed, sim).
+still open: at tt, 2.7 V, 85 C the least margin is 11.0 mV at 3 pF against
+the 13 mV of six sigma (crossings, sim, comparators extracted); the other
+crossings run keep 17.0-29.7 mV.
+
+## Transconductor layout (layout/vt_gm.tcl)
+Runs are Magic on the script's GDS and `signoff run signoff/vt_gm.toml`.
+- LVS found the generated devices' HVI regions overlapping and clipped. fix:
+  the devices are flattened and one HVI box covers them.
+- hvi.1 spacing at the guard ring and capm spacing between C_c units. fix:
+  the ring and the MIM row moved out by the rule's distance.
+- met3 minimum area at the short via stacks. fix: a larger met3 pad under each.
+- LVS failed while spice/vt_gm.spice still held its cw_* wiring capacitors.
+  fix: they were removed once the layout's extraction carried the wiring.
+- met2.2 spacing when C_c was 9.5 um wide beside the stubs. fix: C_c at
+  0.25 pF (11.03 um) moved right, its plate's strip clear of the stubs.
+- the first extracted ratio was 7.95: V_a's long track coupled to the replica
+  drains. fix: shields on vss beside the charge-carrying tracks, each unit's
+  nets drawn alike; 8.003-8.006 at the three corners.
+
 ## Sequencer, first cut (tests/rtl/tb_vt_seq.sv, Yosys)
 - 11,657 false X reports: Icarus 13 evaluates !$isunknown() wrongly inside
   automatic tasks. fix: test with (^{...}) !== 1'bx.
