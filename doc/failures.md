@@ -298,6 +298,10 @@ Runs are `signoff run signoff/vt_cmp.toml` (cmpflip, no mismatch).
   pair swaps levels at the centre line; +0.84 to +1.20 mV at the three corners.
 - met3.2 notches where the metal3 L was narrower than the via2 pads. fix:
   metal3 rectangles that enclose the pads.
+- decisions at slow, 1.2 V took up to 700 ns extracted against 277 ns on
+  the schematic (cmpoff rows, CI run of 2026-12-22): 27 of 450 runs missed
+  cmp_decide_ns (600 ns). cause: the drawn wiring (361 fF on the block) on
+  op/om, nd and en_b. fix: not yet; the row is listed as unmet.
 - the bias track under both halves of op/om made it worse (+2.0 to +2.9 mV);
   taken out again. still open: about 1 mV from the small leftovers (gp/gm to
   clk_b 0.28 against 0.22 fF, the ABBA row not mirror-symmetric for gp).
