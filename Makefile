@@ -57,7 +57,7 @@ build/vt_clk_fine.spice: scripts/fineclock.py
 # Magic exits 0 even when `gds write` fails, so the GDS is checked afterwards.
 LAYOUT_GDS = build/vt_int.gds build/vt_gm.gds build/vt_cmp.gds
 layout: $(LAYOUT_GDS)
-build/%.gds: layout/%.tcl
+build/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@ build/layout/$*.gds
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null

@@ -11,40 +11,11 @@ snap internal
 # pMOS in its own well at its right end. The block is mirror-symmetric about
 # x = 0 for every p/m pair of devices and nets.
 
-# coordinates in um on the 0.005 um grid
-proc um {v} {
-    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc internal {v} {
-    return [expr {int(round($v * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {x y side} {
-    set h [expr {$side / 2.0}]
-    box values [um [expr {$x - $h}]] [um [expr {$y - $h}]] [um [expr {$x + $h}]] [um [expr {$y + $h}]]
-}
-
-# via stack at x, y from metal `from` up to metal `to` (1..3)
-proc vias {x y from to} {
-    if {$from <= 1 && $to >= 2} {
-        square $x $y 0.26
-        sky130::via1_draw
-    }
-    if {$from <= 2 && $to >= 3} {
-        square $x $y 0.28
-        sky130::via2_draw
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # generate the devices, one cell per size
 foreach {key type w l} {
-    p12 pfet 12 5  p4 pfet 4 4  p2 pfet 2 4  p1 pfet 1 0.5  p042 pfet 0.42 0.5
+    p12 pfet 12 5  p4 pfet 4 4  p1 pfet 1 0.5  p042 pfet 0.42 0.5
     n1l2 nfet 1 2  n042l2 nfet 0.42 2  n1 nfet 1 0.5  n042 nfet 0.42 0.5
 } {
     set cell($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_g5v0d10v5 w $w l $l guard 0 botc 0]
@@ -174,7 +145,7 @@ dev xmrp2 p042 -12.0 r3 qlb r1 ql
 dev xmrp1 p042 -10.4 r3 r1 vdda op
 dev xmsc p1 -8.6 r3 tsw tsrc clk_b
 dev xmlp p4 -5.2 r3 xp op om
-dev xmt p2 0.0 r3 vdda tsrc bias
+dev xmt p4 0.0 r3 vdda tsrc bias
 dev xmlm p4 5.2 r3 om xm op
 dev xmsd p1 8.6 r3 tsw tail en_b
 dev xmsp1 p042 10.4 r3 vdda s1 om

@@ -15,17 +15,20 @@ XMHP  gp   clk_b inp  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad={0.29*0.42
 XMHM  gm   clk_b inm  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad={0.29*0.42} as={0.29*0.42} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * ---- tail ----
-* copy of the w=2 l=4 bias diode: 1 uA, only while strobing
-XMT   tsrc bias  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad={0.29*2} as={0.29*2} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* strobe switch: small, drop negligible at 1 uA, little charge into clk_b
+* twice the w=2 l=4 bias diode: 2 uA, only while strobing. At 1 uA the tail ran
+* out of headroom at slow, 1.2 V and the extracted latch took 700 ns; 2 uA
+* costs 1.5 -> 2.0 mV of offset sigma at 0.1 V (pair nearer moderate inversion)
+XMT   tsrc bias  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad={0.29*4} as={0.29*4} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* strobe switch: small, drop negligible at 2 uA (w=2 read the same), little
+* charge into clk_b
 XMSC  tsw  clk_b tsrc vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
 * decision-cut switch (en_b from the NAND below), same size as the strobe switch
 XMSD  tail en_b  tsw  vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad={0.29*1} as={0.29*1} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ---- input pair ----
 * 120 um2 a side, drawn as two fingers of 12/5 in ABBA: 12 mV*um / sqrt(120)
-* gives 1.55 mV of pair sigma. W/L near 5 keeps the pair in weak inversion and
-* its tail low enough for 1.2 V inputs at 2.7 V, -40 C.
+* gives 1.55 mV of pair sigma. W/L near 5 keeps the pair near weak inversion
+* and its source low enough for 1.2 V inputs at 2.7 V, -40 C.
 XMIP  xp   gp    tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=5 ad={0.29*24} as={0.29*24} pd={4*(12+0.29)} ps={4*(12+0.29)}
 XMIM  xm   gm    tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=5 ad={0.29*24} as={0.29*24} pd={4*(12+0.29)} ps={4*(12+0.29)}
 

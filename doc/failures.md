@@ -300,8 +300,20 @@ Runs are `signoff run signoff/vt_cmp.toml` (cmpflip, no mismatch).
   metal3 rectangles that enclose the pads.
 - decisions at slow, 1.2 V took up to 700 ns extracted against 277 ns on
   the schematic (cmpoff rows, CI run of 2026-12-22): 27 of 450 runs missed
-  cmp_decide_ns (600 ns). cause: the drawn wiring (361 fF on the block) on
-  op/om, nd and en_b. fix: not yet; the row is listed as unmet.
+  cmp_decide_ns (600 ns). cause (waveforms of one seed, extracted and
+  schematic, 0.5 mV over its flip): the floating gates rise 0.3 V with the
+  tail, which climbs to 2.65 V of the 2.7 V supply, so the 1 uA tail runs in
+  triode; the pair drains then charge slowly to the latch pMOS threshold, and
+  the drawn op-om (5.1 fF) and xp-xm (3.4 fF) coupling slows the
+  regeneration. attempts (30 seeds, slow, cm 0.1 and 1.2 V): 1. strobe and
+  cut switches w = 2 um: no change (242-289 ns against 240-293 ns, schematic).
+  2. tail 4/2 um (about 4 uA): 188-233 ns schematic, but offset sigma 2.14 mV
+  at 0.1 V. 3. tail 4/4 um (2 uA), drawn in the tail's place: 469-538 ns
+  extracted at slow, 1.2 V; 113-538 ns over all 450 runs. Kept. It costs
+  offset at low common mode, where the pair nears moderate inversion: 1.5 ->
+  2.0 mV sigma extracted at 0.1 V (1.5-2.05 mV over all, schematic and
+  extracted), so code_margin asks for 14 mV instead of 13. The tail runs only
+  for the strobe, so the average power does not move.
 - the bias track under both halves of op/om made it worse (+2.0 to +2.9 mV);
   taken out again. still open: about 1 mV from the small leftovers (gp/gm to
   clk_b 0.28 against 0.22 fF, the ABBA row not mirror-symmetric for gp).
@@ -315,6 +327,27 @@ trim 8 (1.012), slow 13 with 2.32 steps left, fast 3 with 2.37 (trimmed, sim).
 still open: at tt, 2.7 V, 85 C the least margin is 11.0 mV at 3 pF against
 the 13 mV of six sigma (crossings, sim, comparators extracted); the other
 crossings run keep 17.0-29.7 mV.
+
+## 2026-12-22 the 2.7 V, 85 C crossing keeps 11.0 mV at 3 pF (FC-1)
+seen: with the 2 uA comparator tail the six crossings all read the right
+codes, least margins hot_low_tt 11.0 mV (3 pF, V_int 11.2 mV over t2),
+cold_split_ff 17.0 (2 pF, 17.0 mV under t2), hot_low_ff 20.9,
+ss_passives_low 22.4, hot_low_ss 29.6, ff_passives_high 38.1 mV (crossings,
+sim, vt_gm, vt_int and vt_cmp extracted), against the 14 mV of six sigma.
+cause: the two worst sit on opposite sides of t2. A common scale s of the
+taps moves them as 11.2 + 377 s and 17.0 - 888 s (mV, s a fraction), so both
+reach at most 12.9 mV (s = 0.46%); 14 mV at both needs 5.3% of ratio window
+where the drift from ff, -40 C, 3.6 V to tt, 85 C, 2.7 V leaves 4.9%. Most
+of the drift is the ladder's +514 ppm/K (6.4% from -40 to 85 C).
+attempt: part of each segment in res_xhigh_po, whose model card gives
+tc1 = -2.5e-3/K. A scratch run of 100 um of it (w = 0.69, tt) read 315.45,
+315.45 and 315.44 kOhm at -40, 27 and 85 C: ngspice does not apply the
+card's tempco to that behavioural resistor, so a mixed ladder would cancel
+the drift only in silicon, not in any run that judges it. Not kept.
+still open: listed in signoff/pending (fc_margin). Ratios that do not
+depend on temperature (taps from I_r integrated on capacitors, as V_int is)
+would take the drift out; that is a change of the plan and waits for its
+review.
 
 ## Transconductor layout (layout/vt_gm.tcl)
 Runs are Magic on the script's GDS and `signoff run signoff/vt_gm.toml`.
