@@ -8,11 +8,13 @@ finding is listed here with its failing case, its severity, the fix or the
 reason for none, and the bench, row or test that covers it. A row is a row
 of ``signoff/vastouch.toml`` (the project's own rows and the specification's).
 Every figure is from the schematic (transistors with estimated wire loads)
-unless it says extracted, and names its run. "CI run" is ``.ci/run`` on a
-clean clone of 2026-12-22 (``signoff run signoff/vastouch.toml`` with every
-bench at every corner), "full run" the same command on the first cut, "sim"
-one ``signoff sim`` of a bench, and "scratch" a deck written for the
-question. Nothing here comes from the model yet.
+unless it says extracted, and names its run. "Sign-off run" is ``signoff
+run signoff/vastouch.toml`` on commit 7e09694 (every bench at every corner,
+vt_gm, vt_int and vt_cmp extracted), "CI run" the same command inside
+``.ci/run`` on a clean clone of an earlier commit of 2026-12-22, "full run"
+the same command on the first cut, "crossings" ``make crossings`` on the
+design of 7e09694, "sim" one ``signoff sim`` of a bench, and "scratch" a
+deck written for the question. Nothing here comes from the model yet.
 
 Severity: *high* breaks a binding row or the part's safety, *medium* costs
 margin or the run budget, *low* is a reporting gap.
@@ -34,17 +36,17 @@ margin or the run budget, *low* is a reporting gap.
      - table round(54 * 1.062^n) = 54..133 clocks, C_s 40 pF
      - trimmed prints trim and t_needed_over_t at every corner (rows
        codes_corners, wake_second_frame)
-     - run (CI run): typical 8 (1.032), slow 15 (1.539), fast 0 (0.623),
-       the five codes right at all three. Open: the picks lie at the
-       table's ends, slow 0.11 steps beyond it (trim_range in
-       signoff/pending)
+     - met (sign-off run, extracted): typical 8 (1.016), slow 13 (1.427)
+       with 2.27 steps left, fast 3 (0.675) with 2.44, the five codes right
+       at all three (table and taps of FC-3)
    * - DR-2
      - the auto-zero residual d left out of the decision; C_t = 0 reads 1110
      - high
      - taps placed from block runs of k, d, C_e; az takes every clock that
        amp leaves
      - azres (row az_residual at slow and fast, 85 C, the shortest az)
-     - met (CI run): 0.032% slow, 0.019% fast
+     - met (sign-off run, extracted): -0.36% slow (the current has turned),
+       +0.044% fast
    * - DR-3
      - the V_c node's charge missing from the share equations; typical codes
        read 1100, 1000, 0000, 0000, 0000
@@ -60,7 +62,7 @@ margin or the run budget, *low* is a reporting gap.
      - vint_over_tap = V_int / T2 for every seed
      - ratio (row ratio_spread); tests/test_vtmeasure.py tests the margin's
        sign both ways
-     - run (CI run): 0.153% over 30 seeds
+     - run (sign-off run, extracted): 0.230% over 30 seeds
    * - DR-5
      - V_c floating during dis lifts V_a above cut-off after wake
      - high
@@ -93,7 +95,8 @@ margin or the run budget, *low* is a reporting gap.
        pd_each_phase_switches): the analog blocks with pd raised in each of
        the frame's 11 phase states and the phase lines frozen;
        tests/rtl/tb_vt_seq.sv raises pd in every phase on the logic
-     - met (CI run): powerup 0.007 uA at fast; pdphase 0.015 uA at fast,
+     - met (sign-off run, extracted): powerup 0.007 uA at fast; pdphase
+       0.057 uA at fast,
        every switch drive at its power-down level at every corner. The
        logic's own reset is run in the RTL bench, not on transistors
    * - DR-9
@@ -115,7 +118,7 @@ margin or the run budget, *low* is a reporting gap.
      - pin tied to VDDA in pd; the bench's source a cascoded kit pMOS mirror
      - powerdown (rows powerdown_current, bias_parked); planted fault
        bias_switch_on_in_pd
-     - met (CI run): 0.011 uA at fast; the fault is caught
+     - met (sign-off run, extracted): 0.012 uA at fast; the fault is caught
    * - DR-12
      - kickback of 6 fC per input gives 6.4 mV on a 1 pF tap
      - medium
@@ -129,20 +132,20 @@ margin or the run budget, *low* is a reporting gap.
      - medium
      - N = 8 replica units (the plan's 4 was not enough)
      - settle (row tap_settle, fast, trim 0)
-     - met (sim, settle, fast, T = 48, sizes of CH-2): 0.11%
+     - met (sign-off run, extracted): 0.020%
    * - DR-14
      - decoded phase outputs glitch into the level shifters
      - high
      - every phase output straight from a flop
      - chan (row phase_edges); power (row power_frame_table) checks every
        clock of the transistor-level logic
-     - met (CI run): 0 extra edges; 0 clocks in error of 210 in power
+     - met (sign-off run): 0 extra edges; 0 clocks in error of 210 in power
    * - DR-15
      - tying ibias to VDDA shorts through the mirror's own diode
      - high
      - series switch opens between pin and diode in pd
      - powerdown prints idda_ua and ibias_gap_mv
-     - met (CI run): 0.011 uA at fast
+     - met (sign-off run, extracted): 0.012 uA at fast
    * - DR-16
      - the logic as transistors makes each whole-channel run 10-20 min
      - medium
@@ -160,16 +163,17 @@ margin or the run budget, *low* is a reporting gap.
      - high
      - az ends after clock 190-T, the drains close at 192-T
      - chan (row az_drain_gap)
-     - met (CI run): 997 ns
+     - met (sign-off run, extracted): 998 ns
    * - R2-2
      - the auto-zero ends in weak inversion, so the decision ratio moves
        with VDDA and heat (0.50 at 3.3 V, 27 C against 0.41 at 2.7 V, 85 C)
      - high
-     - not fixed yet: the step k*dV against d, or an auto-zero end that
-       holds d, is the corners work
-     - chan at 2.7 V, 85 C (row codes_hot_low)
-     - met but thin (CI run): 5.2 mV least margin at 1 pF; open
-       (hot_low_margin)
+     - C_s 18 pF and M1 three 0.42/20 um in series, so that k*dV moves less
+       with VDDA against d (CH-2, doc/failures.md); the rest of the drift is
+       the ladder's +514 ppm/K, which no size takes out (FC-1)
+     - chan at 2.7 V, 85 C (row codes_hot_low); ``make crossings``
+     - met (sign-off run, extracted): least margin 11.1 mV (3 pF) against
+       5.2 mV before; below the 14 mV of FC-1 (fc_margin in signoff/pending)
    * - FC-1
      - ff, 2.7 V, 85 C, trim 0, 1 pF: 6.1 mV of margin against 6.0 mV sigma
        of comparator offset; about one part in ten reads 1111
@@ -177,12 +181,14 @@ margin or the run budget, *low* is a reporting gap.
      - C_s 18 pF against C_x for a step that moves less with VDDA and d
        (CH-2), and a comparator whose pair's gates are held by switches
        through the decision, so a 24/5 um pair a side fits: offset sigma
-       1.64-1.87 mV at every corner and common mode (cmpoff rows, 30 seeds)
-     - trimmed (row code_margin, 13 mV = 6 sigma with 14% for the small
+       1.50-2.05 mV at every corner and common mode (cmpoff rows, 30 seeds,
+       schematic and extracted)
+     - trimmed (row code_margin, 14 mV = 6 sigma with 14% for the small
        sample, every corner); ``make crossings`` (row
        code_margin_crossings)
-     - met at the corners (sim, trimmed, typical: 45.7 mV least); the
-       crossings are listed in signoff/pending (fc_margin) until their run
+     - met at the corners (sign-off run, extracted: 40.6 mV least, slow,
+       2 pF). Crossings: every code right, but tt, 2.7 V, 85 C keeps
+       11.0 mV at 3 pF (crossings); open, fc_margin in signoff/pending
    * - FC-2
      - the comparator bench sees no mismatch, no low common mode and no real
        source impedance, and chan reads the margin before the kick
@@ -193,10 +199,10 @@ margin or the run budget, *low* is a reporting gap.
        is not changed yet
      - cmpoff (stretch rows cmp_offset_sigma, cmp_offset_mean and five kick
        rows, 30 seeds at every corner)
-     - run (signoff run of the cmpoff rows, second comparator): offset
-       sigma 1.64-1.87 mV at 0.1-1.2 V at every corner and 1.67-1.81 mV at
-       1.5-1.8 V (typical, fast), mean within 0.40 mV, kick before the
-       decision 0.05-0.17 mV, decision within 318 ns (row cmp_decide_ns).
+     - run (sign-off run, extracted, 2 uA tail): offset sigma 1.50-2.00 mV
+       at 0.1-1.2 V at every corner and 1.53-1.67 mV at 1.5-1.8 V (typical,
+       fast), mean within 0.67 mV, differential kick before the decision
+       within 0.07 mV, decision within 538 ns (row cmp_decide_ns met).
        chan's margin is the least over the strobe and 600 ns after it
    * - FC-3
      - the trim sits at both ends of its table, so layout parasitics cannot
@@ -206,8 +212,8 @@ margin or the run budget, *low* is a reporting gap.
        placed again for the extracted vt_gm and vt_int
      - trimmed prints trim, trim_room_low_steps and trim_room_high_steps
        at every corner
-     - run (sim, trimmed, second comparator, ladder placed for it): typical
-       8, slow 13 with 2.32 steps left, fast 3 with 2.37
+     - met (sign-off run, extracted): typical 8, slow 13 with 2.27 steps
+       left, fast 3 with 2.44
    * - FC-4
      - the taps sag 1.2% from clock 193 and still fall while the comparators
        decide
@@ -215,8 +221,9 @@ margin or the run budget, *low* is a reporting gap.
      - sin held through clocks 193 and 194 (frame change CH-1, reviewed
        below), ladder re-placed for the held taps
      - chan prints tap_drift_pct (row tap_hold, typical, 2 pF)
-     - fixed (CI run, chan, typical): 0.0059% from the end of amplification
-       to the strobe, against 1.18% before (ratio deck, 30 seeds)
+     - fixed (sign-off run, chan, typical, extracted): 0.003% from the end of
+       amplification to the strobe, against 1.18% before (ratio deck, 30
+       seeds)
    * - FC-5
      - the transistor-level sequencer is under-resolved by the time step:
        the count jumps 101 -> 96 at 113.5 us and the power bench gives no
@@ -227,8 +234,8 @@ margin or the run budget, *low* is a reporting gap.
        phase lines on every clock (doc/failures.md)
      - power (rows power, power_frame_table); tests/test_vtmeasure.py plants a
        skipped count and a stray phase; tests/test_fineclock.py
-     - fixed (CI run, power): 0 clocks in error of 210, 10.2 uW; 15.4
-       minutes on one core (sim). Under gear, with or without the fine edge,
+     - fixed (sign-off run, power, extracted core): 0 clocks in error of
+       210, 9.94 uW; 15.4 minutes on one core (sim, earlier design). Under gear, with or without the fine edge,
        the counter still failed (scratch runs, doc/failures.md)
 
 Review of the frame change CH-1

@@ -5,7 +5,7 @@
                              OUT/codes_typical.png (V_int of frame 2 and the four
                              taps against C_t, with the codes) and
                              OUT/frame_typical.png (one run's frame 2 in time)
-Each plot names its run in its title: chan at the typical corner, vt_gm and vt_int extracted.
+Each plot names its run in its title: chan at the typical corner, vt_gm, vt_int and vt_cmp extracted.
 """
 import glob
 import os
@@ -52,7 +52,7 @@ def demo(folder, outdir, vccd=1.8):
         ax.annotate(c, (ct, v), textcoords="offset points", xytext=(4, -12), fontsize=8)
     ax.set_xlabel("C_t [pF]")
     ax.set_ylabel("V [V]")
-    ax.set_title("codes at typical (chan, trim 8, vt_gm and vt_int extracted)", fontsize=9)
+    ax.set_title("codes at typical (chan, trim 8, vt_gm, vt_int and vt_cmp extracted)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -72,7 +72,7 @@ def demo(folder, outdir, vccd=1.8):
         ax[0].plot(t, w[f"t{j}"][sel], "--", lw=1, label=f"tap {j}")
     ax[0].set_ylabel("V [V]")
     ax[0].legend(fontsize=7, ncol=3)
-    ax[0].set_title(f"frame 2 at C_t = {ct:g} pF (chan, typical, vt_gm and vt_int extracted)", fontsize=9)
+    ax[0].set_title(f"frame 2 at C_t = {ct:g} pF (chan, typical, vt_gm, vt_int and vt_cmp extracted)", fontsize=9)
     for k, ph in enumerate(("az", "shr", "sin", "amp", "rep", "cmp")):
         ax[1].plot(t, w[ph][sel] / vccd * 0.8 + k, lw=1)
         ax[1].text(-8, k + 0.2, ph, fontsize=7, ha="right")

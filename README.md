@@ -22,58 +22,58 @@ V_th and mobility cancel between signal and reference.
 
 ## Results
 
-**Stale table:** the figures table below comes from the CI run of commit
-6db92e4. That run was made before the size and trim-table change CH-2 and
-before vt_gm was drawn, so it does not describe the design as it stands.
-Figures for the current design, from sim runs of 2026-12-22 with vt_gm and
-vt_int extracted, the second comparator as a schematic and the ladder placed
-for it: the five codes right at typical (trim 8), slow (trim 13) and fast
-(trim 3), least margins 51.2, 38.2 and 39.6 mV, trim room 2.32 steps at slow
-and 2.37 at fast (trimmed); comparator offset sigma 1.64-1.87 mV (cmpoff, 30
-seeds). Before the second comparator: power 9.89 uW (power), ratio_spread
-0.230% (ratio, 30 seeds), the six crossings right with 10.2 mV least (make
-crossings). The CI run of this design replaces this table.
+"Sign-off run" is `signoff run signoff/vastouch.toml` on commit 7e09694
+(2026-12-22, 8 cores, 30 fixed seeds): it ran every bench at every corner,
+and CI repeats it on every clone. "Crossings" is `make crossings` on the same
+design (sim, 2026-12-22); "block runs" are `signoff run` of
+signoff/vt_cmp.toml, vt_gm.toml and vt_int.toml. ngspice 45, sky130A.
 
-Figures are from the schematic (transistors with junction areas and
-estimated wire loads), ngspice 45, sky130A. "CI run" is `.ci/run` on a clean
-clone of 2026-12-22, whose `signoff run signoff/vastouch.toml` ran every bench
-at every corner with 30 fixed seeds; "sim" names a `signoff sim` of one bench.
-No channel figure comes from a drawn layout or from the model yet; vt_int is
-drawn and judged on its own (last rows). The corners are typical (tt,
-3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res and cap high) and fast (ff,
-3.6/1.98 V, 85 C, res and cap low).
+Source: **extracted** means that vt_gm, vt_int and vt_cmp are simulated from
+their drawn layout (Magic's extraction, with wiring capacitance), while
+vt_switches and vt_ladder stay schematics and the sequencer is co-simulated
+(as the kit's transistors in the power bench). **schematic** means every
+block from its SPICE source. No figure comes from the model yet. The
+corners are typical (tt, 3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res
+and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 
 | figure | limit | value | run | source |
 |---|---|---|---|---|
-| codes for C_t = 0, 1, 2, 3, 5 pF at typical (frame 2) | 1111 1110 1100 1000 0000 | 1111 1110 1100 1000 0000; margins 70.5, 59.5, 66.9, 70.9, 175.0 mV | CI run, chan | schematic |
-| the five codes at slow and fast after trim | right | right at both; least margin 40.3 mV (fast, 1 pF) | CI run, trimmed | schematic |
-| trim picked at 27 C, 3.3 V (t_needed_over_t; steps left below, above) | in 1..14 (plan) | typical 8 (1.032; 8.45, 6.53), slow 15 (1.539; 15.09, -0.11), fast 0 (0.623; 0.06, 14.93) | CI run, trimmed | schematic |
-| second frame after enable, 2 pF | 1100 | 1100 at typical, slow and fast | CI run, trimmed | schematic |
-| five codes at 2.7 V, 85 C, typical process | right | right; least margin 5.2 mV (1 pF) | CI run, chan | schematic |
-| five codes at 125 C (stretch) | right | right at all three corners; least margin 4.9 mV (slow, 3 pF) | CI run, trimmed | schematic |
-| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.153% (the kit has no beta mismatch for this pMOS: optimistic) | CI run, ratio | schematic |
-| average power, typical, 3.3/1.8 V, C_t = 5 pF | 30 uW | 10.2 uW: VDDA 6.15, bias pin 3.23, VCCD 0.82 (frame 1 after wake) | CI run, power | schematic, logic as transistors |
-| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | CI run, power | schematic |
-| power-down VDDA current (bias pin included), fast | 1 uA | 0.011 uA | CI run, powerdown | schematic |
-| power-down VCCD leakage, fast (reported) | none | 18 nA | CI run, powerdown | schematic |
-| pd raised in each of the frame's 11 phase states, phase lines frozen (DR-8) | 1 uA, every switch at its pd level | 0.015 uA at fast; every switch right | CI run, pdphase | schematic |
-| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | CI run, powerup | schematic |
-| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | 0.032% slow, 0.019% fast | CI run, azres | schematic |
-| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.42%: missed, pending | CI run, settle | schematic |
-| taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.006% | CI run, chan | schematic |
-| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 at all three corners | CI run, cmp | schematic |
-| comparator offset sigma, 0.1-1.2 V, driven as in the channel (stretch) | none yet | 4.36-4.59 mV from 30 seeds at every corner; 5.15 mV from 300 seeds (typical, 0.1 V) | CI run, cmpoff; sim, cmpoff | schematic |
-| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | CI run, lshift | schematic |
-| az opens before the drain switches close | >= 500 ns | 997 ns | CI run, chan | schematic |
-| chan with the sequencer as transistors against co-simulation, typical, 2 pF (DR-16) | codes equal | 1100 both; margin 66.89 against 66.92 mV | sim, chan_gates and chan | schematic |
-| vt_int drawn: area, DRC, LVS | clean | 60.9 x 66.1 um; DRC and LVS clean; C_int 7.30 pF extracted against 7.00 pF | CI run, signoff/vt_int.toml | extracted |
+| codes for C_t = 0, 1, 2, 3, 5 pF, typical, frame 2 | 1111 1110 1100 1000 0000 | right; margins 62.2, 49.7, 49.4, 47.9, 102.3 mV | sign-off run, chan | extracted |
+| the five codes at slow and fast after trim | right | right; least margin 40.6 mV (slow, 2 pF), 41.0 mV (fast, 0 pF) | sign-off run, trimmed | extracted |
+| least code margin, every corner (row code_margin) | 14 mV (6 x offset sigma) | 40.6 mV | sign-off run, trimmed | extracted |
+| trim picked at 27 C, 3.3 V (T_needed/T_8; steps left below, above) | at least 2 steps inside | typical 8 (1.016; 8.08, 6.92), slow 13 (1.427; 12.73, 2.27), fast 3 (0.675; 2.44, 12.56) | sign-off run, trimmed | extracted |
+| second frame after enable, 2 pF | 1100 | 1100 at every corner | sign-off run, trimmed | extracted |
+| five codes at 2.7 V, 85 C, typical process, trim 8 | right | right; least margin 11.1 mV (3 pF) | sign-off run, chan | extracted |
+| five codes at the six crossings | right | right at all six | crossings | extracted |
+| least margin at the crossings (code_margin_crossings) | 14 mV | 11.0 mV at tt, 2.7 V, 85 C (3 pF): **missed, pending**; cold_split_ff 17.0, hot_low_ff 20.9, ss_passives_low 22.4, hot_low_ss 29.6, ff_passives_high 38.1 | crossings | extracted |
+| five codes at 125 C (stretch) | right | right at every corner; least margin 3.9 mV (typical, 3 pF) | sign-off run, trimmed | extracted |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.230% (mean 0.892) extracted; 0.279% (mean 0.926) schematic; a hand estimate with beta mismatch gives about 1.1% | sign-off run, ratio; sim, ratio --schematic | extracted; schematic |
+| average power, typical, C_t = 5 pF | 30 uW | 9.94 uW: VDDA 5.92, bias pin 3.23, VCCD 0.79 | sign-off run, power | extracted, sequencer as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sign-off run, power | extracted |
+| power-down VDDA current (bias pin included), fast | 1 uA | 0.012 uA | sign-off run, powerdown | extracted |
+| power-down VCCD leakage, fast (reported) | none | 17.5 nA | sign-off run, powerdown | extracted |
+| pd raised in each of the frame's phase states, clock stopped (DR-8) | 1 uA, every switch at its pd level | 0.057 uA at fast; every switch right | sign-off run, pdphase | extracted |
+| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | sign-off run, powerup | extracted |
+| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | +0.044% (fast); -0.36% (slow: the current has turned, within 0.5% in size) | sign-off run, azres | extracted |
+| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.020% | sign-off run, settle | extracted |
+| taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.003% | sign-off run, chan | extracted |
+| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 | sign-off run, cmp | schematic |
+| comparator offset sigma, 0.1-1.2 V, every corner, 30 seeds (stretch) | none | 1.50-2.00 mV; mean -0.67 to +0.52 mV | sign-off run, cmpoff | extracted |
+| comparator offset sigma at 1.5 and 1.8 V, typical and fast | none | 1.53-1.67 mV | sign-off run, cmpoff | extracted |
+| comparator decision, 0.2 mV from its flip | 600 ns | 538 ns (slow, 1.2 V); 364 ns at 1.8 V (typical) | sign-off run, cmpoff | extracted |
+| V_int less tap, kick up to the decision | none | -0.07 to +0.01 mV | sign-off run, cmpoff | extracted |
+| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | sign-off run, lshift | extracted |
+| az opens before the drain switches close | 500 ns | 998 ns | sign-off run, chan | extracted |
+| vt_int: area; DRC; LVS; wiring | clean | 4,023 um2; clean; match; 308 fF | block runs | extracted |
+| C_int, typical / slow / fast | 5.9-8.5 pF | 7.30 / 8.13 / 6.51 pF | block runs, vt_int | extracted |
+| vt_gm: area; DRC; LVS; wiring | clean | 9,610 um2; clean; match; 1,188 fF | block runs | extracted |
+| replica over main current, three corners | 7.8-8.2 | 8.003-8.006 | block runs, vt_gm | extracted |
+| vt_cmp: area; DRC; LVS; wiring | clean | 2,386 um2; clean; match; 361 fF | block runs | extracted |
+| comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
 | model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
-| one whole-channel run (chan, co-simulated logic) | 2 min (plan) | 3.1 min on one core | sim, chan, typical (first cut) | schematic run's time |
-| the power run (logic as transistors) | 20 min on one core | 15.4 min (sim); 19 min inside the CI run | sim and CI run, power | schematic run's time |
+| the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
-The CI run: 55 tests passed, SIGNOFF OPEN for vastouch (every failing row is
-pending), SIGNOFF PASS for vt_int, 1,478 s of wall time on 8 cores.
 
 ## Sign-off
 
@@ -82,14 +82,14 @@ on the machine; it is not part of this repository. It runs every bench of
 signoff/vastouch.toml at the corners, with the fixed-seed mismatch run, and
 holds each figure to the specification's locked rows
 (signoff/vastouch.limits.toml, an exact copy of the lock). Its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml
-judges the drawn vt_int (DRC, LVS, its extracted capacitance) and passes.
+the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml,
+signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
+and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
 the release is not signed off. Open now: the model and its agreement row,
-the logic bench and reset test, the OpenROAD flow, the ladder's settling at
-fast (0.42% against 0.2%), the layout of the other blocks and the extracted
-rows, the margin against comparator offset at low VDDA and heat, the trim
-picks at the table's ends, and the crossings.
+the logic bench and reset test, the OpenROAD flow, the planted model and
+logic faults, the datasheet's curves over corners, and 14 mV of code margin
+at the 2.7 V, 85 C crossing (11.0 mV, best figure).
 
 ## Use
 

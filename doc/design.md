@@ -73,8 +73,8 @@ large pad or ESD structure should count it into C_p.
 ## Bias
 
 1 uA into ibias feeds an nMOS diode (2/4 um); a 1:1 copy feeds a pMOS diode
-(2/4 um) whose gate line pb biases the four comparator tails (2/4 um, 1 uA
-each, switched on only during the strobe). So the bias costs 1 uA from the
+(2/4 um) whose gate line pb biases the four comparator tails (4/4 um, 2 uA
+each, switched on only during the strobe and until the latch has decided). So the bias costs 1 uA from the
 outside source and 1 uA from VDDA all the time.
 
 ## Level shifters
@@ -144,7 +144,9 @@ nodes are these, each with the bench that shows it:
 
 ## What the design does not have yet
 
-The real-number model, the sequencer's bench around it and its flow, the rest
-of the drawn core and the extracted rows, the crossings outside CI, the
-margin against comparator offset at 2.7 V, 85 C, and the planted faults for
-the model, the layout and the logic: each is a key in signoff/pending.
+The real-number model, the sequencer's bench around it and its flow, the
+planted faults for the model and the logic, and 14 mV of code margin at the
+2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco, doc/failures.md):
+each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
+schematics; the core that carries the signal's charge (vt_gm, vt_int,
+vt_cmp) is drawn and simulated extracted.
