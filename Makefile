@@ -8,6 +8,8 @@
 #   make crossings   the five codes at the crossings outside the corners (about
 #                    20 minutes on 8 cores; the datasheet keeps the result)
 #   make layout-png  the plots of the drawn blocks (vt_int, vt_gm, vt_cmp)
+#   make corner-plots  V_int and the taps at the three corners, from the
+#                    trimmed runs of the last `make signoff`
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -25,7 +27,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff clean phases chan-gates crossings pydeps layout layout-png
+.PHONY: all demo test signoff clean phases chan-gates crossings pydeps layout layout-png corner-plots
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -83,6 +85,9 @@ chan-gates: all
 # the crossings of process, passives, supply and temperature, by hand
 crossings: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed | tee build/crossings.txt
+
+corner-plots: pydeps
+	$(PYTHON) scripts/plots.py corners build/signoff/vastouch/spec/trimmed doc/plots
 
 test: pydeps all
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Plots of the datasheet from the chan runs of `signoff sim ... chan`.
 
-    plots.py demo RUNS OUT   RUNS holds typical_ct_pf_<C_t>/chan.dat; writes
-                             OUT/codes_typical.png (V_int of frame 2 and the four
-                             taps against C_t, with the codes) and
-                             OUT/frame_typical.png (one run's frame 2 in time)
-Each plot names its run in its title: chan at the typical corner, vt_gm, vt_int and vt_cmp extracted.
+    plots.py demo RUNS OUT      RUNS holds typical_ct_pf_<C_t>/chan.dat; writes
+                                OUT/codes_typical.png (V_int of frame 2 and the four
+                                taps against C_t, with the codes) and
+                                OUT/frame_typical.png (one run's frame 2 in time)
+    plots.py corners RUNS OUT   RUNS holds <corner>_ct_pf_<C_t>/chan.dat of the
+                                trimmed bench; writes OUT/codes_corners.png
+Each plot names its run in its title; vt_gm, vt_int and vt_cmp are extracted.
 """
 import glob
 import os
@@ -20,9 +22,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import vtmeasure as vm  # noqa: E402
 
 
-def runs(folder):
+# logic supply of each corner, for reading the code lines
+VCCD = {"typical": 1.8, "slow": 1.62, "fast": 1.98}
+
+
+def runs(folder, corner="typical"):
     out = {}
-    for d in glob.glob(os.path.join(folder, "typical_ct_pf_*")):
+    for d in glob.glob(os.path.join(folder, f"{corner}_ct_pf_*")):
         m = re.search(r"ct_pf_([0-9.]+)$", d)
         f = os.path.join(d, "chan.dat")
         if m and os.path.isfile(f):
@@ -85,13 +91,40 @@ def demo(folder, outdir, vccd=1.8):
         print(f"C_t = {ct:g} pF: code {c}, V_int = {v:.4f} V")
 
 
+def corners(folder, outdir):
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
+    for ax, corner in zip(axes, VCCD):
+        rr = runs(folder, corner)
+        cts, vints, taps = [], [], []
+        for ct, w in rr.items():
+            tb = vm.strobes(w, VCCD[corner])[1] - 5e-9
+            cts.append(ct)
+            vints.append(vm.value_at(w, "vint", tb))
+            taps.append([vm.value_at(w, f"t{j}", tb) for j in range(4)])
+        ax.plot(cts, vints, "o-", label="V_int, frame 2")
+        for j in range(4):
+            ax.plot(cts, [t[j] for t in taps], "--", lw=1, label=f"tap {j}")
+        ax.set_title(corner, fontsize=9)
+        ax.set_xlabel("C_t [pF]")
+        ax.grid(alpha=0.3)
+        print(f"{corner}: V_int {vints[0]:.3f}..{vints[-1]:.3f} V over C_t {cts[0]:g}..{cts[-1]:g} pF")
+    axes[0].set_ylabel("V [V]")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("V_int and taps at the corners' trims (trimmed, extracted core)", fontsize=9)
+    fig.tight_layout()
+    os.makedirs(outdir, exist_ok=True)
+    fig.savefig(os.path.join(outdir, "codes_corners.png"))
+    plt.close(fig)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "demo":
+    modes = {"demo": demo, "corners": corners}
+    if len(argv) != 3 or argv[0] not in modes:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        demo(argv[1], argv[2])
+        modes[argv[0]](argv[1], argv[2])
     except vm.MeasureError as e:
         print(f"plots: {e}", file=sys.stderr)
         return 2

@@ -73,6 +73,24 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
+Margins at the corners and crossings, each at its own trim. The margin is
+the least distance of V_int from a deciding tap over the strobe and 600 ns
+after it, so the comparators' kick is in it. It is set against 14 mV, six
+times the largest offset sigma (2.05 mV) with 14% for the 30-seed sample.
+The offset sigma was run at the three corners only (cmpoff, 0.1-1.2 V).
+
+| condition | trim | least margin | at C_t | margin / 14 mV | offset sigma there | run |
+|---|---|---|---|---|---|---|
+| typical (tt, 3.3 V, 27 C) | 8 | 47.9 mV | 3 pF | 3.4 | 1.59-2.00 mV | sign-off run |
+| slow (ss, 2.7 V, -40 C) | 13 | 40.6 mV | 2 pF | 2.9 | 1.50-1.98 mV | sign-off run |
+| fast (ff, 3.6 V, 85 C) | 3 | 41.0 mV | 0 pF | 2.9 | 1.69-1.96 mV | sign-off run |
+| tt, 2.7 V, 85 C | 8 | 11.0 mV | 3 pF | 0.79 (missed) | not run | crossings |
+| ss, 2.7 V, 85 C | 13 | 29.6 mV | 3 pF | 2.1 | not run | crossings |
+| ff, 2.7 V, 85 C | 3 | 20.9 mV | 1 pF | 1.5 | not run | crossings |
+| ff, 3.6 V, -40 C, VCCD 1.62 V | 3 | 17.0 mV | 2 pF | 1.2 | not run | crossings |
+| ss, res and cap low, 2.7 V, -40 C | 2 | 22.4 mV | 2 pF | 1.6 | not run | crossings |
+| ff, res and cap high, 3.6 V, 85 C | 14 | 38.1 mV | 0 pF | 2.7 | not run | crossings |
+
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
 
 ## Sign-off
