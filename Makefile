@@ -3,6 +3,8 @@
 #                 generated bench includes
 #   make demo     the channel at typical: its codes for C_t = 0..5 pF and the plots
 #   make test     the project's own tests (measurements, netlist writer, RTL bench)
+#   make flow     vt_seq through the stock OpenROAD flow, judged at slow and fast
+#                 (about 2 minutes on 2 cores; the flow bench reads its results)
 #   make signoff  signoff run on every configuration in signoff/ (what CI runs)
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
 #   make crossings   the five codes at the crossings outside the corners (about
@@ -13,7 +15,8 @@
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
-# layout plot, and the `signoff` command.
+# layout plot, OpenROAD with its flow scripts under $(FLOW_HOME), and the
+# `signoff` command.
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds sky130A)
@@ -27,7 +30,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff clean phases chan-gates crossings pydeps layout layout-png corner-plots
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -89,10 +92,16 @@ crossings: all
 corner-plots: pydeps
 	$(PYTHON) scripts/plots.py corners build/signoff/vastouch/spec/trimmed doc/plots
 
+# The flow empties build/flow first, so no stale result is judged
+flow: build/flow/judge/fast.txt
+build/flow/judge/fast.txt: rtl/vt_seq.sv flow/config.mk flow/vt_seq.sdc flow/corner.tcl flow/run.sh
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	flow/run.sh
+
 test: pydeps all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all flow
 	@for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done

@@ -70,7 +70,9 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | replica over main current, three corners | 7.8-8.2 | 8.003-8.006 | block runs, vt_gm | extracted |
 | vt_cmp: area; DRC; LVS; wiring | clean | 2,386 um2; clean; match; 361 fF | block runs | extracted |
 | comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
-| model agreement, model boundaries, logic bench, flow | see the lock | not built yet: pending | | |
+| vt_seq routed by the stock OpenROAD flow, slow and fast, 5% derate | 0 violations, slack at least 0 | 0 route DRC and antenna violations; setup 398.13 ns (slow), 399.43 ns (fast); hold 0.583 ns (slow), 0.109 ns (fast) | make flow, flow bench | routed |
+| vt_seq cells and area, synthesised and routed | none | 161 cells, 1,693 um2; 194 cells, 2,073 um2 (buffers, clock tree and hold repair added) | make flow, flow bench | routed |
+| model agreement, model boundaries, logic bench | see the lock | not built yet: pending | | |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
 Margins at the corners and crossings, each at its own trim. The margin is
@@ -105,7 +107,7 @@ signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
 the release is not signed off. Open now: the model and its agreement row,
-the logic bench and reset test, the OpenROAD flow, the planted model and
+the logic bench and reset test, the planted model and
 logic faults, the datasheet's curves over corners, and 14 mV of code margin
 at the 2.7 V, 85 C crossing (11.0 mV, best figure).
 
@@ -128,7 +130,11 @@ vt_gm, vt_cmp); `make signoff` runs `signoff run` on every configuration; `.ci/r
 CI (installs, builds, tests, signs off, prints signoff/pending and the wall
 time). `make chan-gates` runs the typical 2 pF channel with the sequencer as
 transistors (about an hour on one core), and `make layout-png` draws
-the three layout plots in doc/plots from the GDS.
+the three layout plots in doc/plots from the GDS. `make flow` takes vt_seq
+through the stock OpenROAD flow under $FLOW_HOME (sky130hd, slow and fast
+Liberty corners, 5% derate) and times the routed block at each corner in its
+own OpenROAD session. It takes about 2 minutes on 2 cores, CI builds it before
+sign-off, and the flow bench only reads its results.
 
 ## Pins
 
