@@ -107,8 +107,8 @@ signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
 the release is not signed off. Open now: the model and its agreement row,
-the logic bench and reset test, the planted model and
-logic faults, the datasheet's curves over corners, and 14 mV of code margin
+the logic bench and reset test, the planted model and logic faults, the
+code boundaries from the model's sweep, and 14 mV of code margin
 at the 2.7 V, 85 C crossing (11.0 mV, best figure).
 
 ## Use

@@ -144,8 +144,7 @@ nodes are these, each with the bench that shows it:
 
 ## What the design does not have yet
 
-The real-number model, the sequencer's bench around it and its flow, the
-planted faults for the model and the logic, and 14 mV of code margin at the
+The real-number model, the sequencer's bench around it, the planted faults for the model and the logic, and 14 mV of code margin at the
 2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco, doc/failures.md):
 each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
 schematics; the core that carries the signal's charge (vt_gm, vt_int,
