@@ -13,7 +13,8 @@
 //     starting c = 1 .. c = 0 of the next frame, so wrapping phases count once);
 //   - no X or Z on any output once pd has been applied;
 //   - outputs move only at a rising clock edge or at pd's rise (no glitch).
-// After that every trim 0..15 runs one whole frame (the trim table).
+// After that every trim 0..15 runs one whole frame (the trim table), and then
+// the trim changes between frames with pd low.
 // pd pulses land in several phases, in sync and wake, with the clock running,
 // stopped low or stopped high; the pd state must be there 3 ns after pd rises.
 // Prints each failure, then `failures = N` and a last line `N passed, N failed`.
@@ -276,6 +277,8 @@ module tb_vt_seq;
   endtask
 
   int trims[3];
+  // Each new trim is set in clock 1 of a frame, after the edge that starts it.
+  int trim_steps[5] = '{15, 3, 12, 8, 0};
 
   initial begin
     trims = '{0, 7, 15};
@@ -312,6 +315,19 @@ module tb_vt_seq;
       #100 pd = 1'b0;
       run_to(at(2, 1));
     end
+    // trim changed between frames, pd low throughout
+    trim = 4'd0;
+    t_amp = t_of(0);
+    #100 pd_rise();
+    cycles(2);
+    #100 pd = 1'b0;
+    run_to(at(1, 1));
+    foreach (trim_steps[k]) begin
+      trim = 4'(trim_steps[k]);
+      t_amp = t_of(trim_steps[k]);
+      run_to(at(k + 2, 1));
+    end
+    run_to(at($size(trim_steps) + 2, 1));
     #1000;
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_pass, n_fail);

@@ -72,7 +72,9 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
 | vt_seq routed by the stock OpenROAD flow, slow and fast, 5% derate | 0 violations, slack at least 0 | 0 route DRC and antenna violations; setup 398.13 ns (slow), 399.43 ns (fast); hold 0.583 ns (slow), 0.109 ns (fast) | make flow, flow bench | routed |
 | vt_seq cells and area, synthesised and routed | none | 161 cells, 1,693 um2; 194 cells, 2,073 um2 (buffers, clock tree and hold repair added) | make flow, flow bench | routed |
-| model agreement, model boundaries, logic bench | see the lock | not built yet: pending | | |
+| sequencer bench: frame table at every trim, pd in every phase with the clock running and stopped, code and valid around wake, trim changed between frames | 0 failures | 0 failures in 96,482 checks | logic bench (tests/rtl/tb_vt_seq.sv) | RTL |
+| reset test: outputs X or Z after pd | 0 | 0 in 325 checks | logic bench (tests/rtl/tb_vt_seq_reset.sv) | RTL |
+| model agreement, model boundaries | see the lock | not built yet: pending | | |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
 Margins at the corners and crossings, each at its own trim. The margin is
@@ -107,8 +109,8 @@ signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
 the release is not signed off. Open now: the model and its agreement row,
-the logic bench and reset test, the planted model and logic faults, the
-code boundaries from the model's sweep, and 14 mV of code margin
+the planted model fault, the code boundaries from the model's sweep, and
+14 mV of code margin
 at the 2.7 V, 85 C crossing (11.0 mV, best figure).
 
 ## Use
