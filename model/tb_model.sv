@@ -1,0 +1,80 @@
+// tb_model: the sequencer driving the real-number model, C_t swept
+
+`timescale 1ns / 1ps
+
+module tb_model;
+
+  // VDDA, C_LINE and the block-run parameters, written by the model bench
+  `include "vastouch_params.svh"
+
+  localparam realtime HALF = 500;  // 1 MHz
+
+  logic       clk = 1'b0, pd = 1'b1;
+  logic [3:0] trim;
+  logic [3:0] q, code;
+  logic       valid;
+  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp;
+  real        c_t, c_x;
+  real        vint_strobe, t0_strobe, t1_strobe, t2_strobe, t3_strobe;
+  real        ct_start, ct_stop, ct_step;
+  integer     trim_arg, steps;
+
+  assign c_x = C_LINE + c_t;
+
+  vt_seq seq (
+      .clk, .pd, .trim, .q,
+      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp,
+      .code, .valid
+  );
+
+  vastouch_model #(
+      .VDDA(VDDA), .C_S(C_S), .C_E(C_E), .C_SR(C_SR), .C_REF(C_REF),
+      .K(K), .D(D), .BETA(BETA), .N(N), .C_INT(C_INT),
+      .R0(R0), .R1(R1), .R2(R2), .R3(R3),
+      .OFFSET0(OFFSET0), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),
+      .KICK(KICK)
+  ) analog (
+      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp,
+      .c_x, .q
+  );
+
+  always #HALF clk = !clk;
+
+  // V_int and the taps as the comparators see them
+  always @(posedge cmp) begin
+    vint_strobe = analog.v_int;
+    t0_strobe = analog.t0;
+    t1_strobe = analog.t1;
+    t2_strobe = analog.t2;
+    t3_strobe = analog.t3;
+  end
+
+  initial begin
+    // read the sweep from the command line
+    if (!$value$plusargs("trim=%d", trim_arg)) trim_arg = 8;
+    if (!$value$plusargs("ct_start=%f", ct_start)) ct_start = 0.0;
+    if (!$value$plusargs("ct_stop=%f", ct_stop)) ct_stop = 6.0;
+    if (!$value$plusargs("ct_step=%f", ct_step)) ct_step = 0.02;
+    trim = trim_arg[3:0];
+    steps = $rtoi((ct_stop - ct_start) / ct_step + 0.5);
+    $display("# trim %0d, C_t %0.3f to %0.3f pF in %0d steps", trim, ct_start, ct_stop, steps);
+    $display("ct_pf vint_v t0_v t1_v t2_v t3_v code");
+
+    // wake: frames 1 and 2 at the first C_t
+    c_t = ct_start * 1e-12;
+    #2000 pd = 1'b0;
+    wait (valid);
+
+    // one frame a point: code is read 1 ns into the frame's reset tail
+    for (int i = 0; i <= steps; i++) begin
+      @(posedge dis);
+      #1;
+      $display("%0.4f %0.6f %0.6f %0.6f %0.6f %0.6f %b", c_t * 1e12, vint_strobe,
+               t0_strobe, t1_strobe, t2_strobe, t3_strobe, code);
+      c_t = (ct_start + (i + 1) * ct_step) * 1e-12;
+    end
+    $display("# done");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,491 @@
+#!/usr/bin/env python3
+"""The model bench: block runs of the channel's own cells give the parameters
+of the real-number model (model/vastouch_model.sv), which then runs in Icarus
+under the sequencer against a transistor run of the analog path at
+C_t = 2 pF, and over a dense sweep of C_t.
+
+Block runs, all at the corner:
+  share   vt_switches twice, with 5 and 10 pF on the electrode and 0 and 5 pF
+          more on C_ref: C_s, C_e, C_sr, C_ref
+  gm      vt_gm three times, auto-zeroed as in the frame, V_F and V_R stepped
+          by the shared dV of C_t = 0, 2.5 and 5 pF: k, d, beta and N
+  cint    vt_int on a known current, the comparators' inputs on it: C_int
+  ladder  vt_ladder at the replica's current: R_0..R_3
+The transistor run is the analog path for one frame at C_t = 2 pF with the
+trim that scripts/trimmed.py picks for the corner's process.
+
+Prints vint_error_pct (|model - transistors| / transistors at 2 pF), the four
+boundaries ct_boundary1_pf..ct_boundary4_pf, monotonic_steps_back and the
+parameters. Exits non-zero when a simulation fails or a figure can't be read.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import frame       # noqa: E402
+import trimmed     # noqa: E402
+
+T0 = 4e-6                      # frame 1 starts after 2 us of pd and 2 us of wake
+CLOCK = 1e-6
+CT_REFERENCE_PF = 2.0
+SWEEP = (0.0, 6.0, 0.02)       # C_t start, stop, step in pF
+SHARE_CX_PF = (5.0, 10.0)
+SHARE_CREF_ADD_PF = 5.0
+GM_CT_PF = (0.0, 2.5, 5.0)
+CINT_RAMP_A = 100e-9
+PARAM_NAMES = ("VDDA", "C_LINE", "C_S", "C_E", "C_SR", "C_REF", "K", "D", "BETA",
+               "N", "C_INT", "R0", "R1", "R2", "R3",
+               "OFFSET0", "OFFSET1", "OFFSET2", "OFFSET3", "KICK")
+
+
+class ModelError(Exception):
+    pass
+
+
+def log(msg):
+    print(f"# model: {msg}", file=sys.stderr, flush=True)
+
+
+def meas(text, name):
+    """A .meas result from an ngspice log; a failed or missing one is an error."""
+    m = re.search(rf"^\s*{name}\s*=\s*(\S+)", text, re.M | re.I)
+    if not m:
+        raise ModelError(f"measure {name} missing or failed")
+    try:
+        value = float(m.group(1))
+    except ValueError:
+        raise ModelError(f"measure {name} reads {m.group(1)!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"measure {name} is {value}")
+    return value
+
+
+def run_deck(text, name, workdir):
+    try:
+        return trimmed.run_ngspice(text, name, workdir)
+    except trimmed.TrimError as e:
+        raise ModelError(str(e))
+
+
+# ---- fits ---------------------------------------------------------------------
+
+def fit_share(v_a, v_b, c_a, c_b, vdda):
+    """C_s and C_e from V_F = C_s / (C_s + C_x + C_e) * VDDA at two C_x:
+    VDDA / V_F = 1 + (C_x + C_e) / C_s is a line in C_x."""
+    y_a, y_b = vdda / v_a, vdda / v_b
+    if not (c_b > c_a and y_b > y_a > 1):
+        raise ModelError(f"share levels {v_a:.4g}, {v_b:.4g} V do not fall with C_x")
+    c_s = (c_b - c_a) / (y_b - y_a)
+    c_e = c_s * (y_a - 1) - c_a
+    return c_s, c_e
+
+
+def fit_replica(v_a, v_b, c_add, vdda):
+    """C_sr and C_ref from V_R = C_sr / (C_sr + C_ref) * VDDA, once as built
+    and once with c_add more on C_ref."""
+    y_a, y_b = vdda / v_a, vdda / v_b
+    if not (c_add > 0 and y_b > y_a > 1):
+        raise ModelError(f"replica levels {v_a:.4g}, {v_b:.4g} V do not fall with C_ref")
+    c_sr = c_add / (y_b - y_a)
+    return c_sr, c_sr * (y_a - 1)
+
+
+def fit_square_law(dvs, steps_c, steps_a, currents):
+    """k, d and beta of I = beta/2 (k dV + d)^2 from shared steps dV: k is the
+    step on V_a over the step on V_c as sin closes, and sqrt(I) is a line in
+    k dV. What moves V_a before sin closes (az's charge, the drain landing on
+    C_int) lands in d."""
+    if not (len(dvs) == len(steps_c) == len(steps_a) == len(currents) >= 2):
+        raise ModelError("the square-law fit needs two or more steps")
+    if min(dvs) <= 0 or min(steps_c) <= 0 or min(currents) <= 0:
+        raise ModelError("the square-law fit needs positive steps and currents")
+    k = sum(a / c for a, c in zip(steps_a, steps_c)) / len(steps_c)
+    xs = [k * dv for dv in dvs]
+    ys = [math.sqrt(i) for i in currents]
+    x_mean, y_mean = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxx = sum((x - x_mean) ** 2 for x in xs)
+    if sxx <= 0:
+        raise ModelError("the square-law fit needs distinct steps")
+    slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / sxx
+    if slope <= 0:
+        raise ModelError("drain current does not grow with the step")
+    d = (y_mean - slope * x_mean) / slope
+    return k, d, 2 * slope ** 2
+
+
+def square_law(k, d, beta, dv):
+    vov = k * dv + d
+    return beta / 2 * vov * vov if vov > 0 else 0.0
+
+
+def line_capacitance(text):
+    """Sum of the capacitors of the bench's electrode (subcircuit vt_line)."""
+    m = re.search(r"^\.subckt\s+vt_line\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ModelError("no vt_line subcircuit in the bench's world")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    total = 0.0
+    for c in re.finditer(r"^C\S*\s+\S+\s+\S+\s+([0-9.]+)([fpnu])\s*$", m.group(1), re.M | re.I):
+        total += float(c.group(1)) * scale[c.group(2).lower()]
+    if total <= 0:
+        raise ModelError("vt_line has no capacitors")
+    return total
+
+
+# ---- the sweep ------------------------------------------------------------------
+
+def read_sweep(text, expected_rows):
+    """Rows (ct_pf, vint, taps, code) from the model bench's table."""
+    rows = []
+    header_seen = False
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        if line.startswith("ct_pf"):
+            header_seen = True
+            continue
+        parts = line.split()
+        if len(parts) != 7 or not re.fullmatch(r"[01]{4}", parts[6]):
+            raise ModelError(f"unread line of the model sweep: {line[:60]!r}")
+        try:
+            ct, vint, *taps = (float(p) for p in parts[:6])
+        except ValueError:
+            raise ModelError(f"unread line of the model sweep: {line[:60]!r}")
+        rows.append((ct, vint, taps, parts[6]))
+    if not header_seen or len(rows) != expected_rows:
+        raise ModelError(f"model sweep has {len(rows)} rows, {expected_rows} expected")
+    return rows
+
+
+def bit(code, j):
+    """code[j] of a code written code3..code0."""
+    return int(code[3 - j])
+
+
+def boundaries(rows, offsets=(0, 0, 0, 0), kick=0.0):
+    """C_t in pF where code[j] first falls, j = 0..3: between the two sweep
+    points, where V_int crosses tap j."""
+    out = []
+    for j in range(4):
+        for (ct_a, v_a, taps_a, code_a), (ct_b, v_b, taps_b, code_b) in zip(rows, rows[1:]):
+            if bit(code_a, j) == 1 and bit(code_b, j) == 0:
+                m_a = taps_a[j] - v_a - offsets[j] - kick
+                m_b = taps_b[j] - v_b - offsets[j] - kick
+                if m_a > 0 >= m_b:
+                    out.append(ct_a + (ct_b - ct_a) * m_a / (m_a - m_b))
+                else:
+                    out.append((ct_a + ct_b) / 2)
+                break
+        else:
+            raise ModelError(f"code[{j}] does not fall over the sweep")
+    return out
+
+
+def steps_back(rows):
+    """Sweep steps on which any code bit rises as C_t grows."""
+    return sum(1 for (_, _, _, a), (_, _, _, b) in zip(rows, rows[1:])
+               if any(bit(a, j) == 0 and bit(b, j) == 1 for j in range(4)))
+
+
+def params_svh(params):
+    lines = ["// Generated by scripts/model.py from the block runs of this corner."]
+    for name in PARAM_NAMES:
+        if name not in params or not math.isfinite(params[name]):
+            raise ModelError(f"parameter {name} missing")
+        lines.append(f"localparam real {name} = {params[name]:.9g};")
+    return "\n".join(lines) + "\n"
+
+
+# ---- decks ------------------------------------------------------------------------
+
+def head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def share_deck(header, netlist):
+    c_a, c_b = SHARE_CX_PF
+    lines = head("vastouch model: share levels of vt_switches", header, netlist)
+    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
+              "Vs_pd s_pd 0 PWL(0 {vccd} 1u {vccd} 1.003u 0)", "Rpd s_pd pd 2k",
+              "Vs_rp s_rp 0 PWL(0 0 1u 0 1.003u {vccd} 11u {vccd} 11.003u 0)",
+              "Rrst s_rp rst 2k", "Rpre s_rp pre 2k",
+              "Vs_shr s_shr 0 PWL(0 0 12u 0 12.003u {vccd})", "Rshr s_shr shr 2k"]
+    lines += [f"R{ph} {ph} 0 2k" for ph in frame.PHASES if ph not in ("rst", "pre", "shr")]
+    for inst, cx, cadd in (("a", c_a, 0.0), ("b", c_b, SHARE_CREF_ADD_PF)):
+        lines.append(f"X{inst} vdda vccd 0 sense_{inst} vf_{inst} vr_{inst} pd "
+                     + " ".join(frame.PHASES) + " "
+                     + " ".join(f"{n}_{inst}" for n in
+                                ("dis_h dis_hb vct_h vct_hb az_h az_hb sin_h sin_hb "
+                                 "amp_h amp_hb rep_h rep_hb rsti_h rsti_hb cmp_h cmp_hb "
+                                 "pd_h pd_hb").split())
+                     + " vt_switches")
+        lines.append(f"Cx_{inst} sense_{inst} 0 {cx}p")
+        if cadd:
+            lines.append(f"Cadd_{inst} vr_{inst} 0 {cadd}p")
+    lines += [".tran 10n 16u 0 20n", ".options reltol=1e-4",
+              ".meas tran vf_a find v(vf_a) at=15u", ".meas tran vf_b find v(vf_b) at=15u",
+              ".meas tran vr_a find v(vr_a) at=15u", ".meas tran vr_b find v(vr_b) at=15u",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_time(c):
+    return T0 + c * CLOCK
+
+
+def gm_phase_sources(t_amp):
+    """vt_gm's VDDA-level lines for one frame of trim T, in the frame's timing."""
+    lines = ["Vpd s_pdhb 0 PWL(0 0 2u 0 2.003u {vdd})", "Rpdhb s_pdhb pd_hb 2k"]
+    for ph, port, inverted in (("dis", "dis_h", False), ("az", "az_hb", True),
+                               ("vct", "vct_hb", True), ("sin", "sin_h", False),
+                               ("sin", "sin_hb", True), ("amp", "amp_h", False),
+                               ("rep", "rep_h", False), ("rsti", "rsti_h", False)):
+        before = int(ph in frame.WAKE_STATE)
+        pts = frame.pwl(ph, t_amp, 1, T0, stop=195, invert=inverted,
+                        before=1 - before if inverted else before)
+        lines.append(f"V{port} s_{port} 0 PWL({frame.pwl_text(pts, 'vdd')})")
+        lines.append(f"R{port} s_{port} {port} 2k")
+    return lines
+
+
+def gm_deck(header, netlist, t_amp, dvs):
+    """One vt_gm a step: V_F and V_R at VDDA, stepped down by dV as shr closes.
+    Each drives its own vt_int and vt_ladder through a 0 V source, so that its
+    drains move as in the channel while their currents are measured."""
+    shr_on = clock_time(189 - t_amp)
+    sin_on = clock_time(193 - t_amp)
+    amp_off = clock_time(193)
+    lines = head(f"vastouch model: vt_gm square law, T = {t_amp} clocks", header, netlist)
+    lines += ["Vdda vdda 0 {vdd}"] + gm_phase_sources(t_amp)
+    for i, dv in enumerate(dvs):
+        lines += [f"Vshare{i} share{i} 0 PWL(0 {{vdd}} {shr_on:.9g} {{vdd}} "
+                  f"{shr_on + 200e-9:.9g} {{vdd-{dv:.6f}}})",
+                  f"Rvf{i} share{i} vf{i} 1k", f"Rvr{i} share{i} vr{i} 1k",
+                  f"Vout{i} out{i} vint{i} 0", f"Xint{i} vint{i} rsti_h 0 vt_int",
+                  f"Vlad{i} lad{i} t3_{i} 0", f"Xlad{i} t0_{i} t1_{i} t2_{i} t3_{i} 0 vt_ladder",
+                  f"Xgm{i} vdda 0 vf{i} vr{i} dis_h az_hb vct_hb sin_h sin_hb amp_h rep_h "
+                  f"pd_hb out{i} lad{i} vt_gm"]
+    lines.append(".save " + " ".join(f"v(xgm{i}.va) v(xgm{i}.vc) i(vout{i}) i(vlad{i})"
+                                      for i in range(len(dvs))))
+    lines += [f".tran 20n {clock_time(194) * 1e6:.3f}u 0 100n", ".options reltol=1e-4"]
+    before, after = sin_on - 100e-9, sin_on + 1e-6
+    for i in range(len(dvs)):
+        lines += [f".meas tran va_before{i} find v(xgm{i}.va) at={before:.9g}",
+                  f".meas tran va_after{i} find v(xgm{i}.va) at={after:.9g}",
+                  f".meas tran vc_before{i} find v(xgm{i}.vc) at={before:.9g}",
+                  f".meas tran vc_after{i} find v(xgm{i}.vc) at={after:.9g}",
+                  f".meas tran i_main{i} avg i(vout{i}) from={sin_on:.9g} to={amp_off:.9g}",
+                  f".meas tran i_rep{i} avg i(vlad{i}) from={sin_on:.9g} to={amp_off:.9g}"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def cint_deck(header, netlist):
+    """C_int on a known current, with the four comparators' held inputs on it
+    as in the channel: their pairs' gates add about 5% to the MIM."""
+    lines = head("vastouch model: C_int of vt_int from a current ramp", header, netlist)
+    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}", "Vtap tap 0 0.6",
+              "Vrst s_rst 0 PWL(0 {vdd} 2u {vdd} 2.003u 0)", "Rrst s_rst rst 2k",
+              f"Iramp 0 in {CINT_RAMP_A}", "Xint in rst 0 vt_int"]
+    # comparators idle: hold switches closed, tails off, latches set
+    lines += [f"Xc{j} vdda vccd 0 in tap 0 vdda vdda vdda q{j} vt_cmp" for j in range(4)]
+    lines += [".tran 20n 44u 0 100n", ".options reltol=1e-4",
+              ".meas tran v_start find v(in) at=4u", ".meas tran v_end find v(in) at=44u",
+              f".meas tran cint param='{CINT_RAMP_A}*40u/(v_end-v_start)'", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder_deck(header, netlist, i_r):
+    lines = head("vastouch model: taps of vt_ladder at the replica's current", header, netlist)
+    lines += [f"Ir 0 t3 {i_r:.6g}", "Xlad t0 t1 t2 t3 0 vt_ladder", ".control", "op"]
+    for j in range(4):
+        lines += [f"let v{j} = v(t{j})", f"print v{j}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def channel_deck(header, netlist, trim, ct_pf):
+    """The analog path as transistors for one frame, at the corner."""
+    t_amp = frame.trim_table()[trim]
+    strobe = clock_time(194)
+    lines = head(f"vastouch model: V_int of the transistors, trim {trim}, C_t = {ct_pf} pF",
+                 header, netlist)
+    lines += [f".include {ROOT}/spice/vastouch.spice",
+              trimmed.with_root(".include $ROOT/benches/world.spice")]
+    for ph in frame.PHASES:
+        pts = frame.pwl(ph, t_amp, 1, T0, stop=195)
+        lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
+        lines.append(f"R_{ph} p_{ph} {ph} 2k")
+    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
+              "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
+              "Xline sense far vt_line", f"Ct far 0 {ct_pf}p",
+              "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
+              "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
+              " q3 q2 q1 q0 vastouch_analog",
+              f".tran 20n {strobe * 1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4",
+              f".meas tran vint find v(xa.vint) at={(strobe - 10e-9) * 1e6:.3f}u",
+              f".meas tran vf find v(xa.v_f) at={(clock_time(193 - t_amp) - 100e-9) * 1e6:.3f}u"]
+    lines += [f".meas tran tap{j} find v(xa.t{j}) at={(strobe - 10e-9) * 1e6:.3f}u"
+              for j in range(4)]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ---- the runs ---------------------------------------------------------------------
+
+def share_parameters(header, netlist, workdir, vdda):
+    p = {"VDDA": vdda}
+
+    log("share levels of vt_switches")
+    text = run_deck(share_deck(header, netlist), "share", workdir)
+    c_a, c_b = (c * 1e-12 for c in SHARE_CX_PF)
+    p["C_S"], p["C_E"] = fit_share(meas(text, "vf_a"), meas(text, "vf_b"), c_a, c_b, vdda)
+    p["C_SR"], p["C_REF"] = fit_replica(meas(text, "vr_a"), meas(text, "vr_b"),
+                                        SHARE_CREF_ADD_PF * 1e-12, vdda)
+    p["C_LINE"] = line_capacitance(open(os.path.join(ROOT, "benches", "world.spice")).read())
+
+    log("C_int of vt_int")
+    p["C_INT"] = meas(run_deck(cint_deck(header, netlist), "cint", workdir), "cint")
+    return p
+
+
+def gm_parameters(header, netlist, workdir, p, t_amp):
+    """k, d, beta, N and the ladder, added to the share parameters p."""
+    vdda = p["VDDA"]
+    log(f"square law of vt_gm, T = {t_amp}")
+    dvs = [vdda * (1 - p["C_S"] / (p["C_S"] + p["C_LINE"] + ct * 1e-12 + p["C_E"]))
+           for ct in GM_CT_PF]
+    text = run_deck(gm_deck(header, netlist, t_amp, dvs), "gm", workdir)
+    n = len(dvs)
+    steps_c = [meas(text, f"vc_before{i}") - meas(text, f"vc_after{i}") for i in range(n)]
+    steps_a = [meas(text, f"va_before{i}") - meas(text, f"va_after{i}") for i in range(n)]
+    i_main = [meas(text, f"i_main{i}") for i in range(n)]
+    i_rep = [meas(text, f"i_rep{i}") for i in range(n)]
+    p["K"], p["D"], p["BETA"] = fit_square_law(dvs, steps_c, steps_a, i_main)
+    p["N"] = sum(r / m for r, m in zip(i_rep, i_main)) / n
+
+    dv_r = vdda * p["C_REF"] / (p["C_SR"] + p["C_REF"])
+    i_r = p["N"] * square_law(p["K"], p["D"], p["BETA"], dv_r)
+    if i_r <= 0:
+        raise ModelError("the replica's current is zero at its step")
+    log(f"taps of vt_ladder at {i_r * 1e6:.3f} uA")
+    text = run_deck(ladder_deck(header, netlist, i_r), "ladder", workdir)
+    for j in range(4):
+        p[f"R{j}"] = meas(text, f"v{j}") / i_r
+    for j in range(4):
+        p[f"OFFSET{j}"] = 0.0
+    p["KICK"] = 0.0
+    return p
+
+
+def corner_trim(header, netlist, workdir):
+    cache = {}
+    try:
+        return trimmed.pick_trim(lambda n: trimmed.ratio(header, netlist, n, workdir, cache))
+    except trimmed.TrimError as e:
+        raise ModelError(str(e))
+
+
+def transistor_run(header, netlist, workdir, trim):
+    log(f"the analog path as transistors, trim {trim}, C_t = {CT_REFERENCE_PF} pF")
+    text = run_deck(channel_deck(header, netlist, trim, CT_REFERENCE_PF), "channel", workdir)
+    return {"vint": meas(text, "vint"), "vf": meas(text, "vf"),
+            "taps": [meas(text, f"tap{j}") for j in range(4)]}
+
+
+def run_model(params, trim, workdir):
+    with open(os.path.join(workdir, "vastouch_params.svh"), "w") as f:
+        f.write(params_svh(params))
+    image = os.path.join(workdir, "tb_model.vvp")
+    sources = [os.path.join(ROOT, "model", "tb_model.sv"),
+               os.path.join(ROOT, "model", "vastouch_model.sv"),
+               os.path.join(ROOT, "rtl", "vt_seq.sv")]
+    r = subprocess.run(["iverilog", "-g2012", "-I", workdir, "-o", image] + sources,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise ModelError(f"iverilog failed: {r.stderr.strip()[:400]}")
+    start, stop, step = SWEEP
+    r = subprocess.run(["vvp", "-n", image, f"+trim={trim}", f"+ct_start={start}",
+                        f"+ct_stop={stop}", f"+ct_step={step}"],
+                       capture_output=True, text=True, timeout=600)
+    with open(os.path.join(workdir, "model_sweep.txt"), "w") as f:
+        f.write(r.stdout)
+    if r.returncode != 0 or "# done" not in r.stdout:
+        raise ModelError(f"the model run failed: {r.stderr.strip()[:400]}")
+    return read_sweep(r.stdout, int(round((stop - start) / step)) + 1)
+
+
+def vint_at(rows, ct_pf):
+    for ct, vint, _, _ in rows:
+        if abs(ct - ct_pf) < 1e-6:
+            return vint
+    raise ModelError(f"the sweep has no point at C_t = {ct_pf} pF")
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        raise ModelError(f"{name} is not set: run this bench from signoff")
+    return v
+
+
+def main():
+    started = time.time()
+    try:
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        workdir = env("SIGNOFF_DIR")
+        vdda = float(env("SIGNOFF_VDD"))
+        log(f"corner {env('SIGNOFF_CORNER')} ({env('SIGNOFF_PROCESS')}, "
+            f"{vdda} V, {env('SIGNOFF_TEMP')} C, VCCD {env('SIGNOFF_VCCD')} V)")
+
+        # the trim search, then the transistor run, on one core; the block runs
+        # on the other (vt_gm's needs the trim for the auto-zero's length)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            trim_job = pool.submit(corner_trim, header, netlist, workdir)
+            params = share_parameters(header, netlist, workdir, vdda)
+            trim = trim_job.result()
+            log(f"trim {trim} (T = {frame.trim_table()[trim]} clocks)")
+            chan_job = pool.submit(transistor_run, header, netlist, workdir, trim)
+            params = gm_parameters(header, netlist, workdir, params,
+                                   frame.trim_table()[trim])
+            chan = chan_job.result()
+
+        log("the model under the sequencer, C_t swept")
+        rows = run_model(params, trim, workdir)
+        vint_model = vint_at(rows, CT_REFERENCE_PF)
+        error_pct = 100 * abs(vint_model - chan["vint"]) / chan["vint"]
+        offsets = [params[f"OFFSET{j}"] for j in range(4)]
+        ct_b = boundaries(rows, offsets, params["KICK"])
+        back = steps_back(rows)
+    except (ModelError, OSError, subprocess.TimeoutExpired) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+
+    print(f"trim = {trim}")
+    print(f"vint_error_pct = {error_pct:.3f}")
+    print(f"vint_model_v = {vint_model:.5f}")
+    print(f"vint_transistors_v = {chan['vint']:.5f}")
+    for j in range(4):
+        print(f"ct_boundary{j + 1}_pf = {ct_b[j]:.3f}")
+    print(f"monotonic_steps_back = {back}")
+    for name in ("C_S", "C_E", "C_SR", "C_REF", "C_INT"):
+        print(f"{name.lower()}_pf = {params[name] * 1e12:.4f}")
+    print(f"k = {params['K']:.4f}")
+    print(f"d_v = {params['D']:.4f}")
+    print(f"beta_ua_per_v2 = {params['BETA'] * 1e6:.5f}")
+    print(f"n = {params['N']:.4f}")
+    for j in range(4):
+        print(f"r{j}_mohm = {params[f'R{j}'] * 1e-6:.4f}")
+    print(f"model_bench_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
