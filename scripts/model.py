@@ -14,9 +14,9 @@ Block runs, all at the corner:
 The transistor run is the analog path for one frame at C_t = 2 pF with the
 trim that scripts/trimmed.py picks for the corner's process.
 
-Prints vint_error_pct (|model - transistors| / transistors at 2 pF), the four
-boundaries ct_boundary1_pf..ct_boundary4_pf, monotonic_steps_back and the
-parameters. Exits non-zero when a simulation fails or a figure can't be read.
+Prints vint_error_pct (|model - transistors| / transistors at 2 pF), each
+tap's signed error there, the four boundaries ct_boundary1_pf..ct_boundary4_pf,
+monotonic_steps_back and the parameters. Exits non-zero when a simulation fails or a figure can't be read.
 """
 import concurrent.futures
 import math
@@ -229,9 +229,11 @@ def share_deck(header, netlist):
         lines.append(f"Cx_{inst} sense_{inst} 0 {cx}p")
         if cadd:
             lines.append(f"Cadd_{inst} vr_{inst} 0 {cadd}p")
-    lines += [".tran 10n 16u 0 20n", ".options reltol=1e-4",
-              ".meas tran vf_a find v(vf_a) at=15u", ".meas tran vf_b find v(vf_b) at=15u",
-              ".meas tran vr_a find v(vr_a) at=15u", ".meas tran vr_b find v(vr_b) at=15u",
+    # read 18 us after shr closes: the replica's minimum switches take more
+    # than 3 us to share onto C_ref with 5 pF more at slow
+    lines += [".tran 10n 31u 0 20n", ".options reltol=1e-4",
+              ".meas tran vf_a find v(vf_a) at=30u", ".meas tran vf_b find v(vf_b) at=30u",
+              ".meas tran vr_a find v(vr_a) at=30u", ".meas tran vr_b find v(vr_b) at=30u",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -422,11 +424,16 @@ def run_model(params, trim, workdir):
     return read_sweep(r.stdout, int(round((stop - start) / step)) + 1)
 
 
-def vint_at(rows, ct_pf):
-    for ct, vint, _, _ in rows:
+def point_at(rows, ct_pf):
+    """(V_int, taps) of the sweep's point at C_t = ct_pf."""
+    for ct, vint, taps, _ in rows:
         if abs(ct - ct_pf) < 1e-6:
-            return vint
+            return vint, taps
     raise ModelError(f"the sweep has no point at C_t = {ct_pf} pF")
+
+
+def vint_at(rows, ct_pf):
+    return point_at(rows, ct_pf)[0]
 
 
 def env(name):
@@ -459,8 +466,9 @@ def main():
 
         log("the model under the sequencer, C_t swept")
         rows = run_model(params, trim, workdir)
-        vint_model = vint_at(rows, CT_REFERENCE_PF)
+        vint_model, taps_model = point_at(rows, CT_REFERENCE_PF)
         error_pct = 100 * abs(vint_model - chan["vint"]) / chan["vint"]
+        tap_error_pct = [100 * (m - t) / t for m, t in zip(taps_model, chan["taps"])]
         offsets = [params[f"OFFSET{j}"] for j in range(4)]
         ct_b = boundaries(rows, offsets, params["KICK"])
         back = steps_back(rows)
@@ -472,6 +480,8 @@ def main():
     print(f"vint_error_pct = {error_pct:.3f}")
     print(f"vint_model_v = {vint_model:.5f}")
     print(f"vint_transistors_v = {chan['vint']:.5f}")
+    for j in range(4):
+        print(f"tap{j}_error_pct = {tap_error_pct[j]:.3f}")
     for j in range(4):
         print(f"ct_boundary{j + 1}_pf = {ct_b[j]:.3f}")
     print(f"monotonic_steps_back = {back}")

@@ -1,0 +1,158 @@
+"""Tests of the model bench (scripts/model.py): its fits, its reading of
+ngspice and of the model's sweep, the boundaries, and the model itself in
+Icarus against its own equations."""
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import model  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+VDDA = 3.3
+
+
+def share_level(c_s, c_x, c_e):
+    return c_s / (c_s + c_x + c_e) * VDDA
+
+
+def test_share_fit_recovers_capacitors():
+    print("fitting C_s and C_e from two share levels")
+    c_s, c_e = 18e-12, 0.4e-12
+    v_a, v_b = share_level(c_s, 5e-12, c_e), share_level(c_s, 10e-12, c_e)
+    fit_s, fit_e = model.fit_share(v_a, v_b, 5e-12, 10e-12, VDDA)
+    assert fit_s == pytest.approx(c_s, rel=1e-6)
+    assert fit_e == pytest.approx(c_e, rel=1e-4)
+
+    # levels that rise with C_x are not a charge share
+    with pytest.raises(model.ModelError):
+        model.fit_share(v_b, v_a, 5e-12, 10e-12, VDDA)
+
+
+def test_replica_fit_recovers_capacitors():
+    print("fitting C_sr and C_ref with 5 pF added to C_ref")
+    c_sr, c_ref = 27.2e-12, 12.8e-12
+    v_a = c_sr / (c_sr + c_ref) * VDDA
+    v_b = c_sr / (c_sr + c_ref + 5e-12) * VDDA
+    fit_sr, fit_ref = model.fit_replica(v_a, v_b, 5e-12, VDDA)
+    assert fit_sr == pytest.approx(c_sr, rel=1e-6)
+    assert fit_ref == pytest.approx(c_ref, rel=1e-6)
+
+
+def test_square_law_fit_recovers_k_d_beta():
+    print("fitting k, d and beta from three gate steps")
+    k, d, beta = 0.8, -0.12, 0.2e-6
+    dvs = [0.72, 0.97, 1.18]
+    steps_c = [dv - 0.08 for dv in dvs]           # V_c sagged before sin closed
+    steps_a = [k * s for s in steps_c]
+    currents = [beta / 2 * (k * dv + d) ** 2 for dv in dvs]
+    fit_k, fit_d, fit_beta = model.fit_square_law(dvs, steps_c, steps_a, currents)
+    assert fit_k == pytest.approx(k, rel=1e-6)
+    assert fit_d == pytest.approx(d, abs=1e-6)
+    assert fit_beta == pytest.approx(beta, rel=1e-6)
+
+    # a current that falls with the step, or a missing one, is refused
+    with pytest.raises(model.ModelError):
+        model.fit_square_law(dvs, steps_c, steps_a, currents[::-1])
+    with pytest.raises(model.ModelError):
+        model.fit_square_law(dvs, steps_c, steps_a, currents[:2])
+
+
+def test_square_law_cuts_off():
+    assert model.square_law(0.8, -0.2, 1e-7, 0.2) == 0.0
+    assert model.square_law(0.8, -0.2, 1e-7, 1.0) == pytest.approx(0.5e-7 * 0.36)
+
+
+def test_line_capacitance_of_the_bench_world():
+    with open(os.path.join(HERE, "..", "benches", "world.spice")) as f:
+        assert model.line_capacitance(f.read()) == pytest.approx(5e-12)
+    with pytest.raises(model.ModelError):
+        model.line_capacitance("* no line here\n")
+
+
+def test_failed_measure_is_an_error():
+    print("reading a vt_gm log whose transient failed")
+    with open(os.path.join(CASES, "model_gm_failed.log")) as f:
+        text = f.read()
+    assert model.meas(text, "va_before0") == pytest.approx(2.201113)
+    with pytest.raises(model.ModelError):
+        model.meas(text, "i_main0")
+    with pytest.raises(model.ModelError):
+        model.meas(text, "i_main1")
+
+
+def test_cut_sweep_is_an_error():
+    print("reading a model sweep cut short")
+    with open(os.path.join(CASES, "model_sweep_cut.txt")) as f:
+        text = f.read()
+    with pytest.raises(model.ModelError):
+        model.read_sweep(text, 6)
+
+
+def synthetic_sweep(taps, offsets=(0, 0, 0, 0), slope=0.1, start=0.3, step=0.02,
+                    stop=6.0):
+    """Rows of a model sweep with V_int = start + slope * C_t."""
+    rows = []
+    for i in range(int(round(stop / step)) + 1):
+        ct = i * step
+        vint = start + slope * ct
+        code = "".join("1" if vint + offsets[j] < taps[j] else "0" for j in (3, 2, 1, 0))
+        rows.append((ct, vint, list(taps), code))
+    return rows
+
+
+def test_boundaries_of_a_known_sweep():
+    print("finding the boundaries of a linear V_int against fixed taps")
+    rows = synthetic_sweep([0.35, 0.45, 0.55, 0.70])
+    assert model.boundaries(rows) == pytest.approx([0.5, 1.5, 2.5, 4.0], abs=1e-6)
+    assert model.steps_back(rows) == 0
+
+    # a comparator offset moves its boundary the other way
+    offsets = (0.013, 0, 0, 0)
+    shifted = model.boundaries(synthetic_sweep([0.35, 0.45, 0.55, 0.70], offsets), offsets)
+    assert shifted[0] == pytest.approx(0.37, abs=1e-6)
+
+
+def test_steps_back_and_missing_boundary():
+    rows = synthetic_sweep([0.35, 0.45, 0.55, 0.70])
+    ct, vint, taps, _ = rows[200]
+    rows[200] = (ct, vint, taps, "1111")             # one frame reads no touch again
+    assert model.steps_back(rows) == 1
+
+    high = synthetic_sweep([0.35, 0.45, 0.55, 2.0])  # tap 3 above V_int's reach
+    with pytest.raises(model.ModelError):
+        model.boundaries(high)
+
+
+def test_model_follows_its_equations(tmp_path):
+    """The Icarus model under the sequencer against V_int = I*T/C_int and
+    t_j = I_r * R_j computed here, at trim 8 (T = 85 clocks)."""
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("iverilog and vvp are needed")
+    print("running the model with known parameters")
+    p = {"VDDA": VDDA, "C_LINE": 5e-12, "C_S": 18e-12, "C_E": 0.1e-12,
+         "C_SR": 27.2e-12, "C_REF": 12.8e-12, "K": 0.8, "D": -0.05, "BETA": 0.2e-6,
+         "N": 8.0, "C_INT": 7.5e-12, "R0": 0.8e6, "R1": 1.0e6, "R2": 1.2e6, "R3": 1.6e6,
+         "OFFSET0": 0.0, "OFFSET1": 0.0, "OFFSET2": 0.0, "OFFSET3": 0.0, "KICK": 0.0}
+    rows = model.run_model(p, 8, str(tmp_path))
+    assert len(rows) == 301
+
+    dv = VDDA - share_level(p["C_S"], p["C_LINE"] + 2e-12, p["C_E"])
+    vint = model.square_law(p["K"], p["D"], p["BETA"], dv) * 85e-6 / p["C_INT"]
+    assert model.vint_at(rows, 2.0) == pytest.approx(vint, rel=1e-4)
+
+    dv_r = VDDA * p["C_REF"] / (p["C_SR"] + p["C_REF"])
+    i_r = p["N"] * model.square_law(p["K"], p["D"], p["BETA"], dv_r)
+    taps = rows[100][2]
+    for j in range(4):
+        assert taps[j] == pytest.approx(i_r * p[f"R{j}"], rel=1e-4)
+
+    # codes follow V_int against the taps, and fall monotonically
+    for _, v, t, code in rows:
+        assert code == "".join("1" if v < t[j] else "0" for j in (3, 2, 1, 0))
+    assert model.steps_back(rows) == 0
+    print("boundaries", ["%.3f" % b for b in model.boundaries(rows)])
