@@ -29,6 +29,7 @@ module tb_model;
 
   vastouch_model #(
       .VDDA(VDDA), .C_S(C_S), .C_E(C_E), .C_SR(C_SR), .C_REF(C_REF),
+      .C_G(C_G), .C_GR(C_GR),
       .K(K), .D(D), .BETA(BETA), .N(N), .C_INT(C_INT),
       .R0(R0), .R1(R1), .R2(R2), .R3(R3),
       .OFFSET0(OFFSET0), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),

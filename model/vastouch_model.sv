@@ -9,6 +9,9 @@ module vastouch_model #(
     parameter real C_E   = 0.0,
     parameter real C_SR  = 0.0,
     parameter real C_REF = 0.0,
+    // vt_gm's load on V_F and on V_R as sin closes
+    parameter real C_G   = 0.0,
+    parameter real C_GR  = 0.0,
     // M1 after auto-zero: I = BETA/2 * (K*dV + D)^2 (A/V^2, V)
     parameter real K     = 0.0,
     parameter real D     = 0.0,
@@ -76,8 +79,10 @@ module vastouch_model #(
     i_r = 0.0;
   end
 
-  // step the gates through C_c
+  // step the gates through C_c: V_c and V_cr come from VDDA and share with the levels
   always @(posedge sin) begin
+    v_f  = ((C_S + c_x + C_E) * v_f + C_G * VDDA) / (C_S + c_x + C_E + C_G);
+    v_r  = ((C_SR + C_REF) * v_r + C_GR * VDDA) / (C_SR + C_REF + C_GR);
     dv   = VDDA - v_f;
     dv_r = VDDA - v_r;
     i_m  = square_law(dv);

@@ -8,7 +8,8 @@ Block runs, all at the corner:
   share   vt_switches twice, with 5 and 10 pF on the electrode and 0 and 5 pF
           more on C_ref: C_s, C_e, C_sr, C_ref
   gm      vt_gm three times, auto-zeroed as in the frame, V_F and V_R stepped
-          by the shared dV of C_t = 0, 2.5 and 5 pF: k, d, beta and N
+          by the shared dV of C_t = 0, 2.5 and 5 pF: k, d, beta, N, and the
+          charge each path draws as sin closes (C_g, C_gr)
   cint    vt_int on a known current, the comparators' inputs on it: C_int
   ladder  vt_ladder at the replica's current: R_0..R_3
 The transistor run is the analog path for one frame at C_t = 2 pF with the
@@ -40,7 +41,8 @@ SHARE_CX_PF = (5.0, 10.0)
 SHARE_CREF_ADD_PF = 5.0
 GM_CT_PF = (0.0, 2.5, 5.0)
 CINT_RAMP_A = 100e-9
-PARAM_NAMES = ("VDDA", "C_LINE", "C_S", "C_E", "C_SR", "C_REF", "K", "D", "BETA",
+PARAM_NAMES = ("VDDA", "C_LINE", "C_S", "C_E", "C_SR", "C_REF", "C_G", "C_GR",
+               "K", "D", "BETA",
                "N", "C_INT", "R0", "R1", "R2", "R3",
                "OFFSET0", "OFFSET1", "OFFSET2", "OFFSET3", "KICK")
 
@@ -118,6 +120,17 @@ def fit_square_law(dvs, steps_c, steps_a, currents):
         raise ModelError("drain current does not grow with the step")
     d = (y_mean - slope * x_mean) / slope
     return k, d, 2 * slope ** 2
+
+
+def sampled_load(charges, steps):
+    """vt_gm's load on V_F (or V_R) as sin closes: the charge its V_c side
+    gives up over the step it falls by, averaged over the steps."""
+    if len(charges) != len(steps) or not steps or min(steps) <= 0:
+        raise ModelError("the sampled load needs positive steps")
+    loads = [abs(q) / s for q, s in zip(charges, steps)]
+    if min(loads) <= 0:
+        raise ModelError("no charge moved as sin closed")
+    return sum(loads) / len(loads)
 
 
 def square_law(k, d, beta, dv):
@@ -267,14 +280,15 @@ def gm_deck(header, netlist, t_amp, dvs):
     lines = head(f"vastouch model: vt_gm square law, T = {t_amp} clocks", header, netlist)
     lines += ["Vdda vdda 0 {vdd}"] + gm_phase_sources(t_amp)
     for i, dv in enumerate(dvs):
-        lines += [f"Vshare{i} share{i} 0 PWL(0 {{vdd}} {shr_on:.9g} {{vdd}} "
-                  f"{shr_on + 200e-9:.9g} {{vdd-{dv:.6f}}})",
-                  f"Rvf{i} share{i} vf{i} 1k", f"Rvr{i} share{i} vr{i} 1k",
+        share = f"PWL(0 {{vdd}} {shr_on:.9g} {{vdd}} {shr_on + 200e-9:.9g} {{vdd-{dv:.6f}}})"
+        lines += [f"Vsf{i} sf{i} 0 {share}", f"Vsr{i} sr{i} 0 {share}",
+                  f"Rvf{i} sf{i} vf{i} 1k", f"Rvr{i} sr{i} vr{i} 1k",
                   f"Vout{i} out{i} vint{i} 0", f"Xint{i} vint{i} rsti_h 0 vt_int",
                   f"Vlad{i} lad{i} t3_{i} 0", f"Xlad{i} t0_{i} t1_{i} t2_{i} t3_{i} 0 vt_ladder",
                   f"Xgm{i} vdda 0 vf{i} vr{i} dis_h az_hb vct_hb sin_h sin_hb amp_h rep_h "
                   f"pd_hb out{i} lad{i} vt_gm"]
-    lines.append(".save " + " ".join(f"v(xgm{i}.va) v(xgm{i}.vc) i(vout{i}) i(vlad{i})"
+    lines.append(".save " + " ".join(f"v(xgm{i}.va) v(xgm{i}.vc) v(xgm{i}.vcr) i(vout{i}) "
+                                      f"i(vlad{i}) i(vsf{i}) i(vsr{i})"
                                       for i in range(len(dvs))))
     lines += [f".tran 20n {clock_time(194) * 1e6:.3f}u 0 100n", ".options reltol=1e-4"]
     before, after = sin_on - 100e-9, sin_on + 1e-6
@@ -283,6 +297,10 @@ def gm_deck(header, netlist, t_amp, dvs):
                   f".meas tran va_after{i} find v(xgm{i}.va) at={after:.9g}",
                   f".meas tran vc_before{i} find v(xgm{i}.vc) at={before:.9g}",
                   f".meas tran vc_after{i} find v(xgm{i}.vc) at={after:.9g}",
+                  f".meas tran vcr_before{i} find v(xgm{i}.vcr) at={before:.9g}",
+                  f".meas tran vcr_after{i} find v(xgm{i}.vcr) at={after:.9g}",
+                  f".meas tran q_f{i} integ i(vsf{i}) from={before:.9g} to={after:.9g}",
+                  f".meas tran q_r{i} integ i(vsr{i}) from={before:.9g} to={after:.9g}",
                   f".meas tran i_main{i} avg i(vout{i}) from={sin_on:.9g} to={amp_off:.9g}",
                   f".meas tran i_rep{i} avg i(vlad{i}) from={sin_on:.9g} to={amp_off:.9g}"]
     lines.append(".end")
@@ -372,8 +390,13 @@ def gm_parameters(header, netlist, workdir, p, t_amp):
     i_rep = [meas(text, f"i_rep{i}") for i in range(n)]
     p["K"], p["D"], p["BETA"] = fit_square_law(dvs, steps_c, steps_a, i_main)
     p["N"] = sum(r / m for r, m in zip(i_rep, i_main)) / n
+    p["C_G"] = sampled_load([meas(text, f"q_f{i}") for i in range(n)], steps_c)
+    p["C_GR"] = sampled_load([meas(text, f"q_r{i}") for i in range(n)],
+                             [meas(text, f"vcr_before{i}") - meas(text, f"vcr_after{i}")
+                              for i in range(n)])
 
-    dv_r = vdda * p["C_REF"] / (p["C_SR"] + p["C_REF"])
+    c_r = p["C_SR"] + p["C_REF"]
+    dv_r = vdda * p["C_REF"] / (c_r + p["C_GR"])
     i_r = p["N"] * square_law(p["K"], p["D"], p["BETA"], dv_r)
     if i_r <= 0:
         raise ModelError("the replica's current is zero at its step")
@@ -485,7 +508,7 @@ def main():
     for j in range(4):
         print(f"ct_boundary{j + 1}_pf = {ct_b[j]:.3f}")
     print(f"monotonic_steps_back = {back}")
-    for name in ("C_S", "C_E", "C_SR", "C_REF", "C_INT"):
+    for name in ("C_S", "C_E", "C_SR", "C_REF", "C_G", "C_GR", "C_INT"):
         print(f"{name.lower()}_pf = {params[name] * 1e12:.4f}")
     print(f"k = {params['K']:.4f}")
     print(f"d_v = {params['D']:.4f}")

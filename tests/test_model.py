@@ -62,6 +62,12 @@ def test_square_law_fit_recovers_k_d_beta():
         model.fit_square_law(dvs, steps_c, steps_a, currents[:2])
 
 
+def test_sampled_load():
+    assert model.sampled_load([-0.1e-12, -0.2e-12], [0.5, 1.0]) == pytest.approx(0.2e-12)
+    with pytest.raises(model.ModelError):
+        model.sampled_load([0.1e-12], [0.0])
+
+
 def test_square_law_cuts_off():
     assert model.square_law(0.8, -0.2, 1e-7, 0.2) == 0.0
     assert model.square_law(0.8, -0.2, 1e-7, 1.0) == pytest.approx(0.5e-7 * 0.36)
@@ -135,17 +141,18 @@ def test_model_follows_its_equations(tmp_path):
         pytest.fail("iverilog and vvp are needed")
     print("running the model with known parameters")
     p = {"VDDA": VDDA, "C_LINE": 5e-12, "C_S": 18e-12, "C_E": 0.1e-12,
-         "C_SR": 27.2e-12, "C_REF": 12.8e-12, "K": 0.8, "D": -0.05, "BETA": 0.2e-6,
+         "C_SR": 27.2e-12, "C_REF": 12.8e-12, "C_G": 0.1e-12, "C_GR": 0.8e-12, "K": 0.8, "D": -0.05, "BETA": 0.2e-6,
          "N": 8.0, "C_INT": 7.5e-12, "R0": 0.8e6, "R1": 1.0e6, "R2": 1.2e6, "R3": 1.6e6,
          "OFFSET0": 0.0, "OFFSET1": 0.0, "OFFSET2": 0.0, "OFFSET3": 0.0, "KICK": 0.0}
     rows = model.run_model(p, 8, str(tmp_path))
     assert len(rows) == 301
 
-    dv = VDDA - share_level(p["C_S"], p["C_LINE"] + 2e-12, p["C_E"])
+    c_f = p["C_S"] + p["C_LINE"] + 2e-12 + p["C_E"]
+    dv = (VDDA - share_level(p["C_S"], p["C_LINE"] + 2e-12, p["C_E"])) * c_f / (c_f + p["C_G"])
     vint = model.square_law(p["K"], p["D"], p["BETA"], dv) * 85e-6 / p["C_INT"]
     assert model.vint_at(rows, 2.0) == pytest.approx(vint, rel=1e-4)
 
-    dv_r = VDDA * p["C_REF"] / (p["C_SR"] + p["C_REF"])
+    dv_r = VDDA * p["C_REF"] / (p["C_SR"] + p["C_REF"] + p["C_GR"])
     i_r = p["N"] * model.square_law(p["K"], p["D"], p["BETA"], dv_r)
     taps = rows[100][2]
     for j in range(4):
