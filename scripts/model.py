@@ -1,24 +1,6 @@
 #!/usr/bin/env python3
-"""The model bench: block runs of the channel's own cells give the parameters
-of the real-number model (model/vastouch_model.sv), which then runs in Icarus
-under the sequencer against a transistor run of the analog path at
-C_t = 2 pF, and over a dense sweep of C_t.
-
-Block runs, all at the corner:
-  share   vt_switches twice, with 5 and 10 pF on the electrode and 0 and 5 pF
-          more on C_ref: C_s, C_e, C_sr, C_ref
-  gm      vt_gm three times, auto-zeroed as in the frame, V_F and V_R stepped
-          by the shared dV of C_t = 0, 2.5 and 5 pF: k, d, beta, N, and the
-          charge each path draws as sin closes (C_g, C_gr)
-  cint    vt_int on a known current, the comparators' inputs on it: C_int
-  ladder  vt_ladder at the replica's current: R_0..R_3
-The transistor run is the analog path for one frame at C_t = 2 pF with the
-trim that scripts/trimmed.py picks for the corner's process.
-
-Prints vint_error_pct (|model - transistors| / transistors at 2 pF), each
-tap's signed error there, the four boundaries ct_boundary1_pf..ct_boundary4_pf,
-monotonic_steps_back and the parameters. Exits non-zero when a simulation fails or a figure can't be read.
-"""
+"""The model bench: block runs at the corner, the real-number model against
+the transistors at 2 pF, and its sweep of C_t."""
 import concurrent.futures
 import math
 import os

@@ -1,6 +1,4 @@
-"""Tests of the model bench (scripts/model.py): its fits, its reading of
-ngspice and of the model's sweep, the boundaries, and the model itself in
-Icarus against its own equations."""
+"""Tests of the model bench and of the real-number model."""
 import math
 import os
 import shutil

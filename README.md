@@ -26,13 +26,16 @@ V_th and mobility cancel between signal and reference.
 (2026-12-22, 8 cores, 30 fixed seeds): it ran every bench at every corner,
 and CI repeats it on every clone. "Crossings" is `make crossings` on the same
 design (sim, 2026-12-22); "block runs" are `signoff run` of
-signoff/vt_cmp.toml, vt_gm.toml and vt_int.toml. ngspice 45, sky130A.
+signoff/vt_cmp.toml, vt_gm.toml and vt_int.toml; "sim, model" is
+`signoff sim signoff/vastouch.toml model` at each corner, on the commit that
+added the model. ngspice 45, sky130A.
 
 Source: **extracted** means that vt_gm, vt_int and vt_cmp are simulated from
 their drawn layout (Magic's extraction, with wiring capacitance), while
 vt_switches and vt_ladder stay schematics and the sequencer is co-simulated
 (as the kit's transistors in the power bench). **schematic** means every
-block from its SPICE source. No figure comes from the model yet. The
+block from its SPICE source. The model's figures compare it with the
+extracted core at the same corner and trim. The
 corners are typical (tt, 3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res
 and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 
@@ -74,7 +77,8 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | vt_seq cells and area, synthesised and routed | none | 161 cells, 1,693 um2; 194 cells, 2,073 um2 (buffers, clock tree and hold repair added) | make flow, flow bench | routed |
 | sequencer bench: frame table at every trim, pd in every phase with the clock running and stopped, code and valid around wake, trim changed between frames | 0 failures | 0 failures in 96,482 checks | logic bench (tests/rtl/tb_vt_seq.sv) | RTL |
 | reset test: outputs X or Z after pd | 0 | 0 in 325 checks | logic bench (tests/rtl/tb_vt_seq_reset.sv) | RTL |
-| model agreement, model boundaries | see the lock | not built yet: pending | | |
+| model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.18% typical, 0.26% slow, 0.09% fast | sim, model | model against extracted |
+| model's code boundaries, C_t swept 0-6 pF in 0.02 pF steps (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no code bit rises again | sim, model | model |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
 Margins at the corners and crossings, each at its own trim. The margin is
@@ -108,8 +112,7 @@ the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml,
 signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
-the release is not signed off. Open now: the model and its agreement row,
-the planted model fault, the code boundaries from the model's sweep, and
+the release is not signed off. Open now: the planted model fault and
 14 mV of code margin
 at the 2.7 V, 85 C crossing (11.0 mV, best figure).
 
@@ -157,8 +160,9 @@ sign-off, and the flow bench only reads its results.
 
     spice/      the five analog blocks (one a file) and the top levels (vastouch.spice)
     rtl/        the sequencer vt_seq.sv
+    model/      the real-number model of the analog path and its bench under vt_seq
     benches/    ngspice decks of the benches, the bench's world, generated phase PWL
-    scripts/    frame table, measurements, trim search, fine clock, plots, Yosys JSON to SPICE
+    scripts/    frame table, measurements, trim search, model bench, fine clock, plots, Yosys JSON to SPICE
     layout/     Magic Tcl of the drawn blocks, from the kit's device generators
     flow/ mk/   Yosys script and the sequencer's make rules
     tests/      pytest tests, the sequencer's Icarus bench, cases, planted faults

@@ -142,9 +142,60 @@ nodes are these, each with the bench that shows it:
 | bias mirror | no self-bias: the 1 uA comes from outside, and pd parks both mirror gates | powerdown |
 | sequencer flops | asynchronous set or reset while pd is high, so the frame starts from a known state | tests/rtl (reset test), chan (frame 1 quiet) |
 
+## Real-number model
+
+model/vastouch_model.sv holds the analog path as its equations, evaluated on
+the edges of the sequencer's phase lines. model/tb_model.sv puts it under
+vt_seq and steps C_t by 0.02 pF from 0 to 6 pF, one frame a point, so T comes
+from the phase lines and not from a table. The model bench (scripts/model.py)
+takes every parameter from runs of the channel's own blocks at the corner,
+then compares the model's V_int at C_t = 2 pF with one frame of the analog
+path as transistors, at the trim that the trimmed bench picks for the process.
+
+| event | equation |
+|---|---|
+| shr rises | V_F = C_s / (C_s + C_x + C_e) * VDDA and V_R = C_sr / (C_sr + C_ref) * VDDA, with C_x the line's 5 pF and C_t |
+| sin rises | V_c and V_cr leave VDDA and share with V_F and V_R through vt_gm's loads C_g and C_gr, which gives the steps dV and dV_r |
+| sin rises | I = beta/2 * (k*dV + d)^2, zero when k*dV + d <= 0, and I_r = N * beta/2 * (k*dV_r + d)^2 |
+| amp with sin, rsti open | V_int = I * T / C_int |
+| rep with sin | t_j = I_r * R_j |
+| cmp rises | q_j = 1 when V_int + offset_j + kick < t_j |
+
+| parameter | block run | typical | slow | fast |
+|---|---|---|---|---|
+| C_s, C_e (pF) | vt_switches, 5 and 10 pF on the electrode | 18.06, 0.035 | 20.20, 0.034 | 16.01, 0.036 |
+| C_sr, C_ref (pF) | vt_switches, 0 and 5 pF more on C_ref | 27.22, 12.82 | 30.42, 14.34 | 24.17, 11.38 |
+| C_g, C_gr (pF) | vt_gm, charge drawn as sin closes | 0.061, 0.431 | 0.063, 0.441 | 0.060, 0.426 |
+| k, d (V), beta (uA/V2) | vt_gm, three steps after a frame's auto-zero | 0.796, +0.019, 0.186 | 0.814, +0.035, 0.237 | 0.775, +0.035, 0.156 |
+| N | vt_gm, replica over main current | 7.93 | 7.94 | 7.81 |
+| C_int (pF) | vt_int on 100 nA, the comparators' inputs on it | 7.62 | 8.47 | 6.82 |
+| R_0..R_3 (MOhm) | vt_ladder at I_r | 0.785, 1.003, 1.226, 1.560 | 0.840, 1.073, 1.311, 1.669 | 0.716, 0.914, 1.117, 1.422 |
+
+d is small and positive, where the first hand estimate had about -0.14 V.
+It is referred to the shared step and so takes in all that moves V_a between
+the end of the auto-zero and sin: az's charge, M1's drain landing on the
+grounded C_int, and V_c's sag while it floats. C_int is 0.31 pF above the
+MIM at typical because the four comparators hold their input pairs' gates on
+V_int until the strobe. The comparators' offset and kick stay at 0 in these
+runs.
+
+| figure (sim, model bench) | typical | slow | fast |
+|---|---|---|---|
+| trim | 8 | 13 | 3 |
+| V_int at 2 pF, model and transistors (V) | 0.5871, 0.5860 | 0.6209, 0.6193 | 0.5299, 0.5294 |
+| vint_error_pct (limit 10) | 0.18 | 0.26 | 0.09 |
+| taps, model against transistors | -0.48% | +0.11% | -0.80% |
+| boundaries (pF), placed at 0.5, 1.5, 2.5, 4 | 0.53, 1.54, 2.55, 4.04 | 0.35, 1.34, 2.32, 3.75 | 0.37, 1.40, 2.44, 3.99 |
+| code bits that rise again over the sweep | 0 | 0 | 0 |
+| bench time on one core (min) | 1.2 | 1.2 | 1.5 |
+
+Without C_g and C_gr the taps read 1.5-2.0% high and V_int 0.6-0.7% high:
+the replica's eight C_c take 1% off its shared step.
+
 ## What the design does not have yet
 
-The real-number model, the sequencer's bench around it, the planted faults for the model and the logic, and 14 mV of code margin at the
+The planted circuit fault that moves a model figure, and 14 mV of code
+margin at the
 2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco, doc/failures.md):
 each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
 schematics; the core that carries the signal's charge (vt_gm, vt_int,
