@@ -12,6 +12,7 @@
 #   make layout-png  the plots of the drawn blocks (vt_int, vt_gm, vt_cmp)
 #   make corner-plots  V_int and the taps at the three corners, from the
 #                    trimmed runs of the last `make signoff`
+#   make boundary-plot the model's code boundaries against trim (typical)
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -30,7 +31,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -91,6 +92,9 @@ crossings: all
 
 corner-plots: pydeps
 	$(PYTHON) scripts/plots.py corners build/signoff/vastouch/spec/trimmed doc/plots
+
+boundary-plot: pydeps
+	$(PYTHON) scripts/plots.py boundaries tests/cases/model_params_typical.svh doc/plots
 
 # The flow empties build/flow first, so no stale result is judged
 flow: build/flow/judge/fast.txt

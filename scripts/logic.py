@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""The logic bench: the sequencer's Icarus benches, as signoff's command bench.
+"""The logic bench: the sequencer's Icarus benches, alone and around the
+real-number model, and its reset test, as signoff's command bench.
 
-Prints failures (the self-checking benches) and unknown_outputs (the reset
-test). Exits non-zero when a bench does not compile, does not run or prints
-no summary.
+Exits non-zero when a bench does not compile, does not run or prints no
+summary.
 """
 import os
 import re
@@ -13,7 +13,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "vt_seq.sv")
+MODEL = os.path.join(ROOT, "model", "vastouch_model.sv")
 BENCHES = os.path.join(ROOT, "tests", "rtl")
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 class LogicError(Exception):
@@ -33,7 +35,7 @@ def run(top, sources, workdir):
     if not iverilog or not vvp:
         raise LogicError("iverilog or vvp is not on PATH")
     image = os.path.join(workdir, top + ".vvp")
-    comp = subprocess.run([iverilog, "-g2012", "-o", image, "-s", top, *sources],
+    comp = subprocess.run([iverilog, "-g2012", "-I", CASES, "-o", image, "-s", top, *sources],
                           capture_output=True, text=True, timeout=300)
     if comp.returncode != 0:
         raise LogicError(f"iverilog failed on {top}:\n{comp.stdout}{comp.stderr}")
@@ -51,6 +53,9 @@ def main():
     try:
         seq = run("tb_vt_seq", [RTL, os.path.join(BENCHES, "tb_vt_seq.sv")], workdir)
         failures = one(seq, "failures")
+        around = run("tb_vt_seq_model",
+                     [RTL, MODEL, os.path.join(BENCHES, "tb_vt_seq_model.sv")], workdir)
+        failures += one(around, "failures")
         reset = run("tb_vt_seq_reset", [RTL, os.path.join(BENCHES, "tb_vt_seq_reset.sv")], workdir)
         unknown = one(reset, "unknown_outputs")
     except (LogicError, subprocess.TimeoutExpired) as e:

@@ -7,6 +7,8 @@
                                 OUT/frame_typical.png (one run's frame 2 in time)
     plots.py corners RUNS OUT   RUNS holds <corner>_ct_pf_<C_t>/chan.dat of the
                                 trimmed bench; writes OUT/codes_corners.png
+    plots.py boundaries SVH OUT the model with the parameters in SVH swept at
+                                every trim; writes OUT/boundaries_trim.png
 Each plot names its run in its title; vt_gm, vt_int and vt_cmp are extracted.
 """
 import glob
@@ -20,6 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import vtmeasure as vm  # noqa: E402
+import model  # noqa: E402
 
 
 # logic supply of each corner, for reading the code lines
@@ -117,15 +120,60 @@ def corners(folder, outdir):
     plt.close(fig)
 
 
+def read_params(path):
+    """{name: value} from a parameter file that scripts/model.py wrote."""
+    found = dict(re.findall(r"^localparam real (\w+) = (\S+);$", open(path).read(), re.M))
+    missing = [n for n in model.PARAM_NAMES if n not in found]
+    if missing:
+        raise vm.MeasureError(f"{path}: no {', '.join(missing)}")
+    return {n: float(found[n]) for n in model.PARAM_NAMES}
+
+
+def edge(rows, j):
+    """C_t where V_int first reaches tap j on the sweep, or nan past its end."""
+    for (ct_a, v_a, taps_a, _), (ct_b, v_b, taps_b, _) in zip(rows, rows[1:]):
+        m_a, m_b = taps_a[j] - v_a, taps_b[j] - v_b
+        if m_a > 0 >= m_b:
+            return ct_a + (ct_b - ct_a) * m_a / (m_a - m_b)
+    return float("nan")
+
+
+def boundaries(svh, outdir):
+    params = read_params(svh)
+    os.makedirs(outdir, exist_ok=True)
+    trims, found = [], []
+    for trim in range(16):
+        rows = model.run_model(params, trim, outdir)
+        edges = [edge(rows, j) for j in range(4)]
+        trims.append(trim)
+        found.append(edges)
+        print(f"trim {trim:2d}: boundaries " + " ".join(f"{b:.2f}" for b in edges) + " pF")
+    for name in ("model_sweep.txt", "tb_model.vvp", "vastouch_params.svh"):
+        os.remove(os.path.join(outdir, name))
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for j in range(4):
+        ax.plot(trims, [b[j] for b in found], "o-", ms=3,
+                label=f"boundary {j + 1} (placed at {vm.BOUNDARIES_PF[j]} pF)")
+    ax.set_xlabel("trim")
+    ax.set_ylabel("C_t at the boundary [pF]")
+    ax.set_ylim(0, 6)
+    ax.set_title("code boundaries against trim (model, typical parameters)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(outdir, "boundaries_trim.png"))
+    plt.close(fig)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    modes = {"demo": demo, "corners": corners}
+    modes = {"demo": demo, "corners": corners, "boundaries": boundaries}
     if len(argv) != 3 or argv[0] not in modes:
         print(__doc__, file=sys.stderr)
         return 2
     try:
         modes[argv[0]](argv[1], argv[2])
-    except vm.MeasureError as e:
+    except (vm.MeasureError, model.ModelError, OSError) as e:
         print(f"plots: {e}", file=sys.stderr)
         return 2
     return 0

@@ -102,8 +102,7 @@ this clocked circuit will be an estimate from .noise, and say so.
 
 The plots are made by scripts/plots.py (`make demo` writes them under
 build/plots); the committed codes and frame plots come from the chan runs of
-the sign-off run of commit 7e09694 (typical, extracted core). The code
-boundaries against trim wait for the model.
+the sign-off run of commit 7e09694 (typical, extracted core).
 
 - doc/plots/codes_typical.png: V_int of frame 2 and the four taps against C_t,
   with the codes (chan at typical, extracted core).
@@ -112,6 +111,9 @@ boundaries against trim wait for the model.
 - doc/plots/codes_corners.png: V_int of frame 2 and the four taps against C_t
   at typical, slow and fast, each at its own trim (trimmed runs of the same
   sign-off run, extracted core; `make corner-plots`).
+- doc/plots/boundaries_trim.png: the four code boundaries against trim, from
+  the model with the parameters of its block runs at typical (`make
+  boundary-plot`).
 - doc/plots/vt_int_layout.png: the drawn integrator, whole and around its
   reset switch (`make layout-png`, scripts/layout_png.py).
 - doc/plots/vt_gm_layout.png and doc/plots/vt_cmp_layout.png: the drawn

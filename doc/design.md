@@ -195,8 +195,7 @@ the replica's eight C_c take 1% off its shared step.
 ## What the design does not have yet
 
 The planted circuit fault that moves a model figure, and 14 mV of code
-margin at the
-2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco, doc/failures.md):
-each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
+margin at the 2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco,
+doc/failures.md): each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
 schematics; the core that carries the signal's charge (vt_gm, vt_int,
 vt_cmp) is drawn and simulated extracted.
