@@ -75,10 +75,12 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
 | vt_seq routed by the stock OpenROAD flow, slow and fast, 5% derate | 0 violations, slack at least 0 | 0 route DRC and antenna violations; setup 398.13 ns (slow), 399.43 ns (fast); hold 0.583 ns (slow), 0.109 ns (fast) | make flow, flow bench | routed |
 | vt_seq cells and area, synthesised and routed | none | 161 cells, 1,693 um2; 194 cells, 2,073 um2 (buffers, clock tree and hold repair added) | make flow, flow bench | routed |
-| sequencer bench: frame table at every trim, pd in every phase with the clock running and stopped, code and valid around wake, trim changed between frames | 0 failures | 0 failures in 96,482 checks | logic bench (tests/rtl/tb_vt_seq.sv) | RTL |
+| sequencer bench: frame table at every trim, pd in every phase with the clock running and stopped, code and valid around wake, trim changed between frames; and vt_seq around the model at typical (codes for 0-5 pF, code and valid around wake and pd, trims 7-9) | 0 failures | 0 failures in 96,482 and 51 checks | logic bench (tests/rtl/tb_vt_seq.sv, tb_vt_seq_model.sv) | RTL; RTL with the model |
 | reset test: outputs X or Z after pd | 0 | 0 in 325 checks | logic bench (tests/rtl/tb_vt_seq_reset.sv) | RTL |
 | model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.18% typical, 0.26% slow, 0.09% fast | sim, model | model against extracted |
 | model's code boundaries, C_t swept 0-6 pF in 0.02 pF steps (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no code bit rises again | sim, model | model |
+| model's boundaries at typical against their placement (own rows) | within 0.15 pF | 0.525, 1.542, 2.551, 4.044 pF | sim, model | model |
+| planted faults | each caught | vt_gm's va track drawn full length: gm_ratio 8.82-8.93 (block runs); bias switch on in pd: powerdown_current (CI run); wake count one short: logic_bench, 3,350 failures (scratch run of the bench); ladder segment typed 262.6 um: boundaries 1, 2 and 4 at 0.261, 1.226 and 3.755 pF (sim, model, patched) | faults check | |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
 
 Margins at the corners and crossings, each at its own trim. The margin is
@@ -162,10 +164,11 @@ sign-off, and the flow bench only reads its results.
     rtl/        the sequencer vt_seq.sv
     model/      the real-number model of the analog path and its bench under vt_seq
     benches/    ngspice decks of the benches, the bench's world, generated phase PWL
-    scripts/    frame table, measurements, trim search, model bench, fine clock, plots, Yosys JSON to SPICE
+    scripts/    frame table, measurements, trim search, model and logic benches, fine clock, plots, Yosys JSON to SPICE
     layout/     Magic Tcl of the drawn blocks, from the kit's device generators
-    flow/ mk/   Yosys script and the sequencer's make rules
-    tests/      pytest tests, the sequencer's Icarus bench, cases, planted faults
+    flow/       the sequencer's Yosys script, its OpenROAD flow and per-corner timing
+    mk/         the sequencer's make rules
+    tests/      pytest tests, the sequencer's Icarus benches, cases, planted faults
     signoff/    the configurations, the locked limits' copy, the pending list
     doc/        datasheet, design notes, design failures, design review table, plots
 
