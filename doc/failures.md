@@ -364,6 +364,25 @@ Runs are Magic on the script's GDS and `signoff run signoff/vt_gm.toml`.
   drains. fix: shields on vss beside the charge-carrying tracks, each unit's
   nets drawn alike; 8.003-8.006 at the three corners.
 
+## Model, first cut (scripts/model.py)
+Runs are `signoff sim` of the model bench at typical, slow and fast.
+- taps 1.5-2.0% high and V_int 0.6% high against the transistors. cause:
+  vt_gm's gates load V_F and V_R as sin closes (the replica's eight C_c take
+  1% off its step). fix: C_g and C_gr, read from the charge each path draws
+  in the vt_gm run; taps within 0.8%, V_int within 0.26%.
+- V_int about 5% high with C_int from vt_int alone. cause: the four
+  comparators hold their pairs' gates on V_int until the strobe (0.31 pF).
+  fix: the C_int run carries the comparators' inputs.
+- C_sr wrong at slow. cause: the replica share read 3 us after shr had not
+  settled there. fix: read 18 us after shr.
+
+## Sequencer bench around the model
+- a ladder segment typed 262.6 instead of 222.6 um moved boundary 3 by only
+  0.2 pF the first time it was planted (sim, model, patched): the trim search
+  picked 9 instead of 8 and took most of the error back. The planted fault
+  is judged on boundary 1 (0.261 pF against 0.35-0.65), which the trim
+  cannot follow.
+
 ## Sequencer, first cut (tests/rtl/tb_vt_seq.sv, Yosys)
 - 11,657 false X reports: Icarus 13 evaluates !$isunknown() wrongly inside
   automatic tasks. fix: test with (^{...}) !== 1'bx.
