@@ -376,7 +376,7 @@ Runs are `signoff sim` of the model bench at typical, slow and fast.
 - C_sr wrong at slow. cause: the replica share read 3 us after shr had not
   settled there. fix: read 18 us after shr.
 
-## Sequencer bench around the model
+## Planted model fault
 - a ladder segment typed 262.6 instead of 222.6 um moved boundary 3 by only
   0.2 pF the first time it was planted (sim, model, patched): the trim search
   picked 9 instead of 8 and took most of the error back. The planted fault
