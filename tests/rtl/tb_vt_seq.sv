@@ -1,24 +1,4 @@
-// tb_vt_seq: self-checking bench of the sequencer vt_seq (Icarus, -g2012).
-//
-// For trims 0, 7 and 15 it runs the sequencer through wake and three frames
-// after each power-down, and checks after every rising clock edge:
-//   - every phase line against the frame table (written here once more, from
-//     the specification, with T from the trim table typed in here);
-//   - code and valid: 1111 and 0 from pd until frame 2's result, then q as it
-//     stood at the edge ending c = 195 (q carries the frame's value only in
-//     c = 195, so an early or late latch reads its complement);
-//   - break before make: az never with amp or rep, and a whole clock without
-//     either after az opens; pre and rst open a whole clock before shr closes;
-//   - one rise and one fall of each phase line per frame (window: the edges
-//     starting c = 1 .. c = 0 of the next frame, so wrapping phases count once);
-//   - no X or Z on any output once pd has been applied;
-//   - outputs move only at a rising clock edge or at pd's rise (no glitch).
-// After that every trim 0..15 runs one whole frame (the trim table), and then
-// the trim changes between frames with pd low.
-// pd pulses land in several phases, in sync and wake, with the clock running,
-// stopped low or stopped high; the pd state must be there 3 ns after pd rises.
-// Prints each failure, then `failures = N` and a last line `N passed, N failed`.
-// The same bench runs the gate netlist (its module is also named vt_seq).
+// vt_seq self-checking bench
 
 `timescale 1ns / 1ps
 

@@ -86,6 +86,35 @@ VDDA 3.6 V (DR-9) they flip in 4.4 ns and still flip with the pull-downs cut to
 
 ## Sequencer
 
+The frame has 200 clocks (c = 0..199) at 1 MHz. Each phase line is on in
+these clocks and off in all others.
+
+| clocks | phase lines on |
+|---|---|
+| 0..3 | dis rst pre vct rsti |
+| 4..187-T | az rst pre vct rsti |
+| 188-T | az vct rsti |
+| 189-T..190-T | shr az vct rsti |
+| 191-T | shr vct rsti |
+| 192-T | shr amp rep rsti |
+| 193-T..192 | shr sin amp rep |
+| 193 | rep sin |
+| 194 | rep sin cmp |
+| 195 | rep |
+| 196..199 | dis rst vct rsti |
+
+Every phase output is a flop whose D is decoded from the next clock's count,
+so no decoding glitch reaches a level shifter (DR-14), and each line rises and
+falls once a frame. trim must be static within a frame, because a change
+inside one may cut or repeat a phase once; between frames it is taken at
+once. pd resets or sets every flop asynchronously. Its release is
+synchronised by two flops, then eight wake clocks hold the power-down phases,
+so the 10th rising edge after pd falls starts frame 1 at c = 0. Releasing
+pd asynchronously to clk is safe for every flop but the synchroniser's first,
+because each has its power-down value at D until the synchroniser's second
+flop rises. code holds 1111 and valid 0 until frame 2's result, registered at
+the edge that ends c = 195 (DR-10).
+
 vt_seq is 28 flops and about 125 gates of sky130_fd_sc_hd from Yosys. Its gate
 netlist runs in co-simulation in the code benches and as the kit's transistors
 in power, powerdown and chan_gates. The benches that clock the transistor-level
@@ -93,6 +122,18 @@ flops draw both of the clock's edges in eight pieces (scripts/fineclock.py), so
 the simulator's steps resolve the flops' switching; with a plain 3 ns edge the
 counter skipped counts (doc/failures.md). The power bench checks the count and
 the phase lines against the frame table on every clock.
+
+The logic bench (scripts/logic.py) runs three Icarus benches on the RTL. The
+first (tests/rtl/tb_vt_seq.sv, also run on the gate netlist by `make test`)
+holds its own copy of the frame and trim tables and checks, after every
+rising edge, each phase line, code and valid, break before make, one rise and
+one fall per frame, and no X, Z or glitch on an output. It runs trims 0, 7
+and 15 through wake and three frames with pd pulses in many phases (clock
+running, stopped low or stopped high), every trim for a frame, and trims
+changed between frames. The second puts vt_seq around the model at typical
+and checks the codes for 0-5 pF, code and valid around wake and pd, and
+trims 7-9. The third raises pd with the clock stopped and counts the output
+bits left X or Z.
 
 ## Layout
 
