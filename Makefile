@@ -13,6 +13,8 @@
 #   make corner-plots  V_int and the taps at the three corners, from the
 #                    trimmed runs of the last `make signoff`
 #   make boundary-plot the model's code boundaries against trim (typical)
+#   make model-crossings the model bench at the crossings (about 10 minutes)
+#   make model-draws   the model's boundaries under 300 draws of comparator offset
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -31,7 +33,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -90,8 +92,16 @@ chan-gates: all
 crossings: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed | tee build/crossings.txt
 
+model-crossings: all
+	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml model | tee build/model_crossings.txt
+
 corner-plots: pydeps
 	$(PYTHON) scripts/plots.py corners build/signoff/vastouch/spec/trimmed doc/plots
+
+model-draws: pydeps
+	mkdir -p build
+	$(PYTHON) scripts/model_draws.py tests/cases/model_params_typical.svh > build/model_draws.txt
+	cat build/model_draws.txt
 
 boundary-plot: pydeps
 	$(PYTHON) scripts/plots.py boundaries tests/cases/model_params_typical.svh doc/plots
