@@ -319,20 +319,8 @@ def channel_deck(header, netlist, trim, ct_pf):
     strobe = clock_time(194)
     lines = head(f"vastouch model: V_int of the transistors, trim {trim}, C_t = {ct_pf} pF",
                  header, netlist)
-    lines += [f".include {ROOT}/spice/vastouch.spice",
-              trimmed.with_root(".include $ROOT/benches/world.spice")]
-    for ph in frame.PHASES:
-        pts = frame.pwl(ph, t_amp, 1, T0, stop=195)
-        lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
-        lines.append(f"R_{ph} p_{ph} {ph} 2k")
-    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
-              "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
-              "Xline sense far vt_line", f"Ct far 0 {ct_pf}p",
-              "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
-              "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
-              " q3 q2 q1 q0 vastouch_analog",
-              f".tran 20n {strobe * 1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4",
-              f".meas tran vint find v(xa.vint) at={(strobe - 10e-9) * 1e6:.3f}u",
+    lines += trimmed.one_frame(t_amp, ct_pf)
+    lines += [f".meas tran vint find v(xa.vint) at={(strobe - 10e-9) * 1e6:.3f}u",
               f".meas tran vf find v(xa.v_f) at={(clock_time(193 - t_amp) - 100e-9) * 1e6:.3f}u"]
     lines += [f".meas tran tap{j} find v(xa.t{j}) at={(strobe - 10e-9) * 1e6:.3f}u"
               for j in range(4)]

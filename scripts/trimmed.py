@@ -87,26 +87,32 @@ def meas(text, name):
     return float(m.group(1))
 
 
+def one_frame(t_amp, ct_pf):
+    """The analog path driven through one frame, from the block netlists to .tran."""
+    lines = [f".include {ROOT}/spice/vastouch.spice",
+             with_root(".include $ROOT/benches/world.spice")]
+    for ph in frame.PHASES:
+        pts = frame.pwl(ph, t_amp, 1, T0, stop=195)
+        lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
+        lines.append(f"R_{ph} p_{ph} {ph} 2k")
+    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
+              "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
+              "Xline sense far vt_line", f"Ct far 0 {ct_pf}p",
+              "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
+              "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
+              " q3 q2 q1 q0 vastouch_analog",
+              f".tran 20n {STROBE*1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4"]
+    return lines
+
+
 def ratio_deck(header, netlist, trim):
     t = frame.trim_table()[trim]
     lines = [f"vastouch trim search, trim {trim} (T = {t} clocks), C_t = 2.5 pF",
              f".include {header}", f".include {netlist}",
              "* the search runs at 27 C and 3.3 V / 1.8 V whatever the corner",
-             ".temp 27", ".param vdd=3.3", ".param vccd=1.8",
-             f".include {ROOT}/spice/vastouch.spice",
-             with_root(f".include $ROOT/benches/world.spice")]
-    for ph in frame.PHASES:
-        pts = frame.pwl(ph, t, 1, T0, stop=195)
-        lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
-        lines.append(f"R_{ph} p_{ph} {ph} 2k")
-    lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
-              "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
-              "Xline sense far vt_line", "Ct far 0 2.5p",
-              "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
-              "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
-              " q3 q2 q1 q0 vastouch_analog",
-              f".tran 20n {STROBE*1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4",
-              f".meas tran vint find v(xa.vint) at={(STROBE - 10e-9)*1e6:.3f}u",
+             ".temp 27", ".param vdd=3.3", ".param vccd=1.8"]
+    lines += one_frame(t, 2.5)
+    lines += [f".meas tran vint find v(xa.vint) at={(STROBE - 10e-9)*1e6:.3f}u",
               f".meas tran tap2 find v(xa.t2) at={(STROBE - 10e-9)*1e6:.3f}u",
               ".end"]
     return "\n".join(lines) + "\n"
