@@ -1,120 +1,419 @@
 # vastouch_readout datasheet
 
-Self-capacitance touch-sense channel, SKY130, hard macro. One electrode in, a
-4-bit thermometer code out every 200 us. The core that carries the signal's
-charge (vt_gm, vt_int, vt_cmp) is drawn, and the channel's benches simulate it
-extracted; vt_switches and vt_ladder are simulated as schematics. Every figure
-below says the run that made it, and none comes from the model yet.
+vastouch_readout is a self-capacitance touch-sense channel for the 3.3 V
+analog domain of a microcontroller, delivered as a SKY130 hard macro. You
+connect one electrode to it, and it gives you a 4-bit thermometer code every
+200 us (5 kHz frames) within 30 uW. It has a power-down input and a defined
+wake-up. The signal path is a threshold-voltage auto-zeroed pMOS
+transconductor (M1) whose current charges an integrating capacitor C_int for
+T clocks. A replica of eight M1 units feeds the comparators' reference ladder
+from a reference charge share, so the threshold voltage and the mobility of
+the pMOS cancel between the signal and the reference.
 
-Run names: **CI run** is `.ci/run` on a clean clone of 2026-12-22, whose
-`signoff run signoff/vastouch.toml` runs every bench at every corner with 30
-fixed seeds; **sim** is one `signoff sim` of a bench; **scratch** a deck
-written for the question.
+## Block diagram
 
-## Default conditions
+```
+  electrode             vt_switches                 vt_gm                       vt_int
+  C_p + C_t     +--------------------+  C_c          V_a                   +---------+
+  sense --------| rst: sense to vss  |--V_F--sin--||--+--|< M1 ---amp----->| C_int   |--V_int--+
+                | pre: C_s to VDDA   |                | (dis, az, vct)     | rsti    |         |
+                | shr: share C_s/C_x |                |                    +---------+         |
+                | C_ref, C_sr share  |--V_R--sin--||--+--|< M1r --rep--+                       |
+                | level shifters     |   C_c' = 8 C_c   V_ar  (8 x M1) |  vt_ladder            |
+                +--------------------+                                 +->  taps T0..T3        |
+                        ^ phase lines                                       C_int/4 each       |
+                        |                                                        |             |
+  clk, pd, trim[3:0] -> vt_seq (sky130_fd_sc_hd)  <---- q[3:0] <---- 4 x vt_cmp (V_int against T_j)
+                        |
+                        +--> code[3:0], valid
+```
 
-| condition | value |
-|---|---|
-| VDDA | 3.3 V (2.7-3.6 V) |
-| VCCD | 1.8 V (1.62-1.98 V) |
-| temperature | 27 C (-40..85 C) |
-| process | tt; corners ss with res and cap high, ff with res and cap low |
-| clock | 1 MHz, 3 ns edges through 1 kOhm |
-| bias | 1 uA into ibias from a cascoded kit pMOS mirror on VDDA |
-| electrode | 20 kOhm / 5 pF line in ten sections, C_t at the far end, no pad |
-| trim | 8 (T = 85 clocks) at typical; picked per process at 27 C, 3.3 V |
+vt_switches, vt_gm, vt_int, vt_ladder and vt_cmp are analog blocks on VDDA.
+vt_seq is the sequencer on VCCD, built from sky130_fd_sc_hd cells. The level
+shifters in vt_switches carry the phase lines from VCCD to VDDA.
 
 ## Pins
 
-| pin | type | range | function |
+| pin | direction | domain | function |
 |---|---|---|---|
 | vdda | supply | 2.7-3.6 V | analog supply |
 | vccd | supply | 1.62-1.98 V | logic supply |
-| vss | ground | 0 | the one ground (substrate) |
-| sense | analog in/out | 0..VDDA | electrode; grounded in reset and in power-down |
-| ibias | analog in | about 1 V at 1 uA | bias current in; tied to VDDA inside in power-down |
-| clk | digital in | VCCD | 1 MHz; 200 clocks a frame |
-| pd | digital in | VCCD | 1 = power-down, asynchronous; also the state while VCCD is absent |
-| trim[3:0] | digital in | VCCD | static; T = 48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143 clocks |
-| code[3:0] | digital out | VCCD | code[j] = 1 while V_int < tap j; 1111 no touch, 0000 full touch |
+| vss | ground | 0 V | the one ground (substrate) |
+| sense | analog in/out | 0..VDDA | electrode, grounded in reset and in power-down |
+| ibias | analog in | about 1 V at 1 uA | 1 uA into the pin from a VDDA-side source, tied to VDDA inside in power-down |
+| clk | digital in | VCCD | 1 MHz, 200 clocks a frame |
+| pd | digital in | VCCD | 1 = power-down, asynchronous, and the state while VCCD is absent |
+| trim[3:0] | digital in | VCCD | static, sets the amplification time T (see Trim) |
+| code[3:0] | digital out | VCCD | code[j] = 1 while V_int is below tap j, 1111 = no touch, 0000 = full touch |
 | valid | digital out | VCCD | 0 from pd until frame 2's result, then 1 |
 
-## Function
+You must supply ibias from a high-impedance source on VDDA. The benches use a
+cascoded pMOS mirror of the kit with an output resistance above 50 MOhm, so
+the pin draws nothing when it is tied to VDDA in power-down.
 
-Each frame: auto-zero of M1 and its replica M1r (V_a to VDDA - |Vth| - d on
-C_c), precharge of C_s (18 pF) to VDDA with the electrode grounded, charge
-share (V_F = C_s/(C_s + C_x) VDDA), amplification for T clocks (V_c steps from
-VDDA to V_F, M1's current charges C_int = 7 pF), then the four comparators
-strobe V_int against the ladder taps, which M1r (8 units, sampling the
-reference share of C_sr = 27.2 pF and C_ref = 12.8 pF) feeds. Code and valid are
-registered at the end of clock 195. The replica's input switch (sin) stays
-closed through the strobe, so the taps hold still while the comparators
-decide. After pd falls: two clocks of
-synchroniser, eight of wake, then frame 1; frame 1's result is discarded.
+## Default conditions
 
-## Figures
+Every figure in this datasheet is taken under these conditions unless its
+row names others.
 
-The table of figures, each with its run and its source (schematic or
-extracted), is the README's Results section; it comes from the sign-off run
-of commit 7e09694 and `make crossings` on the same design. In short, at
-typical, slow and fast the five codes are right with at least 40.6 mV of
-margin against the 14 mV of six comparator-offset sigmas; at the six
-crossings they are right too, but tt, 2.7 V, 85 C keeps 11.0 mV at 3 pF
-(pending); power is 9.94 uW at typical and the power-down current 0.012 uA
-at fast (extracted core throughout).
+| condition | value |
+|---|---|
+| VDDA | 3.3 V (range 2.7-3.6 V) |
+| VCCD | 1.8 V (range 1.62-1.98 V) |
+| temperature | 27 C (range -40 to 85 C) |
+| process | tt, with the corners below |
+| clock | 1 MHz, 3 ns edges through 1 kOhm |
+| bias | 1 uA into ibias from a cascoded pMOS mirror of the kit on VDDA |
+| electrode | 20 kOhm and 5 pF (C_p) in ten RC sections, C_t at the far end, no pad |
+| trim | 8 (T = 85 clocks) at typical, picked per process at 27 C and 3.3 V |
 
-Power: the power bench runs the whole macro with the sequencer as the kit's
-transistors and averages frame 1 after wake, the bias pin's 1 uA included.
-Its clock has the fine edges of the transistor-level benches, and the
-bench checks the sequencer's count and phase lines on every clock, so a
-wrongly simulated flop fails the run (row power_frame_table). It runs at
-reltol 1e-3 in about 15 minutes on one core. A scratch run at the project's
-1e-4 (only the rising edge drawn fine) read 10.22 uW, VCCD 0.84 uW, and took
-24 minutes.
+| corner | process | VDDA, VCCD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 3.3 V, 1.8 V | 27 C | typical |
+| slow | ss | 2.7 V, 1.62 V | -40 C | high |
+| fast | ff | 3.6 V, 1.98 V | 85 C | low |
 
-Mismatch: the kit models only threshold mismatch for the 5 V pMOS
-(12 mV*um), which the auto-zero removes, and 2.7% of MIM and 2% of
-res_high_po per sqrt(um2); so the simulated 0.23% spread is optimistic. A hand
-estimate for beta: if the 12 um2 M1 had 1% sigma of beta per device against
-the mean of eight replica units, V_int/tap would spread by about 1.1%; this is
-an estimate, not a run.
+A pad or ESD structure on sense adds its capacitance to C_p and moves every
+code boundary by about that amount, so you should count it into C_p.
 
-Comparator offset: the cmpoff bench drives one comparator as the channel does,
-from the floating C_int and from tap t3 behind the ladder, with the other
-three comparators on V_int and their own taps, and finds by binary search the
-V_int - tap at which q flips, read just before the strobe. The comparator
-holds its pair's gates with two switches that open as the strobe starts, so
-the pair decides on the sampled inputs and its charge does not reach V_int or
-the tap. Its tail carries 2 uA, only while it decides. The offset sigma is
-1.50-2.00 mV at every corner and at common modes of 0.1-1.2 V, and
-1.53-1.67 mV at 1.5 and 1.8 V (typical and fast), from 30 seeds; the mean
-stays within 0.67 mV, the differential kick before the decision within
-0.07 mV, and a decision 0.2 mV from the flip takes at most 538 ns (sign-off
-run, cmpoff rows, extracted). On the schematic the sigma reaches 2.05 mV
-(sim, cmpoff). A 30-seed sigma read about 14% below a 300-seed one on the
-earlier comparator, so the code-margin rows ask for 14 mV, six times 2.05 mV
-with that allowance.
+## Operation
 
-Noise: not run. ngspice has no periodic noise analysis; a noise figure for
-this clocked circuit will be an estimate from .noise, and say so.
+Each frame has four steps:
+
+1. Auto-zero. M1 and its replica M1r are diode-connected through az, so V_a
+   settles to about VDDA - |V_th| on C_c. At the same time C_s (18 pF) is
+   precharged to VDDA with the electrode grounded.
+2. Charge share. shr connects C_s to the electrode, so V_F = C_s / (C_s +
+   C_x) * VDDA. The reference share of C_sr (27.2 pF) and C_ref (12.8 pF)
+   gives V_R in the same way.
+3. Amplification. sin steps V_c from VDDA to V_F for T clocks. The step
+   reaches M1's gate through C_c, and M1's current charges C_int (7 pF) to
+   V_int. M1r feeds the ladder from V_R over the same time, so the taps
+   follow the same transistor parameters.
+4. Decision. The four comparators strobe V_int against taps T0..T3. code
+   takes the comparators' outputs at the end of clock 195.
+
+A larger C_t gives a lower V_F, so a larger step, a larger current and a
+higher V_int. The code bits therefore fall one by one as the electrode is
+touched. The taps are placed for boundaries at C_t = 0.5, 1.5, 2.5 and 4 pF.
+
+| C_t | 0 pF | 1 pF | 2 pF | 3 pF | 5 pF |
+|---|---|---|---|---|---|
+| code | 1111 | 1110 | 1100 | 1000 | 0000 |
+
+## Frame and timing
+
+A frame is 200 clocks, c = 0..199. Every phase line is registered and rises
+and falls once a frame. dis, rst, vct and rsti wrap over the frame end as one
+on-period. T is set by trim. The second header row gives the clocks at trim 8
+(T = 85).
+
+```
+clock c       0..3  4..187-T  188-T  189-T..190-T  191-T  192-T  193-T..192  193  194  195  196..199
+at T = 85     0..3  4..102    103    104..105      106    107    108..192    193  194  195  196..199
+dis           ####  ........  .....  ............  .....  .....  ..........  ...  ...  ...  ########
+rst           ####  ########  .....  ............  .....  .....  ..........  ...  ...  ...  ########
+pre           ####  ########  .....  ............  .....  .....  ..........  ...  ...  ...  ........
+vct           ####  ########  #####  ############  #####  .....  ..........  ...  ...  ...  ########
+az            ....  ########  #####  ############  .....  .....  ..........  ...  ...  ...  ........
+shr           ....  ........  .....  ############  #####  #####  ##########  ...  ...  ...  ........
+rsti          ####  ########  #####  ############  #####  #####  ..........  ...  ...  ...  ########
+amp           ....  ........  .....  ............  .....  #####  ##########  ...  ...  ...  ........
+rep           ....  ........  .....  ............  .....  #####  ##########  ###  ###  ###  ........
+sin           ....  ........  .....  ............  .....  .....  ##########  ###  ###  ...  ........
+cmp           ....  ........  .....  ............  .....  .....  ..........  ...  ###  ...  ........
+```
+
+The order of the edges matters in three places:
+
+- pre and rst open at 188-T, a clock before shr closes, so the precharge
+  breaks before the share makes.
+- az opens at the end of 190-T, a whole clock before the drain switches (amp,
+  rep) close at 192-T. If az and a drain switch conducted together, V_a would
+  discharge into the grounded C_int. The channel bench reads 998 ns from az
+  opening to the drain switches closing (typical).
+- sin stays closed through clocks 193 and 194, after amp and shr have opened,
+  so the taps hold still while the comparators decide. The strobe (cmp) is
+  high during clock 194 alone, and code takes q at the edge that ends
+  clock 195.
+
+## Power-down and wake
+
+While pd is high, every flop of the sequencer is held by its asynchronous
+reset or set. rst, vct and rsti are on, so the electrode and C_int are
+grounded and V_c is tied to VDDA. Every other switch is off. V_a and V_ar are
+tied to VDDA, so M1 and M1r carry no current. The comparators' latches are
+set and their tails are off. The bias pin is tied to VDDA and the bias mirror
+is parked. code is 1111 and valid is 0. The macro is also in power-down while
+VCCD is absent, because the pd level shifter comes up in the power-down state.
+
+When pd falls, two flops synchronise the release to clk, eight wake clocks
+hold the power-down phases, and frame 1 starts at c = 0 on the tenth rising
+edge after pd falls. Releasing pd changes no switch. The result of frame 1
+is discarded because frame 1 follows wake and is not guaranteed. code stays
+1111 and valid stays 0 until frame 2's result is registered at the end of
+its clock 195. From then on code is updated once a frame and valid is 1
+until pd rises again.
+
+## Trim
+
+trim[3:0] sets the amplification time T. It must be static, because a change
+within a frame can cut or repeat a phase once.
+
+| trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| T (clocks) | 48 | 51 | 55 | 59 | 63 | 68 | 73 | 79 | 85 | 91 | 98 | 106 | 114 | 123 | 133 | 143 |
+
+The trim compensates the process, and chiefly the resistors and capacitors
+of the kit, which set the ratio of V_int to the taps. The trim is picked
+per process at 27 C and 3.3 V with C_t = 2.5 pF on the electrode (the third
+boundary). Take the smallest trim whose ratio r = V_int / V(t2) reaches 1, or
+its neighbour below when that neighbour's ratio lies nearer 1 in log. The
+amplification time that the process needs is then T_needed = T / r at the
+chosen trim. On a part, where V_int and the taps can't be probed, code[2]
+changes from 1 to 0 where r passes 1.
+
+scripts/trimmed.py follows this rule in simulation. At the corner's process
+but 27 C and 3.3 V (1.8 V logic), it runs one frame of the analog path at
+C_t = 2.5 pF for a given trim, reads r, and finds the trim by a binary
+search. It then runs the channel at the corner itself with that trim.
+
+| corner | trim picked | T_needed / T at trim 8 | steps left below, above | run | source |
+|---|---|---|---|---|---|
+| typical | 8 | 1.016 | 8.08, 6.92 | sign-off run, trimmed | extracted |
+| slow | 13 | 1.427 | 12.73, 2.27 | sign-off run, trimmed | extracted |
+| fast | 3 | 0.675 | 2.44, 12.56 | sign-off run, trimmed | extracted |
+| ss, resistors and capacitors low | 2 | | | crossings | extracted |
+| ff, resistors and capacitors high | 14 | | | crossings | extracted |
+
+doc/plots/boundaries_trim.png shows the four code boundaries against trim,
+from the model with the parameters of its block runs at typical (`make
+boundary-plot`). Every boundary moves to a smaller C_t as the trim rises,
+because a longer T raises V_int against the taps. At trim 8 the boundaries
+lie near their placed values, and the plot shows how far a trim one step off
+moves each of them.
+
+## Runs
+
+The figures below name the run that made them:
+
+| run | what was run |
+|---|---|
+| sign-off run | `signoff run signoff/vastouch.toml` on commit 7e09694 (2026-12-22, 8 cores, 30 fixed seeds), every bench at every corner |
+| crossings | `make crossings` on the same design (2026-12-22) |
+| block runs | `signoff run` of signoff/vt_cmp.toml, signoff/vt_gm.toml and signoff/vt_int.toml |
+| sim, model | `signoff sim signoff/vastouch.toml model` at each corner, on the commit that added the model |
+| sim, ratio | `signoff sim signoff/vastouch.toml ratio --schematic` |
+| sim, noise | `signoff sim signoff/vastouch.toml noise --corner typical`, with and without `--schematic`, on the commit that added benches/noise.sp (2026-12-22) |
+
+All runs use ngspice 45 and the sky130A kit. The source column says what was
+simulated:
+
+- **extracted**: vt_gm, vt_int and vt_cmp from their drawn layout (Magic's
+  extraction, with wiring capacitance), vt_switches and vt_ladder as
+  schematics, and the sequencer co-simulated or, where named, as the kit's
+  transistors.
+- **schematic**: every block from its SPICE source.
+- **model**: the real-number model of the analog path, with its parameters
+  from block runs at the corner.
+
+## Results
+
+| figure | limit | value | run | source |
+|---|---|---|---|---|
+| codes for C_t = 0, 1, 2, 3, 5 pF, typical, frame 2 | 1111 1110 1100 1000 0000 | right, margins 62.2, 49.7, 49.4, 47.9, 102.3 mV | sign-off run, chan | extracted |
+| the five codes at slow and fast after trim | right | right, least margin 40.6 mV (slow, 2 pF) and 41.0 mV (fast, 0 pF) | sign-off run, trimmed | extracted |
+| least code margin, every corner | 14 mV | 40.6 mV | sign-off run, trimmed | extracted |
+| second frame after enable, 2 pF | 1100 | 1100 at every corner | sign-off run, trimmed | extracted |
+| five codes at 2.7 V, 85 C, typical process, trim 8 | right | right, least margin 11.1 mV (3 pF) | sign-off run, chan | extracted |
+| five codes at the six crossings | right | right at all six | crossings | extracted |
+| least margin at the crossings | 14 mV | 11.0 mV at tt, 2.7 V, 85 C (3 pF), missed and open | crossings | extracted |
+| five codes at 125 C (stretch) | right | right at every corner, least margin 3.9 mV (typical, 3 pF) | sign-off run, trimmed | extracted |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.230% (mean 0.892) | sign-off run, ratio | extracted |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.279% (mean 0.926) | sim, ratio | schematic |
+| average power, typical, C_t = 5 pF | 30 uW | 9.94 uW | sign-off run, power | extracted, sequencer as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sign-off run, power | extracted |
+| power-down VDDA current, bias pin included, fast | 1 uA | 0.012 uA | sign-off run, powerdown | extracted |
+| power-down VCCD leakage, fast | none | 17.5 nA | sign-off run, powerdown | extracted |
+| pd raised in each phase state of the frame, clock stopped | 1 uA, every switch at its pd level | 0.057 uA at fast, every switch right | sign-off run, pdphase | extracted |
+| VDDA current with VCCD absent | 1 uA | 0.007 uA at fast | sign-off run, powerup | extracted |
+| auto-zero residual at the end of the shortest az, 85 C | 0.5% | +0.044% (fast), -0.36% (slow) | sign-off run, azres | extracted |
+| taps at the strobe against their final value, fast, trim 0 | 0.2% | 0.020% | sign-off run, settle | extracted |
+| taps from the end of amplification to the strobe | 0.2% | 0.003% | sign-off run, chan | extracted |
+| comparator, +-3 mV decisions at 0.2, 0.7 and 1.2 V | 0 errors | 0 | sign-off run, cmp | schematic |
+| comparator offset sigma, 0.1-1.2 V, every corner, 30 seeds (stretch) | none | 1.50-2.00 mV, mean -0.67 to +0.52 mV | sign-off run, cmpoff | extracted |
+| comparator offset sigma at 1.5 and 1.8 V, typical and fast | none | 1.53-1.67 mV | sign-off run, cmpoff | extracted |
+| comparator decision, 0.2 mV from its flip | 600 ns | 538 ns (slow, 1.2 V), 364 ns at 1.8 V (typical) | sign-off run, cmpoff | extracted |
+| V_int less tap, kick up to the decision | none | -0.07 to +0.01 mV | sign-off run, cmpoff | extracted |
+| level shifters at ss, -40 C, VDDA 3.6 V, VCCD 1.62 V | all flip within 50 ns | all flip | sign-off run, lshift | extracted |
+| az opens before the drain switches close | 500 ns | 998 ns | sign-off run, chan | extracted |
+| C_int, typical, slow, fast | 5.9-8.5 pF | 7.30, 8.13, 6.51 pF | block runs, vt_int | extracted |
+| replica over main current, three corners | 7.8-8.2 | 8.003-8.006 | block runs, vt_gm | extracted |
+| comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
+| the model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.18% typical, 0.26% slow, 0.09% fast | sim, model | model, against extracted |
+| the model's code boundaries, C_t swept 0-6 pF in 0.02 pF steps (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | see Code boundaries, no code bit rises again | sim, model | model |
+
+The kit models only threshold mismatch for the 5 V pMOS, which the auto-zero
+removes, so the simulated spread of V_int over tap 2 is optimistic. A hand
+estimate with 1% sigma of beta per device gives a spread of about 1.1%. This
+is an estimate, not a run.
+
+## Corners and crossings
+
+The code margin is the least distance of V_int from a deciding tap over the
+strobe and the 600 ns after it, so the comparators' kick is included. It is
+held against 14 mV, which is six times the largest comparator offset sigma
+(2.05 mV) with 14% added for the 30-seed sample. Each condition runs at its
+own trim. The offset sigma was run at the three corners only.
+
+| condition | trim | least margin | at C_t | margin / 14 mV | offset sigma there | run | source |
+|---|---|---|---|---|---|---|---|
+| typical (tt, 3.3 V, 27 C) | 8 | 47.9 mV | 3 pF | 3.4 | 1.59-2.00 mV | sign-off run | extracted |
+| slow (ss, 2.7 V, -40 C) | 13 | 40.6 mV | 2 pF | 2.9 | 1.50-1.98 mV | sign-off run | extracted |
+| fast (ff, 3.6 V, 85 C) | 3 | 41.0 mV | 0 pF | 2.9 | 1.69-1.96 mV | sign-off run | extracted |
+| tt, 2.7 V, 85 C | 8 | 11.0 mV | 3 pF | 0.79 (missed) | not run | crossings | extracted |
+| ss, 2.7 V, 85 C | 13 | 29.6 mV | 3 pF | 2.1 | not run | crossings | extracted |
+| ff, 2.7 V, 85 C | 3 | 20.9 mV | 1 pF | 1.5 | not run | crossings | extracted |
+| ff, 3.6 V, -40 C, VCCD 1.62 V | 3 | 17.0 mV | 2 pF | 1.2 | not run | crossings | extracted |
+| ss, resistors and capacitors low, 2.7 V, -40 C | 2 | 22.4 mV | 2 pF | 1.6 | not run | crossings | extracted |
+| ff, resistors and capacitors high, 3.6 V, 85 C | 14 | 38.1 mV | 0 pF | 2.7 | not run | crossings | extracted |
+
+Every code is right at every corner and crossing. The crossing at tt, 2.7 V
+and 85 C keeps only 11.0 mV of margin against 14 mV, so you should expect
+less than six offset sigmas of margin at 3 pF when a part runs hot at the low
+end of the VDDA range.
+
+## Code boundaries
+
+The model sweeps C_t from 0 to 6 pF in 0.02 pF steps, one frame a point,
+under the sequencer at the trim that the trimmed bench picks for the process.
+
+| figure | typical | slow | fast | run | source |
+|---|---|---|---|---|---|
+| trim | 8 | 13 | 3 | sim, model | model |
+| boundaries, placed at 0.5, 1.5, 2.5, 4 pF | 0.53, 1.54, 2.55, 4.04 pF | 0.35, 1.34, 2.32, 3.75 pF | 0.37, 1.40, 2.44, 3.99 pF | sim, model | model |
+| code bits that rise again over the sweep | 0 | 0 | 0 | sim, model | model |
+| V_int at 2 pF, model and transistors | 0.5871, 0.5860 V | 0.6209, 0.6193 V | 0.5299, 0.5294 V | sim, model | model, against extracted |
+| taps, model against transistors | -0.48% | +0.11% | -0.80% | sim, model | model, against extracted |
+
+## Power
+
+| supply | average power, typical, C_t = 5 pF | run | source |
+|---|---|---|---|
+| VDDA | 5.92 uW | sign-off run, power | extracted, sequencer as transistors |
+| bias pin (1 uA) | 3.23 uW | sign-off run, power | extracted, sequencer as transistors |
+| VCCD | 0.79 uW | sign-off run, power | extracted, sequencer as transistors |
+| total | 9.94 uW | sign-off run, power | extracted, sequencer as transistors |
+
+The power bench averages frame 1 after wake with the whole macro simulated,
+the sequencer as the kit's transistors. The bias costs 1 uA from your source
+and 1 uA from VDDA all the time. The comparator tails draw 2 uA each, only
+during the strobe.
+
+| power-down figure | value | run | source |
+|---|---|---|---|
+| VDDA current, bias pin included, fast | 0.012 uA | sign-off run, powerdown | extracted |
+| VCCD leakage, fast | 17.5 nA | sign-off run, powerdown | extracted |
+| VDDA current with pd raised in any phase state, clock stopped, fast | 0.057 uA | sign-off run, pdphase | extracted |
+| VDDA current with VCCD absent, fast | 0.007 uA | sign-off run, powerup | extracted |
+
+## Noise
+
+The noise was estimated with ngspice's `.noise`, not with a periodic noise
+analysis, which ngspice does not have. benches/noise.sp runs one frame of the
+analog path at trim 8 (T = 85 us) and C_t = 2 pF, and reads V_a and V_int in
+the middle of the amplification. A copy of M1 (three 0.42/20 um pMOS in
+series, as in vt_gm) then has its gate held at that V_a and its drain at that
+V_int, and `.noise` gives its drain current noise density S_i from 1 Hz to
+3 MHz. The noise on V_int is the integral of S_i over frequency, weighted by
+the integrator's transfer sin(pi f T) / (pi f C_int), with C_int = 7.62 pF
+(vt_int with the comparators' inputs on it, from the model's block run at
+typical). For white noise this equals sqrt(S_i * T / 2) / C_int, which the
+bench evaluates at the density at 100 kHz, above the flicker corner and
+below the density's rise of about 7% towards 1 MHz. The flicker term is what
+the whole integral holds above that white term, so it also takes in that
+rise, which the integrator's weighting makes negligible.
+
+| figure | extracted | schematic | run |
+|---|---|---|---|
+| M1's drain current at the point | 52.9 nA | 57.1 nA | sim, noise |
+| V_a, V_int at the point | 1.671 V, 0.306 V | 1.642 V, 0.345 V | sim, noise |
+| S_i at 1 Hz, 1 kHz, 100 kHz, 1 MHz | 330, 44.2, 41.4, 44.3 fA/sqrt(Hz) | 349, 45.2, 42.1, 44.9 fA/sqrt(Hz) | sim, noise |
+| V_int rms, white (channel thermal) noise at the 100 kHz density | 35.4 uV | 36.1 uV | sim, noise |
+| V_int rms, the rest of the integral, mostly flicker noise | 13.8 uV | 14.6 uV | sim, noise |
+| V_int rms, both | 38.0 uV | 38.9 uV | sim, noise |
+
+The extracted column has vt_gm and vt_int from their layout, the copy of M1
+as its schematic, and vt_switches and vt_ladder as schematics. The estimate
+includes the thermal and flicker noise of M1's channel at the amplification's
+operating point. Flicker noise is integrated from 1 Hz with no credit for the
+auto-zero, which removes the part that changes slowly against a frame, so
+that term is an upper bound. The estimate leaves out the noise sampled on
+C_c when az opens, the reset noise of C_int, the drain switch, the replica
+and ladder noise on the taps, and the comparators' own noise.
+
+At 38 uV rms, six sigmas of this noise are 0.23 mV, which is under 2% of the
+14 mV code margin row. The noise is also about one fiftieth of the 2 mV
+comparator offset sigma, so it does not change the margin figures above.
+
+## Area
+
+| block | area | run | source |
+|---|---|---|---|
+| vt_int | 4,023 um2 | block runs | extracted |
+| vt_gm | 9,610 um2 | block runs | extracted |
+| vt_cmp (44.84 x 53.22 um) | 2,386 um2 | block runs | extracted |
+| vt_seq, synthesised (161 cells) | 1,693 um2 | make flow, flow bench | synthesised netlist |
+| vt_seq, routed (194 cells) | 2,073 um2 | make flow, flow bench | routed by the OpenROAD flow |
+
+vt_int, vt_gm and vt_cmp are drawn, and DRC and LVS are clean for each (block
+runs). vt_switches and vt_ladder are not drawn yet, so they have no area
+figure. The routed vt_seq adds buffers, a clock tree and hold repair. It has
+no route DRC or antenna violations, and its setup slack is 398.13 ns (slow)
+and 399.43 ns (fast), and its hold slack 0.583 ns (slow) and 0.109 ns (fast),
+with 5% derate (make flow, flow bench).
+
+## Views
+
+| view | files | made by |
+|---|---|---|
+| SPICE of every block | spice/vt_switches.spice, spice/vt_gm.spice, spice/vt_int.spice, spice/vt_ladder.spice, spice/vt_cmp.spice, and the top levels in spice/vastouch.spice | hand-written |
+| GDS of the drawn blocks | build/vt_int.gds, build/vt_gm.gds, build/vt_cmp.gds | `make layout`, Magic running layout/vt_int.tcl, layout/vt_gm.tcl and layout/vt_cmp.tcl with the kit's device generators |
+| RTL of the sequencer | rtl/vt_seq.sv | hand-written |
+| synthesised netlist | build/vt_seq_gl.v (sky130_fd_sc_hd) and its transistor netlist build/vt_seq.spice | `make`, Yosys with flow/synth.ys, then scripts/yosys2spice.py |
+| real-number model | model/vastouch_model.sv and its bench model/tb_model.sv | hand-written, parameters from scripts/model.py |
+| OpenROAD flow | flow/run.sh, flow/config.mk, flow/vt_seq.sdc | `make flow` with the stock flow under $FLOW_HOME |
+
+The GDS and the netlists are built, not shipped in the repository. The
+sequencer's bench (tests/rtl/tb_vt_seq.sv) runs 96,482 checks with 0
+failures, and its reset test 325 checks with 0 failures (logic bench, RTL).
+
+## Open items
+
+The channel is not signed off: its verdict is SIGNOFF OPEN while rows stand
+in signoff/pending. These are open:
+
+- The 2.7 V, 85 C crossing (tt process, trim 8) keeps 11.0 mV of code margin
+  at 3 pF against 14 mV. Every code there is right. The cause is the
+  +514 ppm/K of the res_high_po ladder, and no common scale of the taps meets
+  14 mV at this crossing and at ff, -40 C, 3.6 V together (12.9 mV at both
+  at best).
+- vt_switches and vt_ladder are simulated as schematics because they are not
+  drawn.
+- The comparator offset was not run at the crossings.
+- The noise terms listed under Noise as left out were not run.
 
 ## Plots
 
-The plots are made by scripts/plots.py (`make demo` writes them under
-build/plots); the committed codes and frame plots come from the chan runs of
-the sign-off run of commit 7e09694 (typical, extracted core).
+The plots are made by scripts/plots.py. `make demo` writes them under
+build/plots.
 
-- doc/plots/codes_typical.png: V_int of frame 2 and the four taps against C_t,
-  with the codes (chan at typical, extracted core).
-- doc/plots/frame_typical.png: frame 2 at 2 pF in time, V_int against the taps
-  and the phase lines (chan at typical, extracted core).
-- doc/plots/codes_corners.png: V_int of frame 2 and the four taps against C_t
-  at typical, slow and fast, each at its own trim (trimmed runs of the same
-  sign-off run, extracted core; `make corner-plots`).
-- doc/plots/boundaries_trim.png: the four code boundaries against trim, from
-  the model with the parameters of its block runs at typical (`make
-  boundary-plot`).
-- doc/plots/vt_int_layout.png: the drawn integrator, whole and around its
-  reset switch (`make layout-png`, scripts/layout_png.py).
-- doc/plots/vt_gm_layout.png and doc/plots/vt_cmp_layout.png: the drawn
-  transconductor and comparator (`make layout-png`).
+| plot | what it shows | run | source |
+|---|---|---|---|
+| doc/plots/codes_typical.png | V_int of frame 2 and the four taps against C_t, with the codes | sign-off run, chan at typical | extracted |
+| doc/plots/frame_typical.png | frame 2 at 2 pF in time, V_int against the taps and the phase lines | sign-off run, chan at typical | extracted |
+| doc/plots/codes_corners.png | V_int of frame 2 and the four taps against C_t at typical, slow and fast, each at its own trim | sign-off run, trimmed (`make corner-plots`) | extracted |
+| doc/plots/boundaries_trim.png | the four code boundaries against trim | the model with the parameters of its block runs at typical (`make boundary-plot`) | model |
+| doc/plots/vt_int_layout.png | the drawn integrator, whole and around its reset switch | `make layout-png`, scripts/layout_png.py | layout |
+| doc/plots/vt_gm_layout.png | the drawn transconductor | `make layout-png` | layout |
+| doc/plots/vt_cmp_layout.png | the drawn comparator | `make layout-png` | layout |
