@@ -79,6 +79,8 @@ and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | reset test: outputs X or Z after pd | 0 | 0 in 325 checks | logic bench (tests/rtl/tb_vt_seq_reset.sv) | RTL |
 | model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.18% typical, 0.26% slow, 0.09% fast | sim, model | model against extracted |
 | model's code boundaries, C_t swept 0-6 pF in 0.02 pF steps (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no code bit rises again | sim, model | model |
+| model at the six crossings (make model-crossings) | 10% | V_int within 0.09-0.53%; boundaries from 0.14, 1.11, 2.07, 3.51 pF (ff, 3.6 V, -40 C) to 0.69, 1.73, 2.77, 4.30 pF (tt, 2.7 V, 85 C); no code bit rises again | sim, model, crossings configuration | model against extracted |
+| model's boundaries under 300 draws of comparator offset (2.05 mV sigma), typical, trim 8 (make model-draws) | none | sigma 0.017-0.019 pF at each boundary, spread 0.48-0.58, 1.49-1.59, 2.50-2.60, 4.00-4.09 pF | scratch run of make model-draws, seed 1 | model |
 | model's boundaries at typical against their placement (own rows) | within 0.15 pF | 0.525, 1.542, 2.551, 4.044 pF | sim, model | model |
 | planted faults | each caught | vt_gm's va track drawn full length: gm_ratio 8.82-8.93 (block runs); bias switch on in pd: powerdown_current (CI run); wake count one short: logic_bench, 3,350 failures (scratch run of the bench); ladder segment typed 262.6 um: boundaries 1, 2 and 4 at 0.261, 1.226 and 3.755 pF (sim, model, patched) | faults check | |
 | the sign-off run of signoff/vastouch.toml | 30 min aim for CI | 1,621 s for its rows on 8 cores | sign-off run | wall time |
@@ -114,9 +116,9 @@ the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml,
 signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
 While rows stand in signoff/pending the channel's verdict is SIGNOFF OPEN:
-the release is not signed off. Open now: the planted model fault and
-14 mV of code margin
-at the 2.7 V, 85 C crossing (11.0 mV, best figure).
+the release is not signed off. Open now: 14 mV of code margin at the
+2.7 V, 85 C crossing (11.0 mV, best figure), which analysis and the attempts
+in doc/failures.md show out of reach with this ladder.
 
 ## Use
 
