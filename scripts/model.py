@@ -164,23 +164,19 @@ def bit(code, j):
     return int(code[3 - j])
 
 
+def crossing(rows, j, offset=0.0):
+    """C_t in pF where V_int + offset first reaches tap j, interpolated
+    between the two sweep points around it."""
+    for (ct_a, v_a, taps_a, _), (ct_b, v_b, taps_b, _) in zip(rows, rows[1:]):
+        m_a, m_b = taps_a[j] - v_a - offset, taps_b[j] - v_b - offset
+        if m_a > 0 >= m_b:
+            return ct_a + (ct_b - ct_a) * m_a / (m_a - m_b)
+    raise ModelError(f"V_int does not reach tap {j} over the sweep")
+
+
 def boundaries(rows, offsets=(0, 0, 0, 0), kick=0.0):
-    """C_t in pF where code[j] first falls, j = 0..3: between the two sweep
-    points, where V_int crosses tap j."""
-    out = []
-    for j in range(4):
-        for (ct_a, v_a, taps_a, code_a), (ct_b, v_b, taps_b, code_b) in zip(rows, rows[1:]):
-            if bit(code_a, j) == 1 and bit(code_b, j) == 0:
-                m_a = taps_a[j] - v_a - offsets[j] - kick
-                m_b = taps_b[j] - v_b - offsets[j] - kick
-                if m_a > 0 >= m_b:
-                    out.append(ct_a + (ct_b - ct_a) * m_a / (m_a - m_b))
-                else:
-                    out.append((ct_a + ct_b) / 2)
-                break
-        else:
-            raise ModelError(f"code[{j}] does not fall over the sweep")
-    return out
+    """C_t in pF where code[j] falls, j = 0..3."""
+    return [crossing(rows, j, offsets[j] + kick) for j in range(4)]
 
 
 def steps_back(rows):

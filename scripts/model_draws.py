@@ -16,21 +16,12 @@ import model  # noqa: E402
 import plots  # noqa: E402
 
 
-def crossing(rows, j, offset):
-    """C_t where V_int + offset first reaches tap j, between two sweep points."""
-    for (ct_a, v_a, taps_a, _), (ct_b, v_b, taps_b, _) in zip(rows, rows[1:]):
-        m_a, m_b = taps_a[j] - v_a - offset, taps_b[j] - v_b - offset
-        if m_a > 0 >= m_b:
-            return ct_a + (ct_b - ct_a) * m_a / (m_a - m_b)
-    raise model.ModelError(f"tap {j} is not crossed over the sweep")
-
-
 def draw_boundaries(rows, sigma_v, draws, seed):
     """Boundaries (pF) of each draw, four comparators with independent offsets."""
     rng = random.Random(seed)
     out = []
     for _ in range(draws):
-        out.append([crossing(rows, j, rng.gauss(0.0, sigma_v)) for j in range(4)])
+        out.append(model.boundaries(rows, [rng.gauss(0.0, sigma_v) for _ in range(4)]))
     return out
 
 

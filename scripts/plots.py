@@ -131,11 +131,10 @@ def read_params(path):
 
 def edge(rows, j):
     """C_t where V_int first reaches tap j on the sweep, or nan past its end."""
-    for (ct_a, v_a, taps_a, _), (ct_b, v_b, taps_b, _) in zip(rows, rows[1:]):
-        m_a, m_b = taps_a[j] - v_a, taps_b[j] - v_b
-        if m_a > 0 >= m_b:
-            return ct_a + (ct_b - ct_a) * m_a / (m_a - m_b)
-    return float("nan")
+    try:
+        return model.crossing(rows, j)
+    except model.ModelError:
+        return float("nan")
 
 
 def boundaries(svh, outdir):

@@ -12,16 +12,16 @@ ROWS = [(ct / 10, ct / 100, [0.05, 0.15, 0.25, 0.40], "") for ct in range(61)]
 
 
 def test_crossing_known_answer_and_sign():
-    assert model_draws.crossing(ROWS, 0, 0.0) == pytest.approx(0.5)
-    assert model_draws.crossing(ROWS, 3, 0.0) == pytest.approx(4.0)
+    assert model_draws.model.crossing(ROWS, 0, 0.0) == pytest.approx(0.5)
+    assert model_draws.model.crossing(ROWS, 3, 0.0) == pytest.approx(4.0)
     # a positive offset reads V_int higher, so the boundary comes earlier
-    assert model_draws.crossing(ROWS, 1, 0.01) == pytest.approx(1.4)
-    assert model_draws.crossing(ROWS, 1, -0.01) == pytest.approx(1.6)
+    assert model_draws.model.crossing(ROWS, 1, 0.01) == pytest.approx(1.4)
+    assert model_draws.model.crossing(ROWS, 1, -0.01) == pytest.approx(1.6)
 
 
 def test_tap_not_crossed_fails():
     with pytest.raises(model_draws.model.ModelError):
-        model_draws.crossing(ROWS[:20], 3, 0.0)
+        model_draws.model.crossing(ROWS[:20], 3, 0.0)
 
 
 def test_draws_spread_with_sigma():
