@@ -15,6 +15,8 @@
 #   make boundary-plot the model's code boundaries against trim (typical)
 #   make model-crossings the model bench at the crossings (about 10 minutes)
 #   make model-draws   the model's boundaries under 300 draws of comparator offset
+#   make mim-probe     Magic's extraction of one bare kit MIM: the plate-to-plate
+#                    capacitance it adds beside the device (a pending 'tool:' item)
 # Needs: ngspice, Icarus Verilog, Yosys, the sky130A kit under $(PDK_ROOT),
 # python3 with pip (make demo and make test install numpy, scipy, matplotlib and
 # pytest by name), Magic for the layout, the klayout Python module for the
@@ -33,7 +35,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings mim-probe
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -72,6 +74,14 @@ build/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s build/layout/$*.gds || { tail -n 20 build/layout/$*.log; echo "$*: Magic wrote no GDS" >&2; exit 1; }
 	mv build/layout/$*.gds $@
 
+# the extraction of a bare 20 x 20 um MIM: the C line between its two plates is
+# what Magic adds beside the device (its own value is about 812 fF)
+mim-probe: layout/mim_probe.tcl
+	rm -rf build/mim_probe && mkdir -p build/mim_probe
+	cd build/mim_probe && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > probe.log 2>&1 < /dev/null
+	@test -s build/mim_probe/mim_probe_flat.spice || { tail -n 20 build/mim_probe/probe.log; echo "mim-probe: no extraction" >&2; exit 1; }
+	@grep -E '^(X|C)' build/mim_probe/mim_probe_flat.spice
+
 layout-png: doc/plots/vt_int_layout.png doc/plots/vt_gm_layout.png doc/plots/vt_cmp_layout.png
 doc/plots/vt_int_layout.png: build/vt_int.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --zoom=-30.5,-37,-19,-28.5
@@ -81,8 +91,8 @@ doc/plots/vt_cmp_layout.png: build/vt_cmp.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@ --width=480
 
 demo: pydeps all
-	$(SIGNOFF) sim signoff/vastouch.toml chan --corner typical | tee build/demo.txt
-	$(PYTHON) scripts/plots.py demo build/signoff/vastouch.sim.chan/spec/chan build/plots
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/demo.py --log build/demo.txt
+	$(PYTHON) scripts/plots.py demo build/demo/runs build/plots
 
 # DR-16, by hand: chan at typical, 2 pF, with the sequencer as the kit's transistors
 chan-gates: all

@@ -341,9 +341,15 @@ where the drift from ff, -40 C, 3.6 V to tt, 85 C, 2.7 V leaves 4.9%. Most
 of the drift is the ladder's +514 ppm/K (6.4% from -40 to 85 C).
 attempt: part of each segment in res_xhigh_po, whose model card gives
 tc1 = -2.5e-3/K. A scratch run of 100 um of it (w = 0.69, tt) read 315.45,
-315.45 and 315.44 kOhm at -40, 27 and 85 C: ngspice does not apply the
-card's tempco to that behavioural resistor, so a mixed ladder would cancel
-the drift only in silicon, not in any run that judges it. Not kept.
+315.45 and 315.44 kOhm at -40, 27 and 85 C under the kit's combined models
+(libs.tech/combined, the set that signoff loads), and 350.4, 315.5 and
+291.5 kOhm under the kit's classic ngspice models (libs.tech/ngspice; scratch
+runs of 2026-12-23, ngspice 45). So it is the combined model set, not ngspice,
+that drops the tempco. A ladder with 24.65% of each segment in res_xhigh_po
+drifts about 0.06% from -40 to 85 C under the classic models, against 6.2%
+for res_high_po alone. That is a lever outside the specification's devices
+(it names res_high_po for the ladder), and the sign-off's models cannot judge
+it, so it was not kept.
 still open: listed in signoff/pending (fc_margin). Ratios that do not
 depend on temperature (taps from I_r integrated on capacitors, as V_int is)
 would take the drift out; that is a change of the plan and waits for its
@@ -418,3 +424,41 @@ Runs are `signoff sim` of the model bench at typical, slow and fast.
   rebuilt and the taps are placed again from extracted runs; vt_int's own
   configuration (signoff/vt_int.toml) judges its DRC, LVS and extracted
   capacitance.
+
+## 2026-12-23 the auto-zero residual row read the supply, not M1 (R3-1)
+seen: az_residual read 0.044% (fast) and -0.36% (slow, 85 C) on vt_gm's own
+supply current. During the auto-zero M1's current charges V_a, whose
+capacitance returns to that same supply through C_c and the V_c tie, so the
+row could not fail.
+fix: azres now returns vt_int and the ladder to ground through sources of
+their own and reads them in clock 192 - T, when the drains already sit on
+the grounded C_int and on the ladder while V_a and V_ar still hold their
+auto-zero values. The row then reads the replica at 5.9% and M1 at 5.4% of
+their amplification current (slow, 85 C) and 4.1% and 2.1% (fast, 85 C),
+vt_gm extracted (signoff sim azres, 2026-12-23). On the schematic at slow,
+85 C it reads 2.84% and 2.12%; M1's device current at the auto-zero's end
+(a scratch deck reading the BSIM current) is 2.50%, one replica unit's
+1.73%, and in clock 192 - T 2.31% and 1.79%, so the new reading is M1's
+current to within the switches' leakage. The extracted V_a node carries
+more wiring capacitance, which doubles the residual.
+attempts: (1) the same bench at trim 13 (64 clocks of auto-zero, the slow
+corner's own pick) reads 3.5% (M1) and 4.4% (replica); (2) at trim 8 (102
+clocks) 2.0% and 3.2% (slow, 85 C, extracted, scratch decks). The auto-zero
+ends in weak inversion, where the current falls as n U_T C_a / t_az, so the
+0.5% of DR-2 needs about ten times the longest auto-zero that a 200-clock
+frame holds. (3) by analysis only: a smaller C_a lowers k with it, and k sets the signal. The
+residual is alike per unit in M1 and M1r, so most of it cancels in the
+ratio; the difference of their residual fractions is what moves the codes.
+still open: listed in signoff/pending (az_residual). An auto-zero that ends
+at a set current in strong inversion, or a second, shorter settling phase
+with more current, would meet it; either is a change of the plan and waits
+for its review.
+
+## 2026-12-23 Magic's extraction adds capacitance across the kit's MIM (R3-4)
+seen: a bare 20 x 20 um cap_mim_m3_1 from the kit's generator extracts with
+35.8 fF between its plates beside the 812 fF device (make mim-probe), and
+vt_int's C_int reads 7.30 pF against about 7.00 pF.
+cause: Magic counts metal4 over metal3 across the plate, a field that the
+MIM's own top plate shields in silicon.
+fix: none in the layout. The extracted figures stand; the trim room on
+silicon is estimated beside them (signoff/pending, mim_extraction).
