@@ -17,13 +17,14 @@ Rtr3 trim3 vccd 10k
 Rtr2 trim2 0 10k
 Rtr1 trim1 0 10k
 Rtr0 trim0 0 10k
+Rmode mode 0 10k
 Xline sense far vt_line
 Ct far 0 5p
 Vddb vddb 0 {vdd}
 Xbias vddb ibias_s vt_bias_src
 Vbias ibias_s ibias 0
-Xdut vdda vccd 0 sense ibias clk pd trim3 trim2 trim1 trim0 code3 code2 code1 code0
-+ valid vastouch
+Xdut vdda vccd 0 sense ibias clk pd mode trim3 trim2 trim1 trim0 code3 code2 code1
++ code0 valid vastouch
 Cc3 code3 0 20f
 Cc2 code2 0 20f
 Cc1 code1 0 20f

@@ -22,8 +22,8 @@ module tb_model;
   assign c_x = C_LINE + c_t;
 
   vt_seq seq (
-      .clk, .pd, .trim, .q,
-      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp,
+      .clk, .pd, .mode(1'b0), .trim, .q, .flag(1'b0),
+      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp, .tmr(),
       .code, .valid
   );
 

@@ -5,9 +5,11 @@
 module vt_seq (
     input  logic       clk,
     input  logic       pd,
+    input  logic       mode,
     input  logic [3:0] trim,
     input  logic [3:0] q,
-    output logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp,
+    input  logic       flag,
+    output logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp, tmr,
     output logic [3:0] code,
     output logic       valid
 );
@@ -40,6 +42,38 @@ module vt_seq (
       default: t_amp = 8'd143;
     endcase
   end
+
+  // Timed mode: start slot S, and the clock of the early check 195 - ceil(S/2),
+  // half the slot after the start plus the synchroniser's two clocks
+  function automatic logic [15:0] slot(input logic [7:0] start);
+    return {start, 8'd195 - ((start + 8'd1) >> 1)};
+  endfunction
+
+  logic [7:0] t_start, early;
+  always_comb begin
+    case (trim)
+      4'd0:  {t_start, early} = slot(8'd79);
+      4'd1:  {t_start, early} = slot(8'd84);
+      4'd2:  {t_start, early} = slot(8'd89);
+      4'd3:  {t_start, early} = slot(8'd93);
+      4'd4:  {t_start, early} = slot(8'd98);
+      4'd5:  {t_start, early} = slot(8'd103);
+      4'd6:  {t_start, early} = slot(8'd108);
+      4'd7:  {t_start, early} = slot(8'd113);
+      4'd8:  {t_start, early} = slot(8'd118);
+      4'd9:  {t_start, early} = slot(8'd123);
+      4'd10: {t_start, early} = slot(8'd128);
+      4'd11: {t_start, early} = slot(8'd132);
+      4'd12: {t_start, early} = slot(8'd137);
+      4'd13: {t_start, early} = slot(8'd142);
+      4'd14: {t_start, early} = slot(8'd147);
+      default: {t_start, early} = slot(8'd152);
+    endcase
+  end
+
+  // slot of the frame
+  logic [7:0] t_slot;
+  assign t_slot = mode ? t_start : t_amp;
 
   // pd release synchroniser, wake and frame state
   logic       sync1, sync2;    // pd released, two clocks deep
@@ -86,12 +120,12 @@ module vt_seq (
   end
 
   // phase values of the next clock: the frame table, decoded from nc. The
-  // trim-dependent boundaries are fixed values of s = nc + T (one adder and
-  // constant compares): s = 188 is c = 188-T, s = 192 is c = 192-T.
+  // trim-dependent boundaries are fixed values of s = nc + T, T being S in the
+  // timed mode (one adder and constant compares): s = 188 is c = 188-T.
   logic [8:0]  s;
   logic        head, tail;
   logic [10:0] ph_d;   // {dis rst pre vct az shr rsti amp rep sin cmp}
-  assign s    = {1'b0, nc} + {1'b0, t_amp};
+  assign s    = {1'b0, nc} + {1'b0, t_slot};
   assign head = (nc <= 8'd3);            // c = 0..3
   assign tail = (nc >= BACK);            // c = 196..199
   always_comb begin
@@ -112,6 +146,37 @@ module vt_seq (
     end
   end
 
+  // timer bias: 190-S..192, timed mode only
+  logic tmr_d;
+  assign tmr_d = mode && nrun && (s >= 9'd190) && (nc <= 8'd192);
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) tmr <= 1'b0;
+    else    tmr <= tmr_d;
+  end
+
+  // flag synchroniser
+  logic flag1, flag2;
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      flag1 <= 1'b0;
+      flag2 <= 1'b0;
+    end else begin
+      flag1 <= flag;
+      flag2 <= flag1;
+    end
+  end
+
+  // Window check on the synchronised flag: low in the early clock, high in
+  // the strobe clock. The late test sits in clock 194, not at the latch, so a
+  // flag that rose after amp fell is late.
+  logic in_time;
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd)                   in_time <= 1'b0;
+    else if (cnt == early)    in_time <= !flag2;
+    else if (cnt == STROBE)   in_time <= in_time && flag2;
+  end
+
   // phase flops: rst, vct, rsti set by pd, the others reset
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
@@ -130,14 +195,15 @@ module vt_seq (
     end
   end
 
-  // code register: 1111 (no touch) from pd until frame 2's result (DR-10)
+  // code register: 1111 (no touch) from pd until frame 2's result (DR-10),
+  // and for a timed frame whose flag missed its window
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       code  <= 4'b1111;
       valid <= 1'b0;
     end else if (run && seen && cnt == LATCH) begin
-      code  <= q;
-      valid <= 1'b1;
+      code  <= q | {4{mode && !in_time}};
+      valid <= !mode || in_time;
     end
   end
 

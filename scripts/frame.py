@@ -16,16 +16,27 @@ bench, the trim search) and for the tests that compare the two.
     c = 194           rep sin cmp
     c = 195           rep
     c = 196..199      dis rst vct rsti
+
+In the timed mode (mode = 1) T is the start slot S = START_TABLE[trim], and
+tmr is on from clock 190-S through clock 192. The timer's flag must rise in
+the window of flag_window(S), or the frame reports code 1111 with valid low.
 """
 import argparse
 import sys
 
 FRAME = 200
 PHASES = ("dis", "rst", "pre", "vct", "az", "shr", "rsti", "amp", "rep", "sin", "cmp")
+TIMED_PHASES = PHASES + ("tmr",)
 
 
 # about 48 * 1.075^n, the integers picked so that no step exceeds 8.2%
 TRIM_TABLE = (48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143)
+
+
+# start slots of the timed mode, provisional
+START_TABLE = (79, 84, 89, 93, 98, 103, 108, 113, 118, 123, 128, 132, 137, 142, 147, 152)
+
+LATE_CLOCK = 194        # the synchronised flag must be high in this clock
 
 
 def trim_table():
@@ -33,12 +44,53 @@ def trim_table():
     return list(TRIM_TABLE)
 
 
-def phases_on(c, t):
-    """Set of phases that are on during clock c (0..199) of a frame with T = t."""
+def start_table():
+    """Start slots S of the timed mode for trim 0..15."""
+    return list(START_TABLE)
+
+
+def slot(trim, timed=False):
+    """T of the default mode or S of the timed mode for one trim code."""
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim {trim} outside 0..15")
+    return (START_TABLE if timed else TRIM_TABLE)[trim]
+
+
+def early_clock(s):
+    """Clock in which the synchronised flag must still be low: half the slot
+    after the start, plus the synchroniser's two clocks."""
+    if not START_TABLE[0] <= s <= START_TABLE[-1]:
+        raise ValueError(f"S = {s} outside the start table")
+    return 193 - s + s // 2 + 2
+
+
+def flag_window(s):
+    """First and last clock in which a latched flag may rise to pass the check.
+    The synchronised copy in clock c is the flag at the end of clock c - 2."""
+    return early_clock(s) - 1, LATE_CLOCK - 2
+
+
+def flag_in_time(k, s):
+    """True when a flag that rises in clock k and stays up passes the check."""
+    first, last = flag_window(s)
+    return first <= k <= last
+
+
+def phases_on(c, t, timed=False):
+    """Set of phases that are on during clock c (0..199) of a frame with T = t,
+    or with the start slot S = t in the timed mode."""
     if not 0 <= c < FRAME:
         raise ValueError(f"clock {c} outside the frame")
-    if not trim_table()[0] <= t <= trim_table()[-1]:
-        raise ValueError(f"T = {t} outside the trim table")
+    table = START_TABLE if timed else TRIM_TABLE
+    if not table[0] <= t <= table[-1]:
+        raise ValueError(f"{'S' if timed else 'T'} = {t} outside its table")
+    on = _analog_phases(c, t)
+    if timed and 190 - t <= c <= 192:
+        on.add("tmr")
+    return on
+
+
+def _analog_phases(c, t):
     if c <= 3:
         return {"dis", "rst", "pre", "vct", "rsti"}
     if c <= 187 - t:
@@ -62,23 +114,23 @@ def phases_on(c, t):
     return {"dis", "rst", "vct", "rsti"}
 
 
-def levels(phase, t, frames):
+def levels(phase, t, frames, timed=False):
     """0/1 level of one phase for every clock of `frames` frames."""
-    if phase not in PHASES:
+    if phase not in TIMED_PHASES:
         raise ValueError(f"unknown phase {phase}")
-    return [int(phase in phases_on(c % FRAME, t)) for c in range(FRAME * frames)]
+    return [int(phase in phases_on(c % FRAME, t, timed)) for c in range(FRAME * frames)]
 
 
 WAKE_STATE = {"rst", "vct", "rsti"}     # phases on in power-down and the wake count
 
 
 def pwl(phase, t, frames=1, t0=0.0, period=1e-6, edge=3e-9,
-        invert=False, before=None, stop=None):
+        invert=False, before=None, stop=None, timed=False):
     """PWL points (time, level) of one phase line: edges at clock boundaries,
     each `edge` long, frame 1 starting at t0. `before` is the level held before
     t0 (default: the power-down and wake state). With `stop` = c, the last
     frame ends after its clock c and every line holds that clock's level."""
-    lv = levels(phase, t, frames)
+    lv = levels(phase, t, frames, timed)
     if stop is not None:
         lv = lv[:FRAME * (frames - 1) + stop + 1]
     if before is None:
@@ -96,11 +148,11 @@ def pwl(phase, t, frames=1, t0=0.0, period=1e-6, edge=3e-9,
     return pts
 
 
-def frame_states(t):
+def frame_states(t, timed=False):
     """The frame's distinct sets of phases in order: [(first clock, set)]."""
     out = []
     for c in range(FRAME):
-        on = phases_on(c, t)
+        on = phases_on(c, t, timed)
         if not out or out[-1][1] != on:
             out.append((c, on))
     return out
@@ -114,12 +166,12 @@ PD_FALL = 1e-6
 PD_RISE = 3.5e-6
 
 
-def pd_state_sources(t, t0, edge=3e-9):
+def pd_state_sources(t, t0, edge=3e-9, timed=False):
     """PWL points of every phase line and of pd for the pd-in-every-phase
     bench: window k (from t0 + k * PD_WINDOW) holds state k of the frame."""
-    states = frame_states(t)
+    states = frame_states(t, timed)
     phase_pts = {}
-    for ph in PHASES:
+    for ph in (TIMED_PHASES if timed else PHASES):
         prev = int(ph in WAKE_STATE)
         pts = [(0.0, prev)]
         for k, (_, on) in enumerate(states):
@@ -157,17 +209,21 @@ def main(argv=None):
                     help="end the last frame after this clock and hold")
     ap.add_argument("--pd-states", action="store_true",
                     help="pd raised in every state of one frame with the clock stopped")
+    ap.add_argument("--timed", action="store_true",
+                    help="the timed mode: start slot S for T, and the tmr line")
     a = ap.parse_args(argv)
     if not 0 <= a.trim <= 15:
         ap.error("trim must be 0..15")
-    t = trim_table()[a.trim]
+    t = slot(a.trim, a.timed)
+    phases = TIMED_PHASES if a.timed else PHASES
+    what = f"S = {t} clocks, timed mode" if a.timed else f"T = {t} clocks"
     if a.pd_states:
-        states, phase_pts, pd = pd_state_sources(t, a.t0)
+        states, phase_pts, pd = pd_state_sources(t, a.t0, timed=a.timed)
         args = " ".join(sys.argv[1:] if argv is None else argv)
         out = [f"* pd raised in each of the {len(states)} states of a frame, trim {a.trim} "
-               f"(T = {t} clocks), windows of {PD_WINDOW * 1e6:g} us from {a.t0:g} s; "
+               f"({what}), windows of {PD_WINDOW * 1e6:g} us from {a.t0:g} s; "
                f"generated by scripts/frame.py ({args}), do not edit"]
-        for ph in PHASES:
+        for ph in phases:
             name = a.prefix + ph
             out.append(f"V{name} {name}_src 0 PWL({pwl_text(phase_pts[ph], a.vhigh)})")
             out.append(f"R{name} {name}_src {ph} {a.rsource}")
@@ -175,13 +231,13 @@ def main(argv=None):
         out.append(f"R{a.prefix}pd {a.prefix}pd_src pd {a.rsource}")
         sys.stdout.write("\n".join(out) + "\n")
         return
-    out = [f"* phases of {a.frames} frame(s) from t0 = {a.t0:g} s, trim {a.trim} (T = {t} clocks)"
+    out = [f"* phases of {a.frames} frame(s) from t0 = {a.t0:g} s, trim {a.trim} ({what})"
            + (f", held after clock {a.stop} of the last frame" if a.stop is not None else "")
            + f"; generated by scripts/frame.py ({' '.join(sys.argv[1:] if argv is None else argv)}), do not edit"]
-    for ph in PHASES:
+    for ph in phases:
         for inv in ((False, True) if a.complements else (False,)):
             name = a.prefix + ph + ("_b" if inv else "")
-            pts = pwl(ph, t, a.frames, a.t0, invert=inv, stop=a.stop)
+            pts = pwl(ph, t, a.frames, a.t0, invert=inv, stop=a.stop, timed=a.timed)
             out.append(f"V{name} {name}_src 0 PWL({pwl_text(pts, a.vhigh)})")
             if not inv:
                 out.append(f"R{name} {name}_src {ph} {a.rsource}")

@@ -7,8 +7,9 @@
 *                    `make seq` from rtl/vt_seq.sv)
 * Pins: vdda (2.7-3.6 V), vccd (1.62-1.98 V), vss, sense (electrode), ibias
 * (1 uA into the pin from a VDDA-side source), clk (1 MHz, VCCD levels), pd
-* (1 = power-down), trim3..0 (static), code3..0 (code[j] = 1 when V_int is below
-* tap j; 1111 = no touch), valid.
+* (1 = power-down), mode (static; 0 = amplification counted in clocks, 1 =
+* timed), trim3..0 (static), code3..0 (code[j] = 1 when V_int is below tap j;
+* 1111 = no touch), valid.
 
 .subckt vastouch_analog vdda vccd vss sense ibias pd dis rst pre vct az shr rsti
 + amp rep sin cmp q3 q2 q1 q0
@@ -46,10 +47,12 @@ cw_pb pb vss 40f
 cw_vint vint vss 20f
 .ends vastouch_analog
 
-.subckt vastouch vdda vccd vss sense ibias clk pd trim3 trim2 trim1 trim0
+.subckt vastouch vdda vccd vss sense ibias clk pd mode trim3 trim2 trim1 trim0
 + code3 code2 code1 code0 valid
 Xa vdda vccd vss sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp
 + q3 q2 q1 q0 vastouch_analog
-Xseq clk pd trim3 trim2 trim1 trim0 q3 q2 q1 q0 dis rst pre vct az shr rsti amp
-+ rep sin cmp code3 code2 code1 code0 valid vccd vss vt_seq
+* The timer is not wired yet: flag is tied low and tmr drives nothing, so the
+* timed mode reports every frame as late (code 1111, valid low).
+Xseq clk pd mode trim3 trim2 trim1 trim0 q3 q2 q1 q0 vss dis rst pre vct az shr
++ rsti amp rep sin cmp tmr code3 code2 code1 code0 valid vccd vss vt_seq
 .ends vastouch

@@ -17,8 +17,8 @@ module tb_vt_seq_model;
 
   assign c_x = C_LINE + c_t;
 
-  vt_seq seq (.clk, .pd, .trim, .q, .dis, .rst, .pre, .vct, .az, .shr, .rsti,
-              .amp, .rep, .sin, .cmp, .code, .valid);
+  vt_seq seq (.clk, .pd, .mode(1'b0), .trim, .q, .flag(1'b0), .dis, .rst, .pre,
+              .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp, .tmr(), .code, .valid);
 
   vastouch_model #(
       .VDDA(VDDA), .C_S(C_S), .C_E(C_E), .C_SR(C_SR), .C_REF(C_REF),
