@@ -2,7 +2,8 @@
 # Included by the project's Makefile; run from the project root.
 #   make seq        build/vt_seq.json, build/vt_seq_gl.v, build/vt_seq.spice, build/vt_seq_gl.vvp
 #   make test-rtl   the self-checking Icarus bench on rtl/vt_seq.sv (through pytest)
-#   make test-gl    the same bench on the gate netlist, with the kit's functional models
+#   make test-gl    the same bench and the timed-mode bench on the gate netlist,
+#                   with the kit's functional models
 # PDK_ROOT comes from the environment.
 
 SEQ_YOSYS    ?= yosys
@@ -50,10 +51,12 @@ build/vt_seq_gl.vvp: build/vt_seq_gl.v build/timescale.v | seq-pdk
 test-rtl:
 	$(SEQ_PYTHON) -m pytest -q tests/test_rtl.py
 
-build/tb_vt_seq_gl.vvp: build/vt_seq_gl.v build/timescale.v tests/rtl/tb_vt_seq.sv | seq-pdk
-	$(SEQ_IVERILOG) $(SEQ_GLFLAGS) -s tb_vt_seq -o $@ $(SEQ_CELLS_V) build/timescale.v \
-	  build/vt_seq_gl.v tests/rtl/tb_vt_seq.sv
+build/tb_%_gl.vvp: build/vt_seq_gl.v build/timescale.v tests/rtl/tb_%.sv | seq-pdk
+	$(SEQ_IVERILOG) $(SEQ_GLFLAGS) -s tb_$* -o $@ $(SEQ_CELLS_V) build/timescale.v \
+	  build/vt_seq_gl.v tests/rtl/tb_$*.sv
 
-test-gl: build/tb_vt_seq_gl.vvp
-	$(SEQ_VVP) -n $< | tee build/tb_vt_seq_gl.log | tail -n 2
+test-gl: build/tb_vt_seq_gl.vvp build/tb_vt_seq_timed_gl.vvp
+	$(SEQ_VVP) -n build/tb_vt_seq_gl.vvp | tee build/tb_vt_seq_gl.log | tail -n 2
 	@tail -n 1 build/tb_vt_seq_gl.log | grep -q '^[0-9]* passed, 0 failed$$'
+	$(SEQ_VVP) -n build/tb_vt_seq_timed_gl.vvp | tee build/tb_vt_seq_timed_gl.log | tail -n 2
+	@tail -n 1 build/tb_vt_seq_timed_gl.log | grep -q '^[0-9]* passed, 0 failed$$'

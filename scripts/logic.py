@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The logic bench: the sequencer's Icarus benches, alone and around the
-real-number model, and its reset test, as signoff's command bench.
+"""The logic bench: the sequencer's Icarus benches, alone in both modes and
+around the real-number model, and its reset test, as signoff's command bench.
 
 Exits non-zero when a bench does not compile, does not run or prints no
 summary.
@@ -53,6 +53,9 @@ def main():
     try:
         seq = run("tb_vt_seq", [RTL, os.path.join(BENCHES, "tb_vt_seq.sv")], workdir)
         failures = one(seq, "failures")
+        timed = run("tb_vt_seq_timed", [RTL, os.path.join(BENCHES, "tb_vt_seq_timed.sv")],
+                    workdir)
+        failures += one(timed, "failures")
         around = run("tb_vt_seq_model",
                      [RTL, MODEL, os.path.join(BENCHES, "tb_vt_seq_model.sv")], workdir)
         failures += one(around, "failures")

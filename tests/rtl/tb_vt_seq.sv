@@ -8,14 +8,23 @@ module tb_vt_seq;
   localparam int SYNC_WAKE = 10;   // the 10th rising edge after pd falls starts c = 0
   localparam realtime HALF = 500;  // 1 MHz
 
-  logic       clk = 1'b0, pd = 1'b0;
+  logic       clk = 1'b0, pd = 1'b0, mode = 1'b0, flag = 1'b0;
   logic [3:0] trim = 4'd0, q = 4'd0;
-  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp;
+  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp, tmr;
   logic [3:0] code;
   logic       valid;
 
-  vt_seq dut (.clk, .pd, .trim, .q, .dis, .rst, .pre, .vct, .az, .shr, .rsti,
-              .amp, .rep, .sin, .cmp, .code, .valid);
+  vt_seq dut (.clk, .pd, .mode, .trim, .q, .flag, .dis, .rst, .pre, .vct, .az, .shr,
+              .rsti, .amp, .rep, .sin, .cmp, .tmr, .code, .valid);
+
+  // The default mode must ignore the timer's flag: toggle it at random
+  logic [15:0] noise = 16'hace1;
+  initial begin : flag_noise
+    forever begin
+      #173 noise = {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
+      flag = noise[0];
+    end
+  end
 
   // phase vector, in the order of the table's columns
   localparam int NPH = 11;
@@ -104,12 +113,13 @@ module tb_vt_seq;
   always @(posedge pd)  t_pdr = $realtime;
   // (Icarus 13 evaluates `!$isunknown(..)` wrongly inside automatic tasks and
   // beside a $sformatf: the X test is the reduction XOR, X if any bit is X or Z)
-  always @(ph or code or valid) begin
+  always @(ph or tmr or code or valid) begin
     bit known;
     if (armed) begin
-      known = (^{ph, code, valid}) !== 1'bx;
+      known = (^{ph, tmr, code, valid}) !== 1'bx;
       check(known,
-            $sformatf("X or Z on an output: ph=%b code=%b valid=%b", ph, code, valid));
+            $sformatf("X or Z on an output: ph=%b tmr=%b code=%b valid=%b",
+                      ph, tmr, code, valid));
       check(($realtime - t_pos) <= 5.0 || ($realtime - t_pdr) <= 5.0,
             $sformatf("output moved away from a clock or pd edge: ph=%b code=%b valid=%b",
                       ph, code, valid));
@@ -140,10 +150,11 @@ module tb_vt_seq;
     else if (f == 0) where = $sformatf("sync/wake e=%0d", e);
     else             where = $sformatf("frame %0d c=%0d", f, c);
     want = (pd || f == 0) ? PD_PH : table_ph(c, t_amp);
-    known = (^{ph, code, valid, q}) !== 1'bx;
+    known = (^{ph, tmr, code, valid, q}) !== 1'bx;
     check(known,
-          $sformatf("X or Z: ph=%b code=%b valid=%b q=%b", ph, code, valid, q));
+          $sformatf("X or Z: ph=%b tmr=%b code=%b valid=%b q=%b", ph, tmr, code, valid, q));
     check(ph === want, $sformatf("phases %b, want %b (dis..cmp)", ph, want));
+    check(tmr === 1'b0, "tmr on in the default mode");
     check(code === exp_code, $sformatf("code %b, want %b", code, exp_code));
     check(valid === exp_valid, $sformatf("valid %b, want %b", valid, exp_valid));
     // break before make
@@ -203,16 +214,17 @@ module tb_vt_seq;
     #3;
     armed = 1'b1;
     where = "3 ns after pd rose";
-    check(ph === PD_PH, $sformatf("phases %b in pd, want %b", ph, PD_PH));
+    check(ph === PD_PH && tmr === 1'b0,
+          $sformatf("phases %b tmr %b in pd, want %b 0", ph, tmr, PD_PH));
     check(code === 4'b1111 && valid === 1'b0,
           $sformatf("code %b valid %b in pd, want 1111 0", code, valid));
   endtask
   task automatic pd_hold_check(input string w);
     bit ok;
     where = w;
-    ok = ph === PD_PH && code === 4'b1111 && valid === 1'b0;
+    ok = ph === PD_PH && tmr === 1'b0 && code === 4'b1111 && valid === 1'b0;
     check(ok,
-          $sformatf("pd state lost: ph=%b code=%b valid=%b", ph, code, valid));
+          $sformatf("pd state lost: ph=%b tmr=%b code=%b valid=%b", ph, tmr, code, valid));
   endtask
 
   // run until the model stands at e = target (counted from pd's fall)
@@ -311,6 +323,7 @@ module tb_vt_seq;
     #1000;
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_pass, n_fail);
+    disable flag_noise;
     disable watchdog;      // no events left: the run ends without $finish's line
   end
 
