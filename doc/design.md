@@ -110,12 +110,83 @@ inside one may cut or repeat a phase once; between frames it is taken at
 once. pd resets or sets every flop asynchronously. Its release is
 synchronised by two flops, then eight wake clocks hold the power-down phases,
 so the 10th rising edge after pd falls starts frame 1 at c = 0. Releasing
-pd asynchronously to clk is safe for every flop but the synchroniser's first,
-because each has its power-down value at D until the synchroniser's second
-flop rises. code holds 1111 and valid 0 until frame 2's result, registered at
+pd asynchronously to clk is safe for every flop but the first of each
+synchroniser (pd's and the flag's), because each has its power-down value at
+D until the pd synchroniser's second flop rises. code holds 1111 and valid 0 until frame 2's result, registered at
 the edge that ends c = 195 (DR-10).
 
-vt_seq is 28 flops and about 125 gates of sky130_fd_sc_hd from Yosys. Its gate
+### Timed mode
+
+With mode = 1 the frame is the table above with T replaced by the start
+slot S, which trim selects from a second table. A timer in the VDDA domain
+(vt_timer, not built yet) ends the amplification by itself: its flag sets a
+VDDA-side latch that opens M1's drain switch, so amp only has to be long
+enough. amp stays on to the end of clock 192 as the fallback. The latch is
+cleared while rsti is high (clock 196 to 192-S, and in pd), so a flag stuck
+high is seen as early. tmr biases the timer's comparator from clock 190-S
+through clock 192, three clocks before integration starts. It comes from a
+flop like every phase line and stays 0 in the default mode, in pd and during
+the wake count. mode is a static pin, so change it only while pd is high.
+
+| pin | direction | use |
+|---|---|---|
+| mode | in | static: 0 counts T in clocks (the default), 1 is the timed mode |
+| flag | in | the timer's latch from the VDDA side, asynchronous |
+| tmr | out | bias of the timer's comparator, VCCD level |
+
+| trim | S | tmr rises | integration starts | early check E | flag may rise in |
+|---|---|---|---|---|---|
+| 0 | 79 | 111 | 114 | 155 | 154..192 |
+| 1 | 84 | 106 | 109 | 153 | 152..192 |
+| 2 | 89 | 101 | 104 | 150 | 149..192 |
+| 3 | 93 | 97 | 100 | 148 | 147..192 |
+| 4 | 98 | 92 | 95 | 146 | 145..192 |
+| 5 | 103 | 87 | 90 | 143 | 142..192 |
+| 6 | 108 | 82 | 85 | 141 | 140..192 |
+| 7 | 113 | 77 | 80 | 138 | 137..192 |
+| 8 | 118 | 72 | 75 | 136 | 135..192 |
+| 9 | 123 | 67 | 70 | 133 | 132..192 |
+| 10 | 128 | 62 | 65 | 131 | 130..192 |
+| 11 | 132 | 58 | 61 | 129 | 128..192 |
+| 12 | 137 | 53 | 56 | 126 | 125..192 |
+| 13 | 142 | 48 | 51 | 124 | 123..192 |
+| 14 | 147 | 43 | 46 | 121 | 120..192 |
+| 15 | 152 | 38 | 41 | 119 | 118..192 |
+
+The S values are provisional and will be retuned with the timer. They stand
+in rtl/vt_seq.sv (one table, which also derives E), scripts/frame.py and the
+timed bench.
+
+The flag is asynchronous and passes two flops, so in clock c the sequencer
+sees the flag as it was at the end of clock c-2. A frame passes its window
+check when that copy is still low in clock E = 195 - ceil(S/2) (half the
+slot after the start, plus the synchroniser) and already high in clock 194.
+A flag that rises in clocks E-1 through 192 therefore passes. One that rises
+earlier is early, and one that rises after amp has fallen, or never, is
+late. Either way the frame's code is 1111 with valid low from the edge that
+ends clock 195, and the next frame that passes reports q as usual. The wake
+rule holds in both modes. Note that the late test reads clock 194, not the
+latch clock 195, because a flag that rose in clock 193 came after the
+fallback had already ended the amplification.
+
+With mode tied to 0, a Yosys equivalence check (equiv_make, equiv_simple and
+equiv_induct over 5 clocks, async2sync for pd) proved all 67 matched signals
+of the RTL equal to those of the sequencer before the mode was added, for
+any flag. It was run once by hand and is not among the tests.
+
+Until vt_timer is wired, the macro (spice/vastouch.spice) ties vt_seq's flag
+to vss, leaves tmr unconnected and brings mode out as a pin. In the timed
+mode it therefore reports every frame as late. The benches tie mode to 0 V
+through 10 kOhm, as they do the trim pins, and those that drive vt_seq
+directly tie flag low the same way.
+
+### Netlist and benches
+
+vt_seq is 32 flops and 179 gates (211 cells) of sky130_fd_sc_hd from Yosys.
+The timed mode added 58 cells to the 153 of the default-only sequencer: four
+flops (tmr, the flag's two synchroniser flops and the window result), the
+second table with its mode select ahead of the slot adder (about 26 cells),
+and the early clock's table and compare (about 20). Its gate
 netlist runs in co-simulation in the code benches and as the kit's transistors
 in power, powerdown and chan_gates. The benches that clock the transistor-level
 flops draw both of the clock's edges in eight pieces (scripts/fineclock.py), so
@@ -123,17 +194,30 @@ the simulator's steps resolve the flops' switching; with a plain 3 ns edge the
 counter skipped counts (doc/failures.md). The power bench checks the count and
 the phase lines against the frame table on every clock.
 
-The logic bench (scripts/logic.py) runs three Icarus benches on the RTL. The
+The logic bench (scripts/logic.py) runs four Icarus benches on the RTL. The
 first (tests/rtl/tb_vt_seq.sv, also run on the gate netlist by `make test`)
 holds its own copy of the frame and trim tables and checks, after every
 rising edge, each phase line, code and valid, break before make, one rise and
 one fall per frame, and no X, Z or glitch on an output. It runs trims 0, 7
 and 15 through wake and three frames with pd pulses in many phases (clock
 running, stopped low or stopped high), every trim for a frame, and trims
-changed between frames. The second puts vt_seq around the model at typical
-and checks the codes for 0-5 pF, code and valid around wake and pd, and
-trims 7-9. The third raises pd with the clock stopped and counts the output
-bits left X or Z.
+changed between frames, in the default mode with the flag toggling at random.
+The second (tests/rtl/tb_vt_seq_timed.sv, also on the gate netlist) makes the
+same checks in the timed mode, tmr included, with a model of the VDDA latch.
+At every trim the flag fires on time, one clock early and one clock late at
+each end of the window, and on time again. It also runs more points inside
+the window, a flag stuck low, one raised during the strobe or while rsti is
+high, a flag stuck high, glitches on the flag line before the window and on
+the early check, pd in each timer phase (before tmr, during tmr before the
+flag, after the flag, amp's last clock, the strobe, the latch clock) with
+the clock running, stopped low and stopped high, and the default mode with
+the flag stuck high or glitching. The third puts vt_seq around the model at
+typical and checks the codes for 0-5 pF, code and valid around wake and pd,
+and trims 7-9. The fourth raises pd with the clock stopped, once in each
+mode, and counts the output bits left X or Z. `make test` also compares the
+RTL's frame at every trim in both modes, and the verdict for a flag raised
+in each clock from 110 to 196, with scripts/frame.py
+(tests/rtl/tb_vt_seq_dump.sv).
 
 ## Layout
 

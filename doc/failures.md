@@ -462,3 +462,29 @@ cause: Magic counts metal4 over metal3 across the plate, a field that the
 MIM's own top plate shields in silicon.
 fix: none in the layout. The extracted figures stand; the trim room on
 silicon is estimated beside them (signoff/pending, mim_extraction).
+
+## Sequencer, timed mode (tests/rtl/tb_vt_seq_timed.sv, Yosys)
+- The late test as first set read the synchronised flag in the latch clock
+  195. A flag that rose in clock 193, after amp had fallen and the fallback
+  had ended the amplification, then passed with code = q. cause: the copy in
+  clock 195 is the flag at the end of clock 193. fix: the late test reads
+  clock 194, which sees the flag at the end of clock 192, and the bench raises
+  the flag in clock 193 at every trim and expects 1111 with valid low. That
+  RTL variant fails 8,000 of the bench's checks.
+- 211 cells against 153 without the mode, 58 added where fewer than 40 were
+  aimed at. cause: the start slots are a second table of arbitrary values
+  ahead of the slot adder (about 26 cells with its mode select), and the
+  early clock is another table over trim with an 8-bit compare (about 20).
+  Tried, all with the flow's Yosys script: the early check as a 7-bit
+  compare, as a magnitude compare, and as cnt + ceil(S/2) = 195 (212 to 239
+  cells); both tables as one 32-entry table (215); tables as constant arrays
+  (213); other abc scripts (no gain). fix: none; 211 stands. An early check
+  at a fixed clock would save about 20 cells.
+- The glitch case during auto-zero was first placed at clock 100 - S, which
+  lies before the frame for S above 100, so at trim 12 it never fired. Found
+  by reading before the first run. fix: clock 4 + (186 - S)/2, inside
+  auto-zero at every trim.
+- Planted fault (tests/faults/seq_early_check_rounded_down.patch): the early
+  clock computed as 195 - floor(S/2). The logic bench fails 3,600 checks, all
+  at odd S, where a flag that rose in the window's first clock is taken as
+  early.
