@@ -382,3 +382,96 @@ about 0.4 uW (hand); no feedback loop or self-biased node is added. Not
 checked by the reviewer: power, powerdown, powerup, pdphase and lshift, any
 extracted netlist, the comparator above 1.2 V of common mode (the taps now
 reach 1.44 V and V_int 1.77 V at 3.6 V).
+
+Third review (drawn core, model, logic)
+---------------------------------------
+
+The landed core, model and sequencer were read again by one reviewer, with
+short runs in a clone, held-out runs of the chan bench and a fresh clone
+tried as a new user would (R3-1 to R3-8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - R3-1
+     - az_residual read vt_gm's supply current, which the auto-zero's own
+       current returns to through C_c and the V_c tie, so it could not fail
+       (0.026% fast, -0.008% slow) while M1's drain current was 0.76% and
+       2.64% of its amplification current
+     - high
+     - azres returns vt_int and the ladder through sources of their own and
+       reads them in clock 192 - T, with the gates still at their auto-zero
+       values. The 0.5% of DR-2 is not met: the auto-zero ends in weak
+       inversion and would need about ten times the longest auto-zero that
+       the frame holds (doc/failures.md)
+     - azres (row az_residual at slow and fast, 85 C)
+     - open (sim, azres, extracted): replica 5.9%, M1 5.4% at slow; 4.1%,
+       2.1% at fast; listed in signoff/pending
+   * - R3-2
+     - the margin rows see only the residual each corner's own trim leaves;
+       a part at the worst half-step keeps 1-4 mV at tt, 2.7 V, 85 C
+     - high
+     - rows at the worst residual: the channel with T scaled to T_needed
+       times and over the table's largest half-step
+     - trimmed --residual high and low (see the results in README)
+     - open: see README and signoff/pending
+   * - R3-3
+     - doc/failures.md blamed ngspice for res_xhigh_po's missing tempco; it
+       is the kit's combined model set that drops it
+     - low
+     - the note corrected; the mixed ladder recorded as a lever outside the
+       specification's devices that the sign-off's models cannot judge
+     - scratch runs of both model sets (doc/failures.md: 315.45 kOhm flat
+       under the combined models; 350.4, 315.5, 291.5 kOhm under the classic)
+     - fixed
+   * - R3-4
+     - Magic's extraction adds 35.8 fF across a bare 20 x 20 um kit MIM
+       (4.4%), so C_int reads 7.30 against about 7.00 pF and silicon's V_int
+       sits about 4% above every extracted figure
+     - medium
+     - a 'tool:' item in signoff/pending with the figure and the trim room
+       on silicon beside the extracted room; no layout drawn around it
+     - make mim-probe (Magic, bare kit MIM)
+     - open as a tool item: fast keeps about 1.84 steps below on silicon
+       against 2.44 extracted
+   * - R3-5
+     - the offset behind the 14 mV bar was measured at the three corners
+       only, not at 2.7 V, 85 C where the margins are least
+     - medium
+     - cmpoff with 30 seeds at tt and ff, 2.7 V, 85 C, at common modes 0.1,
+       0.25 and 0.4 V
+     - cmpoff (rows cmp_offset_sigma_hot_low, cmp_decide_ns_hot_low)
+     - run (sim, 30 seeds, extracted): 1.69-1.99 mV at tt, 1.70-1.97 mV at
+       ff, under the 2.05 mV that sets the bar, so the bar stays 14 mV
+   * - R3-6
+     - vt_switches and vt_ladder are schematics; there is no macro GDS, LEF
+       or pin placement
+     - medium
+     - every block drawn and the macro assembled (later work)
+     - signoff kind analog on each block and on the macro
+     - open (later work)
+   * - R3-7
+     - the datasheet lacks clock, bias and electrode tolerances, wake time
+       in microseconds, worst-case power, VDDA-absent behaviour and a trim
+       procedure from codes alone
+     - low
+     - each as a figure from a named run (later work, with the macro)
+     - datasheet rows with their runs
+     - open (later work)
+   * - R3-8
+     - make demo was silent for minutes, ran 2.7 V, 85 C without saying so
+       and printed 5 pF's code as 0; README figures came from three commits
+     - low
+     - scripts/demo.py runs the five typical codes and the 2.7 V, 85 C case
+       in parallel, prints each as it ends with its code in four digits and
+       margin, names the 2.7 V, 85 C case as the open margin item, and
+       prints the total time
+     - make demo; tests/test_demo.py
+     - fixed (make demo: six runs, 2.8 minutes on 8 cores)
