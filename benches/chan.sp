@@ -2,18 +2,22 @@ vastouch chan: the whole channel from power-down, two frames, C_t = {ct_pf} pF
 * The five analog blocks as transistors. The sequencer's gate netlist runs in
 * co-simulation (Icarus under d_cosim, benches/vt_seq_cosim.spice) and drives
 * the level shifters through 2 kOhm with 3 ns edges (DR-16). pd is high for
-* 2 us; frame 2's code and valid are read after its strobe.
+* two clocks; frame 2's code and valid are read after its strobe.
 .include $ROOT/spice/vastouch.spice
 .include $ROOT/benches/world.spice
 .include $ROOT/benches/vt_seq_cosim.spice
 .param trim=8
+* the trimmed bench moves the clock period to set T between the trim's steps
+.param tclk=1u
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
-* clock: 1 MHz, 3 ns edges, 1 kOhm source
-Vclk clk_s 0 PULSE(0 {vccd} 0.5u 3n 3n 497n 1u)
+* clock: 3 ns edges, 1 kOhm source
+Vclk clk_s 0 PULSE(0 {vccd} {tclk/2} 3n 3n {tclk/2-3n} {tclk})
 Rclk clk_s clk 1k
-* power-down for the first 2 us
-Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)
+* power-down for the first two clocks. The times stay literal and td moves
+* them, because a braced 2.003u reads one ulp off and shifts every figure in
+* the fifth digit.
+Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0) td={2*tclk-2u}
 Rpd pd_s pd 1k
 * trim pins, static, through 10 kOhm
 Vtr3 tr3_s 0 {vccd*floor(trim/8)}
@@ -43,7 +47,7 @@ Cc2 code2 0 20f
 Cc1 code1 0 20f
 Cc0 code0 0 20f
 Cv valid 0 20f
-.tran 20n 416u 0 100n
+.tran {tclk/50} {416*tclk} 0 {tclk/10}
 .save v(code3) v(code2) v(code1) v(code0) v(valid) v(dis) v(rst) v(pre) v(vct)
 + v(az) v(shr) v(rsti) v(amp) v(rep) v(sin) v(cmp) v(xa.vint) v(xa.t0) v(xa.t1)
 + v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h)

@@ -28,7 +28,7 @@ import frame  # noqa: E402
 BOUNDARIES_PF = (0.5, 1.5, 2.5, 4.0)
 CLOCK = 1e-6
 STROBE_CLOCK = 194          # cmp is on during clock 194 of a frame
-READ_AFTER = 2.5e-6         # code is registered at the start of clock 196
+READ_AFTER = 2.5            # clocks: code is registered at the start of clock 196
 # the comparators decide within 600 ns of the strobe (cmpoff's cmp_decide_ns);
 # any kick on V_int and the taps before that counts against the margin
 DECIDE_WITHIN = 600e-9
@@ -141,19 +141,30 @@ def margin_mv(vint, taps, code):
     return 1000.0 * min(m)
 
 
-def phase_edge_excess(w, t_start, t_end, trim, vccd):
+def check_clock(clock):
+    try:
+        period = float(clock)
+    except (TypeError, ValueError):
+        raise MeasureError(f"clock period {clock!r} is not a number")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"clock period {clock!r} s is not a time")
+    return period
+
+
+def phase_edge_excess(w, t_start, t_end, trim, vccd, clock=CLOCK):
     """Edges of each phase line in [t_start, t_end) beyond those of the frame
     table (DR-14: one rise and one fall a frame), frame 1 starting at t_start
     from the wake state. Returns {phase: excess}."""
+    clock = check_clock(clock)
     t = frame.trim_table()[trim]
-    nclk = int(round((t_end - t_start) / CLOCK))
+    nclk = int(round((t_end - t_start) / clock))
     out = {}
     for ph in frame.PHASES:
         lv = [int(ph in frame.WAKE_STATE)]       # the wake count before frame 1
         lv += [int(ph in frame.phases_on(c % frame.FRAME, t)) for c in range(nclk)]
         want = sum(1 for a, b in zip(lv, lv[1:]) if a != b)
         got = sum(1 for tc, _ in edges(w["time"], signal(w, ph), vccd / 2)
-                  if t_start - 0.5 * CLOCK <= tc < t_end - 0.5 * CLOCK)
+                  if t_start - 0.5 * clock <= tc < t_end - 0.5 * clock)
         out[ph] = got - want
     return out
 
@@ -175,21 +186,23 @@ def az_drain_gap_ns(w, vdd, t_from):
     return 1e9 * min(gaps)
 
 
-def chan(w, ct_pf, vccd, trim, vdd):
-    """Figures of one whole-channel run from power-down."""
+def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK):
+    """Figures of one whole-channel run from power-down, its clock period
+    `clock` in seconds. The comparators' decision window stays 600 ns."""
+    clock = check_clock(clock)
     st = strobes(w, vccd)
     if len(st) < 2:
         raise MeasureError(f"{len(st)} comparator strobes, two frames needed")
     want = expected_code(ct_pf)
     f = {}
     for k, ts in enumerate(st[:2], start=1):
-        f[f"code_f{k}"] = int(code_at(w, ts + READ_AFTER, vccd))
-        f[f"valid_f{k}"] = int(value_at(w, "valid", ts + READ_AFTER) > vccd / 2)
-        f0 = ts - STROBE_CLOCK * CLOCK          # start of frame k
+        f[f"code_f{k}"] = int(code_at(w, ts + READ_AFTER * clock, vccd))
+        f[f"valid_f{k}"] = int(value_at(w, "valid", ts + READ_AFTER * clock) > vccd / 2)
+        f0 = ts - STROBE_CLOCK * clock          # start of frame k
         tt = frame.trim_table()[trim]
-        f[f"va_dis_f{k}"] = value_at(w, "va", f0 + 4 * CLOCK - 50e-9)
-        f[f"va_az_f{k}"] = value_at(w, "va", f0 + (191 - tt) * CLOCK - 50e-9)
-    code2 = code_at(w, st[1] + READ_AFTER, vccd)
+        f[f"va_dis_f{k}"] = value_at(w, "va", f0 + 4 * clock - 50e-9)
+        f[f"va_az_f{k}"] = value_at(w, "va", f0 + (191 - tt) * clock - 50e-9)
+    code2 = code_at(w, st[1] + READ_AFTER * clock, vccd)
     f["code_ok"] = int(code2 == want and f["valid_f2"] == 1)
     f["frame1_quiet"] = int(f["code_f1"] == 1111 and f["valid_f1"] == 0)
     tb = st[1] - 5e-9                           # just before frame 2's strobe
@@ -201,11 +214,11 @@ def chan(w, ct_pf, vccd, trim, vdd):
         for tk in np.arange(tb, st[1] + DECIDE_WITHIN, 1e-9))
     f["vint_f2"] = vint
     # FC-4: each tap at the strobe against its value at the end of amplification
-    t_amp_end = st[1] - CLOCK - 20e-9
+    t_amp_end = st[1] - clock - 20e-9
     f["tap_drift_pct"] = 100.0 * max(
         abs(taps[j] / value_at(w, f"t{j}", t_amp_end) - 1.0) for j in range(4))
-    f1 = st[0] - STROBE_CLOCK * CLOCK
-    ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * CLOCK - 4 * CLOCK, trim, vccd)
+    f1 = st[0] - STROBE_CLOCK * clock
+    ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * clock - 4 * clock, trim, vccd, clock)
     f["phase_edge_excess"] = sum(abs(v) for v in ex.values())
     f["az_drain_gap_ns"] = az_drain_gap_ns(w, vdd, f1)
     return f
@@ -331,6 +344,8 @@ def main(argv=None):
     ap.add_argument("--vccd", default=os.environ.get("SIGNOFF_VCCD"))
     ap.add_argument("--trim", type=int, default=8,
                     help="trim of the run (chan, power: the typical trim 8)")
+    ap.add_argument("--tclk", default="1e-6",
+                    help="chan: clock period of the run in seconds (the deck's tclk)")
     ap.add_argument("--frame-check", action="store_true",
                     help="chan: also check the sequencer's count and phases (logic as transistors)")
     a = ap.parse_args(argv)
@@ -346,7 +361,7 @@ def main(argv=None):
                 raise MeasureError("C_t unknown (--ct-pf or SIGNOFF_CT_PF)")
             if a.vdd is None:
                 raise MeasureError("VDDA unknown (--vdd or SIGNOFF_VDD)")
-            figs = chan(w, a.ct_pf, float(a.vccd), a.trim, float(a.vdd))
+            figs = chan(w, a.ct_pf, float(a.vccd), a.trim, float(a.vdd), a.tclk)
             if a.frame_check:
                 checked, bad, _, first = frame_check(w, a.trim, float(a.vccd))
                 figs.update(frame_clocks=checked, frame_errors=bad)

@@ -61,15 +61,16 @@ def test_edges_rise_and_fall():
     assert e[1][1] == -1 and e[1][0] == pytest.approx(2.75)
 
 
-def synth(trim=7, frames=2, t0=4e-6, code="1100", glitch=None, overlap=False):
+def synth(trim=7, frames=2, t0=4e-6, code="1100", glitch=None, overlap=False, clock=1e-6):
     """Waveforms of a channel run: phase lines from the frame table, code and
-    valid as the sequencer sets them, V_int and taps held."""
+    valid as the sequencer sets them, V_int and taps held, V_a low in dis and
+    settled in az. Every time but t0 and the glitch's scales with `clock`."""
     t_amp = frame.trim_table()[trim]
-    dt = 0.1e-6
-    n = int((t0 + frames * 200e-6 + 5e-6) / dt)
+    dt = 0.1 * clock
+    n = int((t0 + (frames * 200 + 5) * clock) / dt)
     tt = np.arange(n) * dt
     w = {"time": tt}
-    clk = np.floor((tt - t0) / 1e-6).astype(int)
+    clk = np.floor((tt - t0) / clock + 1e-9).astype(int)
     for ph in frame.PHASES:
         on = np.array([ph in frame.WAKE_STATE if c < 0 else ph in frame.phases_on(c % 200, t_amp)
                        for c in clk])
@@ -93,16 +94,18 @@ def synth(trim=7, frames=2, t0=4e-6, code="1100", glitch=None, overlap=False):
     w["valid"] = np.where(res2, VCCD, 0.0)
     # clock high in the first half of each clock, pd falling 9.5 clocks before
     # frame 1, the count of the sequencer's wake and frame clocks
-    w["clk"] = np.where(((tt - t0) % 1e-6) < 0.5e-6 - 1e-12, VCCD, 0.0)
-    w["pd"] = np.where(tt < t0 - 9.5e-6, VCCD, 0.0)
+    w["clk"] = np.where(((tt - t0) % clock) < 0.5 * clock - 1e-12, VCCD, 0.0)
+    w["pd"] = np.where(tt < t0 - 9.5 * clock, VCCD, 0.0)
     cnt = np.where(clk >= 0, clk % 200, np.maximum(0, clk + 8))
-    cnt = np.where(tt < t0 - 9e-6, 0, cnt)
+    cnt = np.where(tt < t0 - 9 * clock, 0, cnt)
     for i in range(8):
         w[f"cnt{i}"] = np.where((cnt >> i) & 1, VCCD, 0.0)
     w["vint"] = np.full(n, 0.45)
     for j, v in enumerate([0.28, 0.39, 0.52, 0.72]):
         w[f"t{j}"] = np.full(n, v)
-    w["va"] = np.full(n, 2.5)
+    # V_a follows dis and az two samples (0.2 clocks) late
+    dis, az = (np.concatenate([w[ph][:2], w[ph][:-2]]) for ph in ("dis", "az"))
+    w["va"] = np.where(dis > 0, 0.2, np.where(az > 0, 2.2, 2.5))
     return w
 
 
@@ -157,6 +160,41 @@ def test_chan_margin_counts_the_kick():
     w2 = synth(code="1100")
     w2["vint"] = np.where(w2["time"] > st + 0.7e-6, 0.443, 0.45)
     assert vm.chan(w2, 2, VCCD, 7, VDD)["margin_mv"] == pytest.approx(60.0)
+
+
+def test_chan_reads_v_a_in_dis_and_az():
+    f = vm.chan(synth(), 2, VCCD, 7, VDD)
+    assert f["va_dis_f1"] == pytest.approx(0.2) and f["va_dis_f2"] == pytest.approx(0.2)
+    assert f["va_az_f1"] == pytest.approx(2.2) and f["va_az_f2"] == pytest.approx(2.2)
+
+
+def test_chan_at_a_scaled_clock():
+    print("chan on a 1040 ns clock against the 1 us one")
+    base = vm.chan(synth(), 2, VCCD, 7, VDD)
+    slow = vm.chan(synth(clock=1.04e-6), 2, VCCD, 7, VDD, clock=1.04e-6)
+    assert slow.keys() == base.keys()
+    for k in base:
+        if k == "az_drain_gap_ns":
+            # az opens a whole clock before the drains close
+            assert slow[k] == pytest.approx(1.04 * base[k], abs=10)
+        else:
+            assert slow[k] == pytest.approx(base[k], abs=1e-9), k
+    fast = vm.chan(synth(clock=0.962e-6), 2, VCCD, 7, VDD, clock=0.962e-6)
+    assert fast["margin_mv"] == pytest.approx(60.0) and fast["phase_edge_excess"] == 0
+    assert fast["va_dis_f2"] == pytest.approx(0.2) and fast["va_az_f2"] == pytest.approx(2.2)
+
+
+def test_chan_at_the_wrong_clock():
+    print("chan read with a period that is not the run's, in both orders")
+    for run, told in ((1.04e-6, 1e-6), (1e-6, 1.04e-6)):
+        f = vm.chan(synth(clock=run), 2, VCCD, 7, VDD, clock=told)
+        # frame starts land 7.8 clocks off: V_a is read in the wrong phase
+        assert f["phase_edge_excess"] > 0
+        readings = [f[k] for k in ("va_dis_f1", "va_az_f1", "va_dis_f2", "va_az_f2")]
+        assert readings != pytest.approx([0.2, 2.2, 0.2, 2.2], abs=0.1)
+    for bad in (0, -1e-6, float("nan"), float("inf"), "1us", None):
+        with pytest.raises(vm.MeasureError):
+            vm.chan(synth(), 2, VCCD, 7, VDD, clock=bad)
 
 
 def test_chan_drain_overlap():
