@@ -11,11 +11,18 @@ whole channel at the corner with it.
 2. benches/chan.sp at the corner itself (its temperature and supplies) with
    that trim, measured by scripts/vtmeasure.py.
 
+With --residual high (low), step 2 runs with the clock period scaled so that
+the amplification lasts T_needed * (1 + h) (T_needed / (1 + h)), where 1 + h
+is the square root of the table's largest step: a part trimmed at test can sit
+that far from its target.
+
 Prints trim, t_needed_over_t (T_needed over the typical trim's T), the
-residual after trim in percent, and chan's figures (code_ok, margin_mv, ...).
+residual after trim in percent, and chan's figures (code_ok, margin_mv, ...);
+with --residual also residual_pct (the residual applied) and tclk_ns.
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VCCD, SIGNOFF_CT_PF.
 Exits non-zero when a simulation fails.
 """
+import argparse
 import math
 import os
 import re
@@ -144,11 +151,17 @@ def pick_trim(r_of):
     return hi if abs(math.log(r_of(hi))) <= abs(math.log(r_of(lo))) else lo
 
 
-def chan_deck(header, netlist, trim):
+def chan_deck(header, netlist, trim, tclk=None):
+    """benches/chan.sp with the trim set and, when tclk (seconds) is given,
+    its clock period; without tclk the clock is the bench's own."""
     src = with_root(open(os.path.join(ROOT, "benches", "chan.sp")).read())
     src, n = re.subn(r"^\.param trim=\d+", f".param trim={trim}", src, flags=re.M)
     if n != 1:
         raise TrimError("benches/chan.sp has no '.param trim=' line")
+    if tclk is not None:
+        src, n = re.subn(r"^\.param tclk=\S+", f".param tclk={tclk:.9e}", src, flags=re.M)
+        if n != 1:
+            raise TrimError("benches/chan.sp has no '.param tclk=' line")
     title, rest = src.split("\n", 1)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
             f".param ct_pf={env('SIGNOFF_CT_PF')}\n.options reltol=1e-4\n{rest}")
@@ -164,7 +177,47 @@ def trim_room(t_needed):
     return math.log(t_needed / table[0]) / step, math.log(table[-1] / t_needed) / step
 
 
-def main():
+def largest_step(table):
+    """Largest ratio of neighbouring entries of a trim table."""
+    try:
+        t = [float(x) for x in table]
+    except (TypeError, ValueError):
+        raise TrimError(f"trim table {table!r} is not a list of clocks")
+    if len(t) < 2 or not all(math.isfinite(x) and x > 0 for x in t):
+        raise TrimError(f"trim table {table!r} needs two or more positive entries")
+    steps = [b / a for a, b in zip(t, t[1:])]
+    if min(steps) <= 1:
+        raise TrimError(f"trim table {table!r} does not rise")
+    return max(steps)
+
+
+def half_step(table):
+    """h of the worst residual: 1 + h is the square root of the largest step."""
+    return math.sqrt(largest_step(table)) - 1
+
+
+def residual_clock(ratio_at_pick, sign, table, clock=1e-6):
+    """(clock period in s, residual in %) that make the amplification of the
+    picked trim last T_needed * (1 + h) for sign 'high', T_needed / (1 + h)
+    for 'low'. T_needed = T_pick / r(pick), so the period is clock * factor / r."""
+    if not (isinstance(ratio_at_pick, (int, float)) and math.isfinite(ratio_at_pick)
+            and ratio_at_pick > 0):
+        raise TrimError(f"r = {ratio_at_pick!r} at the pick is not a ratio")
+    h = half_step(table)
+    if sign == "high":
+        factor = 1 + h
+    elif sign == "low":
+        factor = 1 / (1 + h)
+    else:
+        raise TrimError(f"residual {sign!r}: high or low")
+    return clock * factor / ratio_at_pick, 100 * (factor - 1)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--residual", choices=("high", "low"),
+                    help="run chan at the table's worst residual above or below T_needed")
+    a = ap.parse_args(argv)
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         workdir = env("SIGNOFF_DIR")
@@ -175,9 +228,14 @@ def main():
         t = frame.trim_table()[trim]
         r = ratio(header, netlist, trim, workdir, cache)
         t_needed = t / r
-        run_ngspice(chan_deck(header, netlist, trim), "chan", workdir)
+        tclk, applied = None, None
+        if a.residual:
+            tclk, applied = residual_clock(r, a.residual, frame.trim_table())
+            print(f"# residual {a.residual}: {applied:+.2f}% of T_needed, "
+                  f"clock {1e9 * tclk:.2f} ns", file=sys.stderr)
+        run_ngspice(chan_deck(header, netlist, trim, tclk), "chan", workdir)
         w = vtmeasure.read_wrdata(os.path.join(workdir, "chan.dat"))
-        figs = vtmeasure.chan(w, ct, vccd, trim, vdd)
+        figs = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK)
     except (TrimError, vtmeasure.MeasureError, subprocess.TimeoutExpired) as e:
         print(f"trimmed: {e}", file=sys.stderr)
         return 1
@@ -187,6 +245,9 @@ def main():
     low, high = trim_room(t_needed)
     print(f"trim_room_low_steps = {low:.2f}")
     print(f"trim_room_high_steps = {high:.2f}")
+    if a.residual:
+        print(f"residual_pct = {applied:.3f}")
+        print(f"tclk_ns = {1e9 * tclk:.4f}")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0
