@@ -7,6 +7,7 @@ vastouch chan: the whole channel from power-down, two frames, C_t = {ct_pf} pF
 .include $ROOT/benches/world.spice
 .include $ROOT/benches/vt_seq_cosim.spice
 .param trim=8
+.param mode=0
 * the trimmed bench moves the clock period to set T between the trim's steps
 .param tclk=1u
 Vdda vdda 0 {vdd}
@@ -28,8 +29,10 @@ Rtr3 tr3_s trim3 10k
 Rtr2 tr2_s trim2 10k
 Rtr1 tr1_s trim1 10k
 Rtr0 tr0_s trim0 10k
-* default mode; no timer, so its flag is held low
-Rmode mode 0 10k
+* amplification mode, static: 0 counts T in clocks, 1 is timed
+Vmode mode_s 0 {vccd*mode}
+Rmode mode_s mode 10k
+* no timer yet, so its flag is held low
 Rflag flag 0 10k
 * the electrode and the bias source
 Xline sense far vt_line

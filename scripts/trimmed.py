@@ -16,9 +16,15 @@ the amplification lasts T_needed * (1 + h) (T_needed / (1 + h)), where 1 + h
 is the square root of the table's largest step: a part trimmed at test can sit
 that far from its target.
 
+Without SIGNOFF_CT_PF (a row that names no C_t) step 2 runs the five C_t of
+the specification in turn after one search, and prints the least margin of
+the five with code_ok = 1 only when all five codes are right.
+
 Prints trim, t_needed_over_t (T_needed over the typical trim's T), the
-residual after trim in percent, and chan's figures (code_ok, margin_mv, ...);
-with --residual also residual_pct (the residual applied) and tclk_ns.
+residual after trim in percent, the trim room in steps (extracted, and on
+silicon with the MIM's extraction excess taken out of C_int), and chan's
+figures (code_ok, margin_mv, ...); with --residual also residual_pct (the
+residual applied) and tclk_ns.
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VCCD, SIGNOFF_CT_PF.
 Exits non-zero when a simulation fails.
 """
@@ -151,20 +157,25 @@ def pick_trim(r_of):
     return hi if abs(math.log(r_of(hi))) <= abs(math.log(r_of(lo))) else lo
 
 
-def chan_deck(header, netlist, trim, tclk=None):
+def chan_deck(header, netlist, trim, tclk=None, ct_pf=None, timed=False):
     """benches/chan.sp with the trim set and, when tclk (seconds) is given,
-    its clock period; without tclk the clock is the bench's own."""
+    its clock period; without tclk the clock is the bench's own. The timed
+    mode sets the deck's mode pin."""
     src = with_root(open(os.path.join(ROOT, "benches", "chan.sp")).read())
     src, n = re.subn(r"^\.param trim=\d+", f".param trim={trim}", src, flags=re.M)
     if n != 1:
         raise TrimError("benches/chan.sp has no '.param trim=' line")
+    src, n = re.subn(r"^\.param mode=\d+", f".param mode={int(timed)}", src, flags=re.M)
+    if n != 1:
+        raise TrimError("benches/chan.sp has no '.param mode=' line")
     if tclk is not None:
         src, n = re.subn(r"^\.param tclk=\S+", f".param tclk={tclk:.9e}", src, flags=re.M)
         if n != 1:
             raise TrimError("benches/chan.sp has no '.param tclk=' line")
     title, rest = src.split("\n", 1)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
-            f".param ct_pf={env('SIGNOFF_CT_PF')}\n.options reltol=1e-4\n{rest}")
+            f".param ct_pf={ct_pf if ct_pf is not None else env('SIGNOFF_CT_PF')}\n"
+            f".options reltol=1e-4\n{rest}")
 
 
 def trim_room(t_needed):
@@ -213,6 +224,24 @@ def residual_clock(ratio_at_pick, sign, table, clock=1e-6):
     return clock * factor / ratio_at_pick, 100 * (factor - 1)
 
 
+# C_t of the specification's five codes, run in turn when the row names none
+FIVE_CT_PF = ("0", "1", "2", "3", "5")
+
+# Magic's extraction adds 35.8 fF across a bare 20 x 20 um kit MIM (make
+# mim-probe), a field that the MIM's top plate shields in silicon: vt_int's
+# C_int reads 7.30 pF extracted against about 7.00 pF, so V_int on silicon is
+# 1/(1 - 0.041) of the extracted one and T_needed 0.959 of it.
+SILICON_T_NEEDED = 1 - 0.041
+
+
+def least(per_ct):
+    """(C_t, figures) of the run with the least margin; a wrong code counts
+    before any margin."""
+    if not per_ct:
+        raise TrimError("no chan runs")
+    return min(per_ct.items(), key=lambda kv: (kv[1]["code_ok"], kv[1]["margin_mv"]))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--residual", choices=("high", "low"),
@@ -221,7 +250,7 @@ def main(argv=None):
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
         workdir = env("SIGNOFF_DIR")
-        ct = env("SIGNOFF_CT_PF")
+        one_ct = os.environ.get("SIGNOFF_CT_PF") or None
         vccd, vdd = float(env("SIGNOFF_VCCD")), float(env("SIGNOFF_VDD"))
         cache = {}
         trim = pick_trim(lambda n: ratio(header, netlist, n, workdir, cache))
@@ -233,9 +262,14 @@ def main(argv=None):
             tclk, applied = residual_clock(r, a.residual, frame.trim_table())
             print(f"# residual {a.residual}: {applied:+.2f}% of T_needed, "
                   f"clock {1e9 * tclk:.2f} ns", file=sys.stderr)
-        run_ngspice(chan_deck(header, netlist, trim, tclk), "chan", workdir)
-        w = vtmeasure.read_wrdata(os.path.join(workdir, "chan.dat"))
-        figs = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK)
+        per_ct = {}
+        for ct in ([one_ct] if one_ct else FIVE_CT_PF):
+            name = "chan" if one_ct else f"chan_ct{ct}"
+            run_ngspice(chan_deck(header, netlist, trim, tclk, ct), name, workdir)
+            w = vtmeasure.read_wrdata(os.path.join(workdir, name + ".dat"))
+            per_ct[ct] = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK)
+            print(f"# C_t = {ct} pF: code {per_ct[ct]['code_f2']:04d}, margin "
+                  f"{per_ct[ct]['margin_mv']:.2f} mV", file=sys.stderr)
     except (TrimError, vtmeasure.MeasureError, subprocess.TimeoutExpired) as e:
         print(f"trimmed: {e}", file=sys.stderr)
         return 1
@@ -245,9 +279,21 @@ def main(argv=None):
     low, high = trim_room(t_needed)
     print(f"trim_room_low_steps = {low:.2f}")
     print(f"trim_room_high_steps = {high:.2f}")
+    low, high = trim_room(t_needed * SILICON_T_NEEDED)
+    print(f"trim_room_low_steps_silicon = {low:.2f}")
+    print(f"trim_room_high_steps_silicon = {high:.2f}")
     if a.residual:
         print(f"residual_pct = {applied:.3f}")
         print(f"tclk_ns = {1e9 * tclk:.4f}")
+    if one_ct:
+        figs = per_ct[one_ct]
+    else:
+        worst_ct, figs = least(per_ct)
+        print(f"least_margin_ct_pf = {worst_ct}")
+        for ct, f in per_ct.items():
+            print(f"code_ct{ct} = {f['code_f2']:04d}")
+            print(f"margin_mv_ct{ct} = {f['margin_mv']:.6g}")
+        figs = dict(figs, code_ok=min(f["code_ok"] for f in per_ct.values()))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0

@@ -85,3 +85,25 @@ def test_chan_deck_sets_the_clock(monkeypatch):
     value = re.search(r"^\.param tclk=(\S+)$", scaled, re.M).group(1)
     assert float(value) == pytest.approx(1.0402845e-6, rel=1e-9)
     assert scaled.replace(f".param tclk={value}", ".param tclk=1u") == plain
+
+
+def test_least_margin_of_the_five_in_both_orders():
+    print("least margin over the C_t runs, a wrong code first")
+    a = {"code_ok": 1, "margin_mv": 30.0}
+    b = {"code_ok": 1, "margin_mv": 12.5}
+    assert trimmed.least({"1": a, "3": b}) == ("3", b)
+    assert trimmed.least({"3": b, "1": a}) == ("3", b)
+    wrong = {"code_ok": 0, "margin_mv": 40.0}
+    assert trimmed.least({"1": a, "2": wrong, "3": b})[0] == "2"
+    with pytest.raises(trimmed.TrimError):
+        trimmed.least({})
+
+
+def test_silicon_room_moves_towards_the_short_end():
+    print("trim room with C_int's extraction excess taken out")
+    low, high = trimmed.trim_room(85.0)
+    low_s, high_s = trimmed.trim_room(85.0 * trimmed.SILICON_T_NEEDED)
+    step = math.log(143 / 48) / 15
+    assert low - low_s == pytest.approx(-math.log(1 - 0.041) / step, rel=1e-9)
+    assert high_s - high == pytest.approx(low - low_s, rel=1e-9)
+    assert 0.5 < low - low_s < 0.65
