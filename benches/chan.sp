@@ -32,8 +32,6 @@ Rtr0 tr0_s trim0 10k
 * amplification mode, static: 0 counts T in clocks, 1 is timed
 Vmode mode_s 0 {vccd*mode}
 Rmode mode_s mode 10k
-* no timer yet, so its flag is held low
-Rflag flag 0 10k
 * the electrode and the bias source
 Xline sense far vt_line
 Ct far 0 {ct_pf*1p}
@@ -41,7 +39,7 @@ Vddb vddb 0 {vdd}
 Xbias vddb ibias_s vt_bias_src
 Vbias ibias_s ibias 0
 Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp
-+ q3 q2 q1 q0 vastouch_analog
++ q3 q2 q1 q0 mode trim3 trim2 trim1 trim0 tmr flag vastouch_analog
 Xs clk pd mode trim3 trim2 trim1 trim0 q3 q2 q1 q0 flag dis rst pre vct az shr
 + rsti amp rep sin cmp tmr code3 code2 code1 code0 valid vccd 0 vt_seq_cosim
 * outputs load: 20 fF each
@@ -53,7 +51,7 @@ Cv valid 0 20f
 .tran {tclk/50} {416*tclk} 0 {tclk/10}
 .save v(code3) v(code2) v(code1) v(code0) v(valid) v(dis) v(rst) v(pre) v(vct)
 + v(az) v(shr) v(rsti) v(amp) v(rep) v(sin) v(cmp) v(xa.vint) v(xa.t0) v(xa.t1)
-+ v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h)
++ v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h) v(tmr) v(flag) v(xa.amp_g)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,7 +59,8 @@ set wr_vecnames
 run
 wrdata chan.dat v(code3) v(code2) v(code1) v(code0) v(valid) v(dis) v(rst) v(pre)
 + v(vct) v(az) v(shr) v(rsti) v(amp) v(rep) v(sin) v(cmp) v(xa.vint) v(xa.t0)
-+ v(xa.t1) v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h)
++ v(xa.t1) v(xa.t2) v(xa.t3) v(xa.xgm.va) v(xa.az_hb) v(xa.amp_h) v(tmr) v(flag)
++ v(xa.amp_g)
 quit
 .endc
 .end

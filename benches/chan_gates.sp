@@ -25,9 +25,8 @@ Rtr3 tr3_s trim3 10k
 Rtr2 tr2_s trim2 10k
 Rtr1 tr1_s trim1 10k
 Rtr0 tr0_s trim0 10k
-* default mode; no timer, so its flag is held low
+* default mode
 Rmode mode 0 10k
-Rflag flag 0 10k
 * the electrode and the bias source
 Xline sense far vt_line
 Ct far 0 2p
@@ -35,7 +34,7 @@ Vddb vddb 0 {vdd}
 Xbias vddb ibias_s vt_bias_src
 Vbias ibias_s ibias 0
 Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp
-+ q3 q2 q1 q0 vastouch_analog
++ q3 q2 q1 q0 mode trim3 trim2 trim1 trim0 tmr flag vastouch_analog
 Xs clk pd mode trim3 trim2 trim1 trim0 q3 q2 q1 q0 flag dis rst pre vct az shr
 + rsti amp rep sin cmp tmr code3 code2 code1 code0 valid vccd 0 vt_seq
 * outputs load: 20 fF each

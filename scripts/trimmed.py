@@ -100,43 +100,54 @@ def meas(text, name):
     return float(m.group(1))
 
 
-def one_frame(t_amp, ct_pf):
-    """The analog path driven through one frame, from the block netlists to .tran."""
+def one_frame(t_amp, ct_pf, timed_trim=None):
+    """The analog path driven through one frame, from the block netlists to .tran.
+    With timed_trim the mode pin is set, t_amp is the start slot, and the
+    timer's trim pins carry that code."""
+    timed = timed_trim is not None
     lines = [f".include {ROOT}/spice/vastouch.spice",
              with_root(".include $ROOT/benches/world.spice")]
-    for ph in frame.PHASES:
-        pts = frame.pwl(ph, t_amp, 1, T0, stop=195)
+    for ph in (frame.TIMED_PHASES if timed else frame.PHASES):
+        pts = frame.pwl(ph, t_amp, 1, T0, stop=195, timed=timed)
         lines.append(f"Vp_{ph} p_{ph} 0 PWL({frame.pwl_text(pts, 'vccd')})")
         lines.append(f"R_{ph} p_{ph} {ph} 2k")
+    if timed:
+        lines.append("Vmode mode 0 {vccd}")
+        for b in range(4):
+            lines.append(f"Vtrim{b} trim{b} 0 {{vccd*{(timed_trim >> b) & 1}}}")
+        pins = "mode trim3 trim2 trim1 trim0 tmr flag"
+    else:
+        pins = "0 0 0 0 0 0 flag"
     lines += ["Vdda vdda 0 {vdd}", "Vccd vccd 0 {vccd}",
               "Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0)", "Rpd pd_s pd 2k",
               "Xline sense far vt_line", f"Ct far 0 {ct_pf}p",
               "Vddb vddb 0 {vdd}", "Xbias vddb ibias vt_bias_src",
               "Xa vdda vccd 0 sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp"
-              " q3 q2 q1 q0 vastouch_analog",
+              f" q3 q2 q1 q0 {pins} vastouch_analog", "Cflag flag 0 5f",
               f".tran 20n {STROBE*1e6 + 0.5:.1f}u 0 100n", ".options reltol=1e-4"]
     return lines
 
 
-def ratio_deck(header, netlist, trim):
-    t = frame.trim_table()[trim]
-    lines = [f"vastouch trim search, trim {trim} (T = {t} clocks), C_t = 2.5 pF",
+def ratio_deck(header, netlist, trim, timed=False):
+    t = frame.slot(trim, timed)
+    what = f"S = {t} clocks, timed" if timed else f"T = {t} clocks"
+    lines = [f"vastouch trim search, trim {trim} ({what}), C_t = 2.5 pF",
              f".include {header}", f".include {netlist}",
              "* the search runs at 27 C and 3.3 V / 1.8 V whatever the corner",
              ".temp 27", ".param vdd=3.3", ".param vccd=1.8"]
-    lines += one_frame(t, 2.5)
+    lines += one_frame(t, 2.5, trim if timed else None)
     lines += [f".meas tran vint find v(xa.vint) at={(STROBE - 10e-9)*1e6:.3f}u",
               f".meas tran tap2 find v(xa.t2) at={(STROBE - 10e-9)*1e6:.3f}u",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ratio(header, netlist, trim, workdir, cache):
+def ratio(header, netlist, trim, workdir, cache, timed=False):
     if trim not in cache:
-        text = run_ngspice(ratio_deck(header, netlist, trim), f"trim{trim}", workdir)
+        text = run_ngspice(ratio_deck(header, netlist, trim, timed), f"trim{trim}", workdir)
         cache[trim] = meas(text, "vint") / meas(text, "tap2")
-        print(f"# trim {trim}: T = {frame.trim_table()[trim]}, r = {cache[trim]:.4f}",
-              file=sys.stderr)
+        print(f"# trim {trim}: {'S' if timed else 'T'} = {frame.slot(trim, timed)}, "
+              f"r = {cache[trim]:.4f}", file=sys.stderr)
     return cache[trim]
 
 
@@ -224,6 +235,38 @@ def residual_clock(ratio_at_pick, sign, table, clock=1e-6):
     return clock * factor / ratio_at_pick, 100 * (factor - 1)
 
 
+def timed_room(r_of):
+    """Steps of the timed table left below and above the code that brings r
+    to 1: C_tm grows by one unit a code, so r is near linear in the code and
+    r(0), r(15) place the needed code."""
+    r0, r15 = r_of(0), r_of(15)
+    if not (math.isfinite(r0) and math.isfinite(r15) and 0 < r0 < r15):
+        raise TrimError(f"r(0) = {r0!r}, r(15) = {r15!r}: r must grow with the code")
+    needed = 15 * (1 - r0) / (r15 - r0)
+    return needed, 15 - needed
+
+
+def timed_half_step(r_of):
+    """h of the timed mode's worst residual: its largest step is the first,
+    (C_0 + C_u) / C_0, read on the near-linear r(0), r(15)."""
+    r0, r15 = r_of(0), r_of(15)
+    if not (math.isfinite(r0) and math.isfinite(r15) and 0 < r0 < r15):
+        raise TrimError(f"r(0) = {r0!r}, r(15) = {r15!r}: r must grow with the code")
+    return math.sqrt(1 + (r15 - r0) / 15 / r0) - 1
+
+
+def timer_scale_param(factor):
+    """The timer's R_t length scaled by factor, as a .param line that follows
+    the netlist (the later .param wins)."""
+    m = re.search(r"^\.param\s+rt_len\s*=\s*([0-9.eE+-]+)",
+                  open(os.path.join(ROOT, "spice", "vt_timer.spice")).read(), re.M)
+    if not m:
+        raise TrimError("spice/vt_timer.spice has no '.param rt_len =' line")
+    if not (math.isfinite(factor) and 0.5 < factor < 2):
+        raise TrimError(f"timer scale {factor!r} out of range")
+    return f".param rt_len={float(m.group(1)) * factor:.6g}"
+
+
 # C_t of the specification's five codes, run in turn when the row names none
 FIVE_CT_PF = ("0", "1", "2", "3", "5")
 
@@ -246,6 +289,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--residual", choices=("high", "low"),
                     help="run chan at the table's worst residual above or below T_needed")
+    ap.add_argument("--timed", action="store_true",
+                    help="the timed amplification mode (mode pin 1, the timer's trim)")
     a = ap.parse_args(argv)
     try:
         header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -253,37 +298,55 @@ def main(argv=None):
         one_ct = os.environ.get("SIGNOFF_CT_PF") or None
         vccd, vdd = float(env("SIGNOFF_VCCD")), float(env("SIGNOFF_VDD"))
         cache = {}
-        trim = pick_trim(lambda n: ratio(header, netlist, n, workdir, cache))
-        t = frame.trim_table()[trim]
-        r = ratio(header, netlist, trim, workdir, cache)
-        t_needed = t / r
-        tclk, applied = None, None
-        if a.residual:
+
+        def r_of(n):
+            return ratio(header, netlist, n, workdir, cache, a.timed)
+
+        trim = pick_trim(r_of)
+        r = r_of(trim)
+        tclk, applied, extra = None, None, ""
+        if a.residual and a.timed:
+            h = timed_half_step(r_of)
+            factor = (1 + h) if a.residual == "high" else 1 / (1 + h)
+            extra = timer_scale_param(factor / r)
+            applied = 100 * (factor - 1)
+        elif a.residual:
             tclk, applied = residual_clock(r, a.residual, frame.trim_table())
-            print(f"# residual {a.residual}: {applied:+.2f}% of T_needed, "
-                  f"clock {1e9 * tclk:.2f} ns", file=sys.stderr)
+        if a.residual:
+            print(f"# residual {a.residual}: {applied:+.2f}% of T_needed "
+                  f"({extra or f'clock {1e9 * tclk:.2f} ns'})", file=sys.stderr)
         per_ct = {}
         for ct in ([one_ct] if one_ct else FIVE_CT_PF):
             name = "chan" if one_ct else f"chan_ct{ct}"
-            run_ngspice(chan_deck(header, netlist, trim, tclk, ct), name, workdir)
+            deck = chan_deck(header, netlist, trim, tclk, ct, a.timed)
+            if extra:
+                deck = deck.replace("\n.options reltol=1e-4\n", f"\n{extra}\n.options reltol=1e-4\n", 1)
+            run_ngspice(deck, name, workdir)
             w = vtmeasure.read_wrdata(os.path.join(workdir, name + ".dat"))
-            per_ct[ct] = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK)
+            per_ct[ct] = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK,
+                                        timed=a.timed)
             print(f"# C_t = {ct} pF: code {per_ct[ct]['code_f2']:04d}, margin "
                   f"{per_ct[ct]['margin_mv']:.2f} mV", file=sys.stderr)
     except (TrimError, vtmeasure.MeasureError, subprocess.TimeoutExpired) as e:
         print(f"trimmed: {e}", file=sys.stderr)
         return 1
     print(f"trim = {trim}")
-    print(f"t_needed_over_t = {t_needed / frame.trim_table()[TYPICAL_TRIM]:.4f}")
     print(f"trim_residual_pct = {100 * (r - 1):.3f}")
-    low, high = trim_room(t_needed)
+    if a.timed:
+        low, high = timed_room(r_of)
+    else:
+        t_needed = frame.trim_table()[trim] / r
+        print(f"t_needed_over_t = {t_needed / frame.trim_table()[TYPICAL_TRIM]:.4f}")
+        low, high = trim_room(t_needed)
     print(f"trim_room_low_steps = {low:.2f}")
     print(f"trim_room_high_steps = {high:.2f}")
-    low, high = trim_room(t_needed * SILICON_T_NEEDED)
-    print(f"trim_room_low_steps_silicon = {low:.2f}")
-    print(f"trim_room_high_steps_silicon = {high:.2f}")
+    if not a.timed:
+        low, high = trim_room(t_needed * SILICON_T_NEEDED)
+        print(f"trim_room_low_steps_silicon = {low:.2f}")
+        print(f"trim_room_high_steps_silicon = {high:.2f}")
     if a.residual:
         print(f"residual_pct = {applied:.3f}")
+    if tclk:
         print(f"tclk_ns = {1e9 * tclk:.4f}")
     if one_ct:
         figs = per_ct[one_ct]

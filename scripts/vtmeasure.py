@@ -151,17 +151,17 @@ def check_clock(clock):
     return period
 
 
-def phase_edge_excess(w, t_start, t_end, trim, vccd, clock=CLOCK):
+def phase_edge_excess(w, t_start, t_end, trim, vccd, clock=CLOCK, timed=False):
     """Edges of each phase line in [t_start, t_end) beyond those of the frame
     table (DR-14: one rise and one fall a frame), frame 1 starting at t_start
     from the wake state. Returns {phase: excess}."""
     clock = check_clock(clock)
-    t = frame.trim_table()[trim]
+    t = frame.slot(trim, timed)
     nclk = int(round((t_end - t_start) / clock))
     out = {}
-    for ph in frame.PHASES:
+    for ph in (frame.TIMED_PHASES if timed else frame.PHASES):
         lv = [int(ph in frame.WAKE_STATE)]       # the wake count before frame 1
-        lv += [int(ph in frame.phases_on(c % frame.FRAME, t)) for c in range(nclk)]
+        lv += [int(ph in frame.phases_on(c % frame.FRAME, t, timed)) for c in range(nclk)]
         want = sum(1 for a, b in zip(lv, lv[1:]) if a != b)
         got = sum(1 for tc, _ in edges(w["time"], signal(w, ph), vccd / 2)
                   if t_start - 0.5 * clock <= tc < t_end - 0.5 * clock)
@@ -186,9 +186,26 @@ def az_drain_gap_ns(w, vdd, t_from):
     return 1e9 * min(gaps)
 
 
-def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK):
+def timer_us(w, f0, vccd, vdd, clock=CLOCK):
+    """Timed mode: the amplification of the frame that starts at f0, from sin
+    rising (integration starts) to M1's drain switch opening (amp_g falling),
+    in microseconds."""
+    t = w["time"]
+    starts = [tc for tc, sg in edges(t, signal(w, "sin"), vccd / 2) if sg > 0 and tc >= f0]
+    if not starts:
+        raise MeasureError("no rise of sin in the frame")
+    ends = [tc for tc, sg in edges(t, signal(w, "amp_g"), vdd / 2)
+            if sg < 0 and starts[0] < tc < f0 + frame.FRAME * clock]
+    if not ends:
+        raise MeasureError("amp_g does not fall after sin rises in the frame")
+    return 1e6 * (ends[0] - starts[0])
+
+
+def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK, timed=False):
     """Figures of one whole-channel run from power-down, its clock period
-    `clock` in seconds. The comparators' decision window stays 600 ns."""
+    `clock` in seconds. The comparators' decision window stays 600 ns. In
+    the timed mode the frame has the start slot of the trim, and the
+    timer's length is printed."""
     clock = check_clock(clock)
     st = strobes(w, vccd)
     if len(st) < 2:
@@ -199,7 +216,7 @@ def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK):
         f[f"code_f{k}"] = int(code_at(w, ts + READ_AFTER * clock, vccd))
         f[f"valid_f{k}"] = int(value_at(w, "valid", ts + READ_AFTER * clock) > vccd / 2)
         f0 = ts - STROBE_CLOCK * clock          # start of frame k
-        tt = frame.trim_table()[trim]
+        tt = frame.slot(trim, timed)
         f[f"va_dis_f{k}"] = value_at(w, "va", f0 + 4 * clock - 50e-9)
         f[f"va_az_f{k}"] = value_at(w, "va", f0 + (191 - tt) * clock - 50e-9)
     code2 = code_at(w, st[1] + READ_AFTER * clock, vccd)
@@ -218,9 +235,12 @@ def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK):
     f["tap_drift_pct"] = 100.0 * max(
         abs(taps[j] / value_at(w, f"t{j}", t_amp_end) - 1.0) for j in range(4))
     f1 = st[0] - STROBE_CLOCK * clock
-    ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * clock - 4 * clock, trim, vccd, clock)
+    ex = phase_edge_excess(w, f1, f1 + 2 * frame.FRAME * clock - 4 * clock, trim, vccd, clock,
+                           timed)
     f["phase_edge_excess"] = sum(abs(v) for v in ex.values())
     f["az_drain_gap_ns"] = az_drain_gap_ns(w, vdd, f1)
+    if timed:
+        f["t_amp_us"] = timer_us(w, st[1] - STROBE_CLOCK * clock, vccd, vdd, clock)
     return f
 
 

@@ -12,12 +12,16 @@
 * 1111 = no touch), valid.
 
 .subckt vastouch_analog vdda vccd vss sense ibias pd dis rst pre vct az shr rsti
-+ amp rep sin cmp q3 q2 q1 q0
++ amp rep sin cmp q3 q2 q1 q0 mode trim3 trim2 trim1 trim0 tmr flag
 Xsw vdda vccd vss sense v_f v_r pd dis rst pre vct az shr rsti amp rep sin cmp
 + dis_h dis_hb vct_h vct_hb az_h az_hb sin_h sin_hb amp_h amp_hb rep_h rep_hb
 + rsti_h rsti_hb cmp_h cmp_hb pd_h pd_hb vt_switches
-Xgm vdda vss v_f v_r dis_h az_hb vct_hb sin_h sin_hb amp_h rep_h pd_hb vint t3
+* M1's drain switch takes amp_g: amp_h ended early by the timer's flag in the
+* timed mode, amp_h itself in the default mode
+Xgm vdda vss v_f v_r dis_h az_hb vct_hb sin_h sin_hb amp_g rep_h pd_hb vint t3
 + vt_gm
+Xtm vdda vccd vss mode trim3 trim2 trim1 trim0 tmr rsti_h sin_h amp_h pd_h pd_hb nb
++ amp_g flag vt_timer
 Xint vint rsti_h vss vt_int
 Xlad t0 t1 t2 t3 vss vt_ladder
 * comparators: q_j = 1 when V_int < V(t_j)
@@ -50,9 +54,7 @@ cw_vint vint vss 20f
 .subckt vastouch vdda vccd vss sense ibias clk pd mode trim3 trim2 trim1 trim0
 + code3 code2 code1 code0 valid
 Xa vdda vccd vss sense ibias pd dis rst pre vct az shr rsti amp rep sin cmp
-+ q3 q2 q1 q0 vastouch_analog
-* The timer is not wired yet: flag is tied low and tmr drives nothing, so the
-* timed mode reports every frame as late (code 1111, valid low).
-Xseq clk pd mode trim3 trim2 trim1 trim0 q3 q2 q1 q0 vss dis rst pre vct az shr
++ q3 q2 q1 q0 mode trim3 trim2 trim1 trim0 tmr flag vastouch_analog
+Xseq clk pd mode trim3 trim2 trim1 trim0 q3 q2 q1 q0 flag dis rst pre vct az shr
 + rsti amp rep sin cmp tmr code3 code2 code1 code0 valid vccd vss vt_seq
 .ends vastouch
