@@ -17,7 +17,7 @@ Vclk clk_s 0 PULSE(0 {vccd} {tclk/2} 3n 3n {tclk/2-3n} {tclk})
 Rclk clk_s clk 1k
 * power-down for the first two clocks. The times stay literal and td moves
 * them, because a braced 2.003u reads one ulp off and shifts every figure in
-* the fifth digit.
+* the fourth digit.
 Vpd pd_s 0 PWL(0 {vccd} 2u {vccd} 2.003u 0) td={2*tclk-2u}
 Rpd pd_s pd 1k
 * trim pins, static, through 10 kOhm

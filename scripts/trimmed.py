@@ -319,6 +319,9 @@ def main(argv=None):
         for ct in ([one_ct] if one_ct else FIVE_CT_PF):
             name = "chan" if one_ct else f"chan_ct{ct}"
             deck = chan_deck(header, netlist, trim, tclk, ct, a.timed)
+            deck, n = re.subn(r"^wrdata chan\.dat ", f"wrdata {name}.dat ", deck, flags=re.M)
+            if n != 1:
+                raise TrimError("benches/chan.sp has no 'wrdata chan.dat' line")
             if extra:
                 deck = deck.replace("\n.options reltol=1e-4\n", f"\n{extra}\n.options reltol=1e-4\n", 1)
             run_ngspice(deck, name, workdir)

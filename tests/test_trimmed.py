@@ -107,3 +107,13 @@ def test_silicon_room_moves_towards_the_short_end():
     assert low - low_s == pytest.approx(-math.log(1 - 0.041) / step, rel=1e-9)
     assert high_s - high == pytest.approx(low - low_s, rel=1e-9)
     assert 0.5 < low - low_s < 0.65
+
+
+def test_chan_deck_has_the_lines_the_bench_rewrites(monkeypatch):
+    print("chan.sp keeps the trim, mode, clock and wrdata lines that the bench sets")
+    monkeypatch.setenv("SIGNOFF_CT_PF", "2")
+    deck = trimmed.chan_deck("h.spice", "n.spice", 7, 1.04e-6, "3", timed=True)
+    assert re.search(r"^\.param trim=7$", deck, re.M)
+    assert re.search(r"^\.param mode=1$", deck, re.M)
+    assert re.search(r"^\.param ct_pf=3$", deck, re.M)
+    assert len(re.findall(r"^wrdata chan\.dat ", deck, re.M)) == 1

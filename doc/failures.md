@@ -488,3 +488,32 @@ silicon is estimated beside them (signoff/pending, mim_extraction).
   clock computed as 195 - floor(S/2). The logic bench fails 3,600 checks, all
   at odd S, where a flag that rose in the window's first clock is taken as
   early.
+
+## Margin at the worst trim residual
+seen: with the clock period scaled so that the amplification lasts
+T_needed / 1.0403 (a residual of -3.87%, half the table's largest step of
+79/73), the channel at tt, 2.7 V, 85 C reads the right five codes but keeps
+least margins of 2.25 mV at 3 pF, 6.8 mV at 2 pF and 10.6 mV at 1 pF against
+the 14 mV of six sigma (trimmed --residual low, signoff sim, typical corner
+with VDDA 2.7 V and 85 C, VCCD 1.8 V, trim 8; vt_gm, vt_int and vt_cmp
+extracted). In each case V_int sits just above the lower tap of its code:
+2.4 mV over t2 at 3 pF, 7.1 mV over t1 at 2 pF and 11.2 mV over t0 at 1 pF.
+The other three cases hold. At 3.3 V, 27 C the low residual keeps 32.0 mV
+(3 pF), and T_needed * 1.0403 keeps 36.4 mV (2 pF) at 3.3 V, 27 C and
+29.4 mV (1 pF) at 2.7 V, 85 C.
+
+| residual | VDDA, temperature | 0 pF | 1 pF | 2 pF | 3 pF | 5 pF |
+|---|---|---|---|---|---|---|
+| +4.03% | 3.3 V, 27 C | 43.1 | 40.4 | 36.4 | 86.8 | 155.0 |
+| -3.87% | 3.3 V, 27 C | 69.9 | 39.6 | 36.5 | 32.0 | 80.9 |
+| +4.03% | 2.7 V, 85 C | 35.4 | 29.4 | 31.2 | 32.5 | 68.0 |
+| -3.87% | 2.7 V, 85 C | 49.9 | 10.6 | 6.8 | 2.25 | 26.5 |
+
+Least margin in mV; every code was right.
+
+cause: the ratio's drift from 3.3 V, 27 C to 2.7 V, 85 C and a low residual
+both lower V_int against the taps, so they add. The trim table's steps of up
+to 8.2% leave a part anywhere within that residual. Note that the scaled
+clock stretches the whole frame, so the auto-zero and the frame rate move
+with T by the same 4%. fix: none yet. The timed amplification of the plan,
+with its finer trim and a T that cancels the ladder's tempco, is the lever.
