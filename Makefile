@@ -9,6 +9,8 @@
 #   make chan-gates  chan with the sequencer as transistors, by hand (DR-16)
 #   make crossings   the five codes at the crossings outside the corners (about
 #                    20 minutes on 8 cores; the datasheet keeps the result)
+#   make crossings-timed  the same in the timed amplification mode (about 25
+#                    minutes on 6 cores)
 #   make layout-png  the plots of the drawn blocks (vt_int, vt_gm, vt_cmp)
 #   make corner-plots  V_int and the taps at the three corners, from the
 #                    trimmed runs of the last `make signoff`
@@ -35,7 +37,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings mim-probe
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings mim-probe crossings-timed
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -47,7 +49,8 @@ include mk/seq.mk
 
 # generated PWL phase sources of the analog-only benches (scripts/frame.py)
 PHASE_INCS = benches/phases_trim8.inc benches/phases_trim15.inc benches/phases_trim0.inc \
-             benches/phases_pd_states.inc
+             benches/phases_pd_states.inc benches/phases_timed_trim7.inc \
+             benches/phases_timed_trim10.inc
 phases: $(PHASE_INCS)
 benches/phases_trim8.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 8 --frames 3 --t0 4e-6 > $@
@@ -55,6 +58,10 @@ benches/phases_trim15.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 15 --frames 1 --t0 4e-6 --stop 195 > $@
 benches/phases_trim0.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 0 --frames 1 --t0 4e-6 --stop 192 > $@
+benches/phases_timed_trim7.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 7 --frames 3 --t0 4e-6 --timed > $@
+benches/phases_timed_trim10.inc: scripts/frame.py
+	$(PYTHON) scripts/frame.py --trim 10 --frames 1 --t0 4e-6 --stop 195 --timed > $@
 benches/phases_pd_states.inc: scripts/frame.py
 	$(PYTHON) scripts/frame.py --trim 8 --pd-states --t0 2e-6 > $@
 
@@ -101,6 +108,9 @@ chan-gates: all
 # the crossings of process, passives, supply and temperature, by hand
 crossings: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed | tee build/crossings.txt
+
+crossings-timed: all
+	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed_timed | tee build/crossings_timed.txt
 
 model-crossings: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml model | tee build/model_crossings.txt

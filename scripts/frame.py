@@ -33,8 +33,9 @@ TIMED_PHASES = PHASES + ("tmr",)
 TRIM_TABLE = (48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143)
 
 
-# start slots of the timed mode, provisional
-START_TABLE = (79, 84, 89, 93, 98, 103, 108, 113, 118, 123, 128, 132, 137, 142, 147, 152)
+# start slots of the timed mode: 1.35 times the timer's T at the code (tt,
+# 27 C), which covers res and cap high at 125 C with 2% to spare
+START_TABLE = (82, 87, 92, 97, 102, 107, 112, 117, 122, 127, 132, 137, 142, 148, 153, 158)
 
 LATE_CLOCK = 194        # the synchronised flag must be high in this clock
 

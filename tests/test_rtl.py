@@ -116,12 +116,12 @@ def test_parse_rejects_garbage():
 
 
 def test_frame_timed_known_answers():
-    assert frame.start_table()[0] == 79 and frame.start_table()[15] == 152
-    assert frame.slot(8) == 85 and frame.slot(8, timed=True) == 118
+    assert frame.start_table()[0] == 82 and frame.start_table()[15] == 158
+    assert frame.slot(8) == 85 and frame.slot(8, timed=True) == 122
     # S = 118: start at 75, early check in clock 75 + 59 + 2, window 135..192
     assert frame.early_clock(118) == 136
     assert frame.flag_window(118) == (135, 192)
-    assert frame.early_clock(79) == 155             # odd S: half rounded down
+    assert frame.early_clock(87) == 151             # odd S: half rounded down
     assert not frame.flag_in_time(134, 118) and frame.flag_in_time(135, 118)
     assert frame.flag_in_time(192, 118) and not frame.flag_in_time(193, 118)
     on = frame.phases_on(190 - 118, 118, timed=True)
@@ -133,11 +133,11 @@ def test_frame_timed_known_answers():
     # the timed frame is today's with S for T
     for c in range(frame.FRAME):
         assert frame.phases_on(c, 98, timed=True) - {"tmr"} == frame.phases_on(c, 98)
-    for bad in ((0, 48, True), (0, 153, True), (0, 152, False)):
+    for bad in ((0, 48, True), (0, 159, True), (0, 152, False)):
         with pytest.raises(ValueError):
             frame.phases_on(*bad)
     with pytest.raises(ValueError):
-        frame.early_clock(78)
+        frame.early_clock(81)
     with pytest.raises(ValueError):
         frame.slot(16, timed=True)
 

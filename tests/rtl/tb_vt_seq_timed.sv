@@ -71,10 +71,10 @@ module tb_vt_seq_timed;
   // start slots of the timed mode, and T of the default mode
   function automatic int s_of(input int n);
     case (n)
-      0: return 79;    1: return 84;    2: return 89;    3: return 93;
-      4: return 98;    5: return 103;   6: return 108;   7: return 113;
-      8: return 118;   9: return 123;  10: return 128;  11: return 132;
-      12: return 137; 13: return 142;  14: return 147;  default: return 152;
+      0: return 82;    1: return 87;    2: return 92;    3: return 97;
+      4: return 102;   5: return 107;   6: return 112;   7: return 117;
+      8: return 122;   9: return 127;  10: return 132;  11: return 137;
+      12: return 142; 13: return 148;  14: return 153;  default: return 158;
     endcase
   endfunction
   function automatic int t_of(input int n);

@@ -136,26 +136,29 @@ the wake count. mode is a static pin, so change it only while pd is high.
 
 | trim | S | tmr rises | integration starts | early check E | flag may rise in |
 |---|---|---|---|---|---|
-| 0 | 79 | 111 | 114 | 155 | 154..192 |
-| 1 | 84 | 106 | 109 | 153 | 152..192 |
-| 2 | 89 | 101 | 104 | 150 | 149..192 |
-| 3 | 93 | 97 | 100 | 148 | 147..192 |
-| 4 | 98 | 92 | 95 | 146 | 145..192 |
-| 5 | 103 | 87 | 90 | 143 | 142..192 |
-| 6 | 108 | 82 | 85 | 141 | 140..192 |
-| 7 | 113 | 77 | 80 | 138 | 137..192 |
-| 8 | 118 | 72 | 75 | 136 | 135..192 |
-| 9 | 123 | 67 | 70 | 133 | 132..192 |
-| 10 | 128 | 62 | 65 | 131 | 130..192 |
-| 11 | 132 | 58 | 61 | 129 | 128..192 |
-| 12 | 137 | 53 | 56 | 126 | 125..192 |
-| 13 | 142 | 48 | 51 | 124 | 123..192 |
-| 14 | 147 | 43 | 46 | 121 | 120..192 |
-| 15 | 152 | 38 | 41 | 119 | 118..192 |
+| 0 | 82 | 108 | 111 | 154 | 153..192 |
+| 1 | 87 | 103 | 106 | 151 | 150..192 |
+| 2 | 92 | 98 | 101 | 149 | 148..192 |
+| 3 | 97 | 93 | 96 | 146 | 145..192 |
+| 4 | 102 | 88 | 91 | 144 | 143..192 |
+| 5 | 107 | 83 | 86 | 141 | 140..192 |
+| 6 | 112 | 78 | 81 | 139 | 138..192 |
+| 7 | 117 | 73 | 76 | 136 | 135..192 |
+| 8 | 122 | 68 | 71 | 134 | 133..192 |
+| 9 | 127 | 63 | 66 | 131 | 130..192 |
+| 10 | 132 | 58 | 61 | 129 | 128..192 |
+| 11 | 137 | 53 | 56 | 126 | 125..192 |
+| 12 | 142 | 48 | 51 | 124 | 123..192 |
+| 13 | 148 | 42 | 45 | 121 | 120..192 |
+| 14 | 153 | 37 | 40 | 118 | 117..192 |
+| 15 | 158 | 32 | 35 | 116 | 115..192 |
 
-The S values are provisional and will be retuned with the timer. They stand
-in rtl/vt_seq.sv (one table, which also derives E), scripts/frame.py and the
-timed bench.
+S is 1.35 times the timer's T at the code at tt, 27 C (60.19 + 3.749 * code
+us, timer bench). The longest T at a code is at res and cap high, 1.29 times
+typical at 85 C and 1.32 at 125 C, so the flag still rises with 2% of the
+slot to spare there. A longer S would shorten the auto-zero, which the timed
+mode's residual needs (azres_timed). S stands in rtl/vt_seq.sv (one table,
+which also derives E), scripts/frame.py and the timed bench.
 
 The flag is asynchronous and passes two flops, so in clock c the sequencer
 sees the flag as it was at the end of clock c-2. A frame passes its window
