@@ -1,19 +1,19 @@
 * vt_timer: amplification timer
 
-* R_t length, the timer's overall scale (about 1 kOhm per um at w = 0.35)
-.param rt_len = 7586
-* ramp capacitor unit C_u, about 0.31 pF
+* R_t length, the overall scale of T: 7.55 MOhm at tt, 27 C
+.param rt_len = 7584
+* C_u, 0.31 pF
 .param ctu_side = 12.3
-* part of C_0 beyond its 15 whole units
-.param ctr_side = 6.96
-* kick unit, bottom plate on R_t's supply
-.param ck_side = 5.14
-* divider unit, about 1 pF
+* part unit: sets C_0 to 16.05 C_u with R_t's own end capacitance
+.param ctr_side = 6.60
+* kick unit, 66 fF of C_0
+.param ck_side = 5.60
+* divider unit, 1.0 pF
 .param cdu_side = 22.21
-* divider trim for the parasitic on mid, four times that parasitic
-.param cdc_side = 6.29
+* divider trim, four times the 21 fF on mid
+.param cdc_side = 6.40
 
-*------------------------------------------------------------------------------
+*---- gates on VDDA ----------------------------------------------------------
 .subckt vt_tm_inv vdda vss a y
 XMP y a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,10 +48,9 @@ XMNC n2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 Cw_y y vss 2f
 .ends vt_tm_nand3
 
-*------------------------------------------------------------------------------
-* C_tm = C_0 + code * C_u, top plates on top
+*---- timing capacitor: C_tm = C_0 + code * C_u, top plates on top -------------
 .subckt vt_tm_array top vss kick bit3 bit2 bit1 bit0
-* C_0: 15 units, a part unit and the kick unit
+* C_0: 15 units, the part unit and the kick unit
 XC00 top vss sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XC01 top vss sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XC02 top vss sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
@@ -70,9 +69,8 @@ XC14 top vss sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XC0R top vss sky130_fd_pr__cap_mim_m3_1 w={ctr_side} l={ctr_side}
 XC0K top kick sky130_fd_pr__cap_mim_m3_1 w={ck_side} l={ck_side}
 
-* trim units, bottom plates switched to ground
-* switches at L = 2 for leakage; widths follow the weight so each bit's R*C
-* stays below 0.1 us
+* trim units in unit cells, bottom plates switched to ground. Switches at L = 2
+* leak 5 pA each at ff, 85 C; their widths keep each bit's R*C below 0.1 us.
 XCB0 top b0 sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XMB0 b0 bit0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1A top b1 sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
@@ -93,7 +91,7 @@ XCB3G top b3 sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XCB3H top b3 sky130_fd_pr__cap_mim_m3_1 w={ctu_side} l={ctu_side}
 XMB3 b3 bit3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bottom plate to its switch
+* wire from each bottom plate to its switch
 Cw_b0 b0 vss 3f
 Cw_b1 b1 vss 3f
 Cw_b2 b2 vss 4f
@@ -113,12 +111,13 @@ XL0 vdda vccd vss trim0 bit0 bit0_b vt_sw_ls
 
 *---- enables ----------------------------------------------------------------
 * Every shifter output meets a NOR whose other input is high in power-down, so
-* a shifter left half-way without VCCD draws no current downstream.
+* a shifter left half-way without VCCD draws no current downstream. pd_h alone
+* gates the block; pd_hb is not used.
 XGME vdda vss mode_sb pd_h me vt_tm_nor2
 XGMB vdda vss me meb vt_tm_inv
 XGTE vdda vss tmr_sb meb ten vt_tm_nor2
 XGTB vdda vss ten tenb vt_tm_inv
-* comparator bias from tmr until the flag
+* comparators biased from tmr until the flag
 XGCE vdda vss tenb q cen vt_tm_nor2
 XGCB vdda vss cen cenb vt_tm_inv
 
@@ -130,7 +129,7 @@ Cw_q q vss 5f
 
 *---- gated amplification line -----------------------------------------------
 XGAI vdda vss amp_h amp_hb vt_tm_inv
-* output NOR with 2/0.5 series pMOS: about 10 ns into vt_gm's drain switch
+* output NOR with 2/0.5 series pMOS: about 1 ns into vt_gm's drain switch
 XMAPA ga1 amp_hb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAPB amp_g q ga1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMANA amp_g amp_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -151,22 +150,37 @@ XRT rt_top ramp vss sky130_fd_pr__res_high_po w=0.35 l={rt_len}
 * ramp current at the threshold
 XMRR ramp rsti_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-*---- timing capacitor C_tm -----------------------------------------------------
+*---- timing capacitor --------------------------------------------------------
+* The kick unit's bottom plate steps with rt_top from 0 to VDDA at the start,
+* so the ramp starts with C_k * VDDA of charge. That takes back C_k / ln(5) of
+* fixed capacitance on the ramp (wire, comparator gates) at every code and
+* supply, and most of the fine comparator's delay.
 XCT ramp vss rt_top bit3 bit2 bit1 bit0 vt_tm_array
 
 *---- threshold: MIM divider, x = 4/5 of VDDA ---------------------------------
-* mid floats before dtop rises, and dtop is low again before mid is reset:
-* d1 falls slowly and d2 rises slowly to hold that order at every corner
+* mid is let go about 0.2 us before dtop rises, and reset some 20 ns after
+* dtop is down, so its charge is never cut short and it never dips below ground
 XMD1P d1 ten vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD1N d1 ten vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDTP dtop d1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDTN dtop d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2P d2 dtop vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2N d2 dtop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGD3 vdda vss d2 dlate vt_tm_inv
-XGDR vdda vss ten dlate mid_rst vt_tm_nor2
+XMD1N d1 nb d1s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1E d1s ten vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCD1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* slow input: L = 2 keeps the crowbar current to a few uA
+XMD2P e1 d1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2N e1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGD3 vdda vss e1 e2 vt_tm_inv
+* dtop driver: about 1 ns into the divider's 0.8 pF
+XMDTP dtop e2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDTN dtop e2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dz rises through 0.42/20 once dtop is down
+XMZN dz dtop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZP dz dtop vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCZ dz vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMZ2P dz_b dz vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZ2N dz_b dz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGDR vdda vss ten dz_b mid_rst vt_tm_nor2
 XMDR mid mid_rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* four units from dtop (bottom plates) to mid, one from mid to ground
+* four units from dtop (bottom plates) to mid, one from mid to ground, and the
+* trim that cancels the gates, junction and wire on mid
 XCDT1 mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdu_side} l={cdu_side}
 XCDT2 mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdu_side} l={cdu_side}
 XCDT3 mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdu_side} l={cdu_side}
@@ -174,7 +188,7 @@ XCDT4 mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdu_side} l={cdu_side}
 XCDB mid vss sky130_fd_pr__cap_mim_m3_1 w={cdu_side} l={cdu_side}
 XCDC mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdc_side} l={cdc_side}
 
-*---- early comparator: wakes the fine one about 45 mV below the threshold ----
+*---- early comparator: wakes the fine one below the threshold ---------------
 * The ramp side is four times wider, so it trips 55-100 mV early over the
 * corners (n*Vt*ln(4) and the second stage's own tilt); its delay of about
 * 0.5 us does not matter there. At 0.42 um the mid side's narrow-channel shift
@@ -193,7 +207,8 @@ XEGP early eo vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0
 XEGN early nb egs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEGE egs cen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEGK early cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGEB vdda vss early early_b vt_tm_inv
+XMEBP early_b early vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEBN early_b early vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGFE vdda vss cenb early_b fen vt_tm_nor2
 
 * Release the fine comparator's outputs about 0.2 us after its bias: its mirror
@@ -203,10 +218,11 @@ XMFP fen_d fen vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 XMFN fen_d nb fds vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFE fds fen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCFD fen_d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XGFL vdda vss fen_d fen_late vt_tm_inv
+XMFLP fen_late fen_d vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFLN fen_late fen_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGFB vdda vss fen_late fen_lb vt_tm_inv
 
-*---- fine comparator: ramp against mid, 1 uA for the last few us -------------
+*---- fine comparator: ramp against mid, 1 uA for the last 2-15 us ------------
 * tail: a copy of the 2/4 bias diode. Its switch sits below it: above it, the
 * common source fell 0.8 V into the empty tail node as fen rose, and the kick
 * set the latch 20 mV early.
