@@ -327,3 +327,113 @@ margin at the 2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco,
 doc/failures.md): each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
 schematics; the core that carries the signal's charge (vt_gm, vt_int,
 vt_cmp) is drawn and simulated extracted.
+
+## Timer (vt_timer, timed amplification)
+
+In the timed mode (mode = 1) vt_timer ends the amplification after
+T = ln(5) * R_t * C_tm instead of a count of clocks. R_t is res_high_po and
+C_tm is cap_mim_m3_1, like the ladder and C_int, so T / (R_j * C_int) is a
+ratio of like devices and the ladder's tempco drops out of the decision. The
+block is a schematic; the bench includes spice/vt_timer.spice and
+spice/vt_switches.spice, whose level shifter vt_sw_ls it uses.
+
+### Operation
+
+tmr rises three clocks before the start. It biases an early comparator, and
+the MIM divider puts mid at 4/5 of VDDA while rsti_h still holds the ramp at
+ground. At the start rsti_h falls and sin_h rises, a 4/0.5 pMOS connects R_t
+to VDDA, and the ramp charges C_tm. The early comparator has its ramp-side
+device four times wider, so it trips 55-100 mV below mid and turns on the fine
+comparator (1 uA) for the last 2-15 us; the fine comparator's outputs are let
+go 0.2 us after its bias, once its mirror has settled. When the ramp passes
+mid the fine comparator sets the flag latch, which pulls amp_g low within a
+nanosecond, opens R_t's supply and turns both comparators off. rsti_h resets
+the ramp and the latch after the strobe. amp_g replaces amp_h at vt_gm's drain
+switch, so T is not rounded to a clock, and flag is the latch's VCCD copy for
+the sequencer's window check.
+
+With mode = 0 the latch is held reset, R_t's supply stays open and the
+comparators stay off, and amp_g follows amp_h 0.6-1.0 ns late. In power-down
+pd_h does the same and rsti_h grounds the ramp; pd_hb is not used. A shifter
+left half-way without VCCD only drives a NOR whose other input is pd_h, so it
+draws no current.
+
+| port | level | use |
+|---|---|---|
+| mode, trim3..0, tmr | VCCD, in | mode and trim are static; tmr from three clocks before the start to the end of amplification |
+| rsti_h, sin_h, amp_h | VDDA, in | from vt_switches |
+| pd_h, pd_hb | VDDA, in | power-down pair (pd_hb unused) |
+| nb | in | the channel's bias line, gate of the 2/4 nMOS diode at 1 uA |
+| amp_g | VDDA, out | amp_h and not flag, to vt_gm's drain switch |
+| flag | VCCD, out | the latch, set when T has run out |
+
+### Sizes
+
+| item | value | why |
+|---|---|---|
+| R_t | res_high_po 0.35 x 7584 um, 7.55 MOhm (tt, 27 C) | rt_len is the one scale of T |
+| C_tm | 15 units + part unit + kick unit (C_0 = 4.82 pF), trim 1, 2, 4, 8 units of C_u = 0.31 pF | unit cells throughout, so the code steps track C_0 at every corner |
+| threshold | MIM divider 4 + 1 units of 1.0 pF, x = 0.8, n = ln(5) | no DC current; a res_high_po divider of 20 MOhm would cost 0.24 uW and 7000 um2 of poly |
+| divider trim | 82 fF from dtop to mid | four times the 21 fF of gates, junction and wire on mid |
+| kick unit | 66 fF of C_0, bottom plate on R_t's switched supply | takes back C_k / ln(5) = 41 fF of fixed capacitance: the wire and comparator gates on the ramp, which the copies do not hold, and most of the comparator's delay |
+| early comparator | 100 nA, pair 4/0.5 against 1/0.5 | its own delay of about 0.5 us only eats into its 55-100 mV lead |
+| fine comparator | 1 uA, pair 4/2 with cascodes, second stage against 200 nA | delay and offset come to -85 to +111 ns over the corners |
+
+At the nominal divider the sensitivity is dT/T = dx / ((1 - x) ln 5) = 3.1 dx,
+so 1 mV of comparator offset is 0.09-0.12% of T. The kit's mismatch draws were
+not run on this block.
+
+Area: R_t is 2654 um2 of poly, 6580 um2 as a 40-bar serpentine of the kit's
+generator (guard ring included). The MIM plates add up to 7150 um2 (C_tm 4610,
+divider 2510, two delay capacitors 27) and can lie over the resistor.
+
+### Results
+
+Runs of benches/timer.sp (sim, schematic). The error is T against
+ln(5) * R_t * (C_tm + C_rt), where R_t, C_tm and C_rt come from copies in the
+same deck: R_t from VDDA across a copy, C_tm from a copy of the capacitor
+array with its switches at the code, charged by 0.5 uA, and C_rt, the
+capacitance that the kit puts at R_t's lower end (half its poly-to-substrate
+capacitance), from a copy whose upper end follows the lower.
+
+| condition | T code 0 (us) | T code 8 (us) | T code 15 (us) | error code 0, 8, 15 (%) |
+|---|---|---|---|---|
+| typical (tt, 3.3 V, 27 C) | 60.19 | 90.23 | 116.42 | -0.00, +0.01, -0.01 |
+| slow (ss, 2.7 V, -40 C, R and C high) | 73.09 | 109.51 | 141.28 | +0.01, +0.04, +0.04 |
+| fast (ff, 3.6 V, 85 C, R and C low) | 47.93 | 71.88 | 92.76 | -0.06, -0.08, -0.11 |
+| ss, 2.7 V, 85 C, R and C high | 77.72 | 116.44 | 150.25 | -0.04, +0.01, +0.02 |
+| tt, 2.7 V, 85 C | 62.15 | 93.17 | 120.21 | -0.09, -0.06, -0.09 |
+| ff, 2.7 V, 85 C | 47.90 | 71.81 | 92.68 | -0.12, -0.17, -0.20 |
+| tt, 3.6 V, -40 C | 58.49 | 87.67 | 113.14 | +0.02, +0.02, +0.02 |
+| ss, 3.6 V, -40 C | 73.11 | 109.57 | 141.38 | +0.05, +0.09, +0.10 |
+| ff, 3.6 V, -40 C | 45.07 | 67.59 | 87.23 | -0.02, -0.06, -0.09 |
+| tt, 2.7 V, 27 C | 60.17 | 90.17 | 116.36 | -0.04, -0.05, -0.05 |
+| tt, 3.6 V, 27 C | 60.20 | 90.24 | 116.45 | +0.01, +0.02, +0.02 |
+| tt, 3.3 V, 125 C (stretch) | 63.86 | 95.71 | 123.50 | -0.07, -0.05, -0.06 |
+
+The target at tt, 27 C, 3.3 V was T = 86 us * (0.70 + 0.0436 * code), that is
+60.20, 90.20 and 116.44 us. T moves 0.05-0.08% between 2.7 and 3.6 V at
+typical. The longest T at each code, for the sequencer's start slot, is the ss
+row at 85 C: 77.7, 116.4 and 150.2 us.
+
+C_rt is 0.13 pF at typical, 2.7% of C_tm at code 0 and 1.4% at code 15. It is
+poly over field oxide, whose corner moves 19% where the MIM moves 11.5%, so
+T / (R_t * C_tm) moves by a little more than the error column says: from
+typical to slow and fast by +0.24 and -0.34% at code 0, +0.17 and -0.25% at
+code 15.
+
+| current (VDDA, the block alone) | typical, code 8 | fast (ff, 3.6 V, 85 C) |
+|---|---|---|
+| average over a 200 us frame | 0.200 uA (0.66 uW) | 0.193 uA (0.70 uW) |
+| idle (tmr and sin low) | 0.27 nA | 5.2 nA |
+| power-down | 0.27 nA | 4.8 nA |
+| VCCD absent, pd_h high | 0.25 nA | 4.8 nA |
+| mode = 0, over the frame | 1.6 nA | 6.9 nA |
+
+The frame average runs from 0.47 uW at code 0 to 0.82 uW at code 15 at
+typical; the most seen is 1.06 uW at ss, 3.6 V, -40 C, code 15, where the fine
+comparator's lead is longest. About half of it charges C_tm.
+
+Not done yet: the channel in the timed mode (chan and trimmed with tmr from
+the sequencer, phase_edges on amp_g), mismatch runs of the comparators and the
+divider, and the layout with its extracted run.

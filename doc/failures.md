@@ -517,3 +517,46 @@ to 8.2% leave a part anywhere within that residual. Note that the scaled
 clock stretches the whole frame, so the auto-zero and the frame rate move
 with T by the same 4%. fix: none yet. The timed amplification of the plan,
 with its finer trim and a T that cancels the ladder's tempco, is the lever.
+
+## Timer (benches/timer.sp)
+Runs are `signoff sim` of the timer bench and scratch copies of its deck, at
+typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
+- T ran 1.7% long in the first run: the comparator tripped 17 mV past the
+  threshold, 1.3 us late. cause: a two-stage comparator at 300 nA whose first
+  stage sat at VDDA until the crossing, so its 60 fF output slewed 0.6-1 V on a
+  current that grows only with the overdrive (12 mV/us at code 8). Cascodes and
+  smaller nodes still left 0.37-0.80% of T over the corners. fix: an early
+  comparator at 100 nA, skewed 4:1, wakes a fine comparator at 1 uA for the
+  last 2-10 us; its delay and offset come to -85 to +111 ns over the corners
+  (a comparator-only deck).
+- the latch set 20 mV early (-2.0%) as the fine comparator woke. cause: its
+  tail switch sat above the tail device, so the common source fell 0.8 V into
+  the empty tail node, and its mirror diode, held at VDDA while off, took about
+  25 ns to settle while the ramp side pulled o1 down. fix: the switch below the
+  tail device, and o1 and o2 held for 0.2 us after the bias comes on.
+- +0.7 to +1.1% at ff, 3.6 V, -40 C. cause: the early comparator tripped only
+  at the threshold there; its 0.42 um mid-side device had a narrow-channel
+  threshold that cancelled the 4:1 skew (DC sweep: -0.4 mV at ff, -40 C against
+  -27 mV at typical). fix: 4/0.5 against 1/0.5 um, -55 to -99 mV over the
+  corners.
+- with the comparator fixed, T was still 0.5-0.7% long from the ramp's own
+  parasitics (about 35 fF of wire and comparator gates, not in the copies) and
+  0.6% short from the divider, whose 21 fF on mid set x at 0.7981. fix: a trim
+  capacitor of four times that parasitic from dtop to mid, and the kick unit,
+  66 fF of C_0 with its bottom plate on R_t's switched supply. It starts the
+  ramp with C_k * VDDA of charge, which takes back a fixed capacitance of
+  C_k / ln(5) on the ramp at every code and supply.
+- the divider's order held by 1-2 ns only: at ff, 85 C, 3.6 V mid's reset let
+  go 0.9 ns before dtop rose, and came back 2.3 ns before dtop was down.
+  cause: the "slow" inverters, long-L devices on a few fF, still switched in
+  nanoseconds. fix: d1 falls on a 200 nA copy of the bias into 20 fF, dz rises
+  through 0.42/20 into 20 fF; 310-335 ns and 18-42 ns of margin at ff and ss.
+- 0.06 uW of crowbar current at code 8. cause: minimum inverters on the slow
+  nodes (early, fen_d). fix: those inverters at L = 2; 0.72 to 0.66 uW.
+- T read 46 ns (0.08%) short at code 0 with a 50 ns maximum step; 20, 10 and
+  5 ns agree within 1 ns. fix: the deck's maximum step is 20 ns (36 s a run).
+- the block could not be listed as a library cell: signoff asks a cell's
+  schematic to define every subcircuit it uses, and vt_timer uses vt_sw_ls of
+  vt_switches. fix: the bench includes spice/vt_switches.spice and
+  spice/vt_timer.spice, as the benches do with the levels above.
+
