@@ -556,7 +556,7 @@ typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
 - T read 46 ns (0.08%) short at code 0 with a 50 ns maximum step; 20, 10 and
   5 ns agree within 1 ns. fix: the deck's maximum step is 20 ns (36 s a run).
 - the block could not be listed as a library cell: signoff asks a cell's
-  schematic to define every subcircuit it uses, and vt_timer uses vt_sw_ls of
-  vt_switches. fix: the bench includes spice/vt_switches.spice and
-  spice/vt_timer.spice, as the benches do with the levels above.
+  schematic to define every subcircuit it uses, and vt_timer used vt_sw_ls of
+  vt_switches. fix: vt_sw_ls became a block of its own (spice/vt_sw_ls.spice),
+  listed as a cell beside vt_switches and vt_timer.
 
