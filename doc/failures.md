@@ -518,7 +518,7 @@ clock stretches the whole frame, so the auto-zero and the frame rate move
 with T by the same 4%. fix: none yet. The timed amplification of the plan,
 with its finer trim and a T that cancels the ladder's tempco, is the lever.
 
-## Timer (benches/timer.sp)
+## Timer
 Runs are `signoff sim` of the timer bench and scratch copies of its deck, at
 typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
 - T ran 1.7% long in the first run: the comparator tripped 17 mV past the
@@ -527,7 +527,7 @@ typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
   current that grows only with the overdrive (12 mV/us at code 8). Cascodes and
   smaller nodes still left 0.37-0.80% of T over the corners. fix: an early
   comparator at 100 nA, skewed 4:1, wakes a fine comparator at 1 uA for the
-  last 2-10 us; its delay and offset come to -85 to +111 ns over the corners
+  last 2-15 us; its delay and offset come to -85 to +111 ns over the corners
   (a comparator-only deck).
 - the latch set 20 mV early (-2.0%) as the fine comparator woke. cause: its
   tail switch sat above the tail device, so the common source fell 0.8 V into
@@ -554,7 +554,7 @@ typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
 - 0.06 uW of crowbar current at code 8. cause: minimum inverters on the slow
   nodes (early, fen_d). fix: those inverters at L = 2; 0.72 to 0.66 uW.
 - T read 46 ns (0.08%) short at code 0 with a 50 ns maximum step; 20, 10 and
-  5 ns agree within 1 ns. fix: the deck's maximum step is 20 ns (36 s a run).
+  5 ns agree within 1 ns. fix: the deck's maximum step is 20 ns (40-60 s a run).
 - the block could not be listed as a library cell: signoff asks a cell's
   schematic to define every subcircuit it uses, and vt_timer used vt_sw_ls of
   vt_switches. fix: vt_sw_ls became a block of its own (spice/vt_sw_ls.spice),
