@@ -1,8 +1,8 @@
 vastouch azres_timed: the drain currents left by the auto-zero in the timed mode
-* As azres, in the timed mode at trim 10 (start slot S = 132 clocks), the
+* As azres, in the timed mode at trim 10 (start slot S = 140 clocks), the
 * slow corner's timed pick and the longest slot any corner picks, so the
-* shortest auto-zero (55 clocks) of the three corners. The timer ends the
-* amplification through amp_g. In clock 192 - S = 60 (t = 64-65 us) the drains
+* shortest auto-zero (47 clocks) of the three corners. The timer ends the
+* amplification through amp_g. In clock 192 - S = 52 (t = 56-57 us) the drains
 * sit on the grounded C_int and on the ladder while V_a and V_ar hold their
 * auto-zero values.
 .include $ROOT/benches/world.spice
@@ -36,9 +36,9 @@ Xlad t0 t1 t2 t3 glad vt_ladder
 Vglad glad 0 0
 .tran 20n 200u 0 100n
 .save v(vint) v(t3) v(xgm.va) i(vgint) i(vglad) v(amp_g)
-.meas tran i_res_m1 avg i(vgint) from=64.5u to=64.95u
+.meas tran i_res_m1 avg i(vgint) from=56.5u to=56.95u
 .meas tran i_amp_m1 avg i(vgint) from=100u to=110u
-.meas tran i_res_rep avg i(vglad) from=64.5u to=64.95u
+.meas tran i_res_rep avg i(vglad) from=56.5u to=56.95u
 .meas tran i_amp_rep avg i(vglad) from=100u to=110u
 .meas tran az_residual_m1 param='i_res_m1/i_amp_m1'
 .meas tran az_residual_rep param='i_res_rep/i_amp_rep'

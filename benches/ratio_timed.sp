@@ -1,6 +1,6 @@
 vastouch ratio_timed: the analog path alone in the timed mode, C_t = 2 pF, V_int over the 2.5 pF tap
 * As the ratio bench, with the mode pin high, the typical timed trim 7 on the
-* timer's trim pins and the timed frame (start slot S = 117 clocks, tmr) from
+* timer's trim pins and the timed frame (start slot S = 124 clocks, tmr) from
 * PWL at VCCD levels through 2 kOhm. Frame 2 is measured.
 .include $ROOT/spice/vastouch.spice
 .include $ROOT/benches/world.spice
@@ -35,7 +35,7 @@ Cq0 q0 0 5f
 Cfl flag 0 5f
 .tran 20n 400u 0 100n
 .save v(xa.vint) v(xa.t2) v(sin) v(xa.amp_g)
-* frame 2 starts at 204 us: sin closes at 280 us (193 - S), strobe at 398 us
+* frame 2 starts at 204 us: sin closes at 273 us (193 - S), strobe at 398 us
 .meas tran vint find v(xa.vint) at=397.99u
 .meas tran tap2 find v(xa.t2) at=397.99u
 .meas tran vint_over_tap param='vint/tap2'

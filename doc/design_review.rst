@@ -475,3 +475,78 @@ tried as a new user would (R3-1 to R3-8).
        prints the total time
      - make demo; tests/test_demo.py
      - fixed (make demo: six runs, 2.8 minutes on 8 cores)
+
+Review of the timed-amplification plan
+--------------------------------------
+
+The timed mode (a timer ends the amplification after T = n * R_t * C_tm, so
+T / (R_j * C_int) is a ratio of like devices) was read by one reviewer before
+it was built (TP-1 to TP-5). "Sign-off run" here is the run named in the
+README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - TP-1
+     - the timer cancels only R_j * C_int; the share's dependence on the
+       on-chip C_s against the off-chip C_p + C_t still spreads T_needed about
+       1.6:1, so a fine trim of +-10% leaves corners off the table
+     - high
+     - the timed trim adds binary-weighted MIM units to C_tm (C_0 = 16.05
+       C_u, codes 0..15 span 1.93:1 in steps of 6.2% at code 0 to 3.2% at
+       code 15); the pick is made per process at 27 C, 3.3 V on the timed
+       frame
+     - trimmed_timed (rows trim_room_timed_low and _high at the corners);
+       make crossings-timed (rows trim_room_crossings_timed_*)
+     - see README (timed mode)
+   * - TP-2
+     - a flag acted on by the sequencer rounds T to the clock, up to 1.9% at
+       the shortest T
+     - high
+     - the flag sets a reset-dominant latch on VDDA that opens M1's drain
+       switch directly (amp_g = amp_h and not flag); the sequencer sees a
+       VCCD copy only for its window check
+     - timer (timer_error at the corners and crossings), chan in the timed
+       mode (t_amp_us, phase_edges)
+     - met: timer error within 0.20% of ln(5) R_t C_tm everywhere (timer
+       bench, 36 runs)
+   * - TP-3
+     - a fixed start puts every corner on the shortest auto-zero
+     - medium
+     - the trim's code sets the start slot S (1.43 times the timer's T at
+       the code), so the auto-zero lasts 187 - S clocks: 63 at typical's
+       code 7, 47 at code 10. It is shorter than the default mode's at the
+       same corner (102 at trim 8), because S must hold the longest T of a
+       code (ff with res and cap high, 85 C: 1.38 times typical)
+     - azres_timed (row az_residual_timed at ss and ff, 85 C)
+     - open: the residual misses DR-2's 0.5% in both modes (signoff/pending)
+   * - TP-4
+     - a failed timer gives a confident wrong code
+     - high
+     - tmr biases the comparators three clocks before the start; a
+       synchronised window check makes a frame whose flag is early (before
+       half the slot) or late (after clock 192) report 1111 with valid low;
+       pd and rsti reset the latch, ground the ramp and open R_t's supply
+     - logic (tests/rtl/tb_vt_seq_timed.sv: flag stuck low, stuck high,
+       late, glitches, pd in each timer phase with the clock running and
+       stopped); planted faults seq_early_check_rounded_down (logic_bench)
+       and timer_kick_to_ground (timer_error)
+     - met (make test, logic bench)
+   * - TP-5
+     - R_t and its power-down current were not budgeted: a ramp to VDDA/2
+       needs about 17.5 MOhm and draws 0.22 uA in power-down
+     - medium
+     - threshold at 0.8 VDDA (n = ln 5), R_t 7.55 MOhm of res_high_po with a
+       series pMOS at its top, closed only while timing; the threshold from
+       a MIM divider, which draws no current
+     - timer (rows timer_pd_current, timer_novccd_current,
+       timer_idle_current, timer_power)
+     - met: 0.27 nA in power-down at typical, 4.8 nA at fast; 0.66 uW over a
+       frame at typical, code 8 (timer bench)

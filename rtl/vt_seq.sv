@@ -52,22 +52,22 @@ module vt_seq (
   logic [7:0] t_start, early;
   always_comb begin
     case (trim)
-      4'd0:  {t_start, early} = slot(8'd82);
-      4'd1:  {t_start, early} = slot(8'd87);
-      4'd2:  {t_start, early} = slot(8'd92);
-      4'd3:  {t_start, early} = slot(8'd97);
-      4'd4:  {t_start, early} = slot(8'd102);
-      4'd5:  {t_start, early} = slot(8'd107);
-      4'd6:  {t_start, early} = slot(8'd112);
-      4'd7:  {t_start, early} = slot(8'd117);
-      4'd8:  {t_start, early} = slot(8'd122);
-      4'd9:  {t_start, early} = slot(8'd127);
-      4'd10: {t_start, early} = slot(8'd132);
-      4'd11: {t_start, early} = slot(8'd137);
-      4'd12: {t_start, early} = slot(8'd142);
-      4'd13: {t_start, early} = slot(8'd148);
-      4'd14: {t_start, early} = slot(8'd153);
-      default: {t_start, early} = slot(8'd158);
+      4'd0:  {t_start, early} = slot(8'd87);
+      4'd1:  {t_start, early} = slot(8'd92);
+      4'd2:  {t_start, early} = slot(8'd97);
+      4'd3:  {t_start, early} = slot(8'd103);
+      4'd4:  {t_start, early} = slot(8'd108);
+      4'd5:  {t_start, early} = slot(8'd113);
+      4'd6:  {t_start, early} = slot(8'd119);
+      4'd7:  {t_start, early} = slot(8'd124);
+      4'd8:  {t_start, early} = slot(8'd129);
+      4'd9:  {t_start, early} = slot(8'd135);
+      4'd10: {t_start, early} = slot(8'd140);
+      4'd11: {t_start, early} = slot(8'd146);
+      4'd12: {t_start, early} = slot(8'd151);
+      4'd13: {t_start, early} = slot(8'd156);
+      4'd14: {t_start, early} = slot(8'd162);
+      default: {t_start, early} = slot(8'd167);
     endcase
   end
 

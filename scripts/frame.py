@@ -33,9 +33,11 @@ TIMED_PHASES = PHASES + ("tmr",)
 TRIM_TABLE = (48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 143)
 
 
-# start slots of the timed mode: 1.35 times the timer's T at the code (tt,
-# 27 C), which covers res and cap high at 125 C with 2% to spare
-START_TABLE = (82, 87, 92, 97, 102, 107, 112, 117, 122, 127, 132, 137, 142, 148, 153, 158)
+# start slots of the timed mode: 1.43 times the timer's T at the code (tt,
+# 27 C). The longest T of a code is 1.38 times it (ff, res and cap high,
+# 3.6 V, 85 C), the shortest 0.75 times (ff, res and cap low, -40 C), and
+# the flag's window runs from half the slot to its end.
+START_TABLE = (87, 92, 97, 103, 108, 113, 119, 124, 129, 135, 140, 146, 151, 156, 162, 167)
 
 LATE_CLOCK = 194        # the synchronised flag must be high in this clock
 

@@ -116,8 +116,8 @@ def test_parse_rejects_garbage():
 
 
 def test_frame_timed_known_answers():
-    assert frame.start_table()[0] == 82 and frame.start_table()[15] == 158
-    assert frame.slot(8) == 85 and frame.slot(8, timed=True) == 122
+    assert frame.start_table()[0] == 87 and frame.start_table()[15] == 167
+    assert frame.slot(8) == 85 and frame.slot(8, timed=True) == 129
     # S = 118: start at 75, early check in clock 75 + 59 + 2, window 135..192
     assert frame.early_clock(118) == 136
     assert frame.flag_window(118) == (135, 192)
@@ -133,11 +133,11 @@ def test_frame_timed_known_answers():
     # the timed frame is today's with S for T
     for c in range(frame.FRAME):
         assert frame.phases_on(c, 98, timed=True) - {"tmr"} == frame.phases_on(c, 98)
-    for bad in ((0, 48, True), (0, 159, True), (0, 152, False)):
+    for bad in ((0, 48, True), (0, 168, True), (0, 152, False)):
         with pytest.raises(ValueError):
             frame.phases_on(*bad)
     with pytest.raises(ValueError):
-        frame.early_clock(81)
+        frame.early_clock(86)
     with pytest.raises(ValueError):
         frame.slot(16, timed=True)
 

@@ -71,10 +71,10 @@ module tb_vt_seq_timed;
   // start slots of the timed mode, and T of the default mode
   function automatic int s_of(input int n);
     case (n)
-      0: return 82;    1: return 87;    2: return 92;    3: return 97;
-      4: return 102;   5: return 107;   6: return 112;   7: return 117;
-      8: return 122;   9: return 127;  10: return 132;  11: return 137;
-      12: return 142; 13: return 148;  14: return 153;  default: return 158;
+      0: return 87;    1: return 92;    2: return 97;    3: return 103;
+      4: return 108;   5: return 113;   6: return 119;   7: return 124;
+      8: return 129;   9: return 135;  10: return 140;  11: return 146;
+      12: return 151; 13: return 156;  14: return 162;  default: return 167;
     endcase
   endfunction
   function automatic int t_of(input int n);

@@ -193,6 +193,53 @@ because a longer T raises V_int against the taps. At trim 8 the boundaries
 lie near their placed values, and the plot shows how far a trim one step off
 moves each of them.
 
+## Timed amplification mode
+
+With mode = 1 a timer ends the amplification instead of a count of clocks.
+At the start of integration a res_high_po resistor R_t (7.55 MOhm) charges a
+MIM capacitor C_tm from VDDA. When the ramp passes 4/5 of VDDA, set by a MIM
+divider, a comparator sets a latch on the VDDA side, and the latch opens M1's
+drain switch at once. So T = ln(5) * R_t * C_tm. R_t is the same poly as the
+ladder and C_tm the same MIM as C_int, so T / (R_j * C_int) is a ratio of
+like devices. The ladder's +514 ppm/K then drops out of the decision, and T
+does not depend on VDDA or on the clock.
+
+You select the mode with the static pin mode. Change it only while pd is
+high. In the default mode (mode = 0) the timer is held off and the channel
+works exactly as described above, apart from a delay of about 1 ns in M1's
+drain switch drive.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| mode | digital in | VCCD | static: 0 counts T in clocks (default), 1 is the timed mode |
+
+In the timed mode trim[3:0] adds units of C_u = 0.31 pF to C_tm = 16.05 C_u,
+so T grows by one unit's share per code:
+
+| trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| T at tt, 27 C (us) | 60.2 | 63.9 | 67.7 | 71.4 | 75.2 | 78.9 | 82.7 | 86.4 | 90.2 | 94.0 | 97.7 | 101.4 | 105.2 | 108.9 | 112.7 | 116.4 |
+| start slot S (clocks) | 87 | 92 | 97 | 103 | 108 | 113 | 119 | 124 | 129 | 135 | 140 | 146 | 151 | 156 | 162 | 167 |
+
+The frame is the same as in the default mode with T replaced by the start
+slot S: integration starts at clock 193-S and the sequencer's amp line stays
+on to the end of clock 192 as a fallback. S is 1.43 times T at the code, so
+the longest T of a code (ff with resistors and capacitors high, 85 C, 1.38
+times) still ends before the fallback. The sequencer checks each frame's flag. If the flag
+comes before half the slot has passed, or has not come by the end of clock
+192, that frame reports code 1111 with valid low. The next good frame
+reports normally. A timer that fails therefore never gives a wrong touch
+code.
+
+Pick the timed trim as in the default mode, at 27 C and 3.3 V with C_t =
+2.5 pF, over the timed table. The steps are finer than the default mode's
+(6.2% at code 0 to 3.2% at code 15), so a part's residual after trim is
+smaller. Choose the timed mode when the part must keep its code boundaries
+over temperature and supply: the ratio of V_int to tap 2 moves about 0.1%
+from -40 to 125 C in the timed mode against 9% in the default mode
+(ratio_drift, ratio_drift_timed). The timed mode's auto-zero is shorter, so
+its residual is a little larger, and the timer adds about 0.7 uW.
+
 ## Runs
 
 The figures below name the run that made them:

@@ -136,29 +136,32 @@ the wake count. mode is a static pin, so change it only while pd is high.
 
 | trim | S | tmr rises | integration starts | early check E | flag may rise in |
 |---|---|---|---|---|---|
-| 0 | 82 | 108 | 111 | 154 | 153..192 |
-| 1 | 87 | 103 | 106 | 151 | 150..192 |
-| 2 | 92 | 98 | 101 | 149 | 148..192 |
-| 3 | 97 | 93 | 96 | 146 | 145..192 |
-| 4 | 102 | 88 | 91 | 144 | 143..192 |
-| 5 | 107 | 83 | 86 | 141 | 140..192 |
-| 6 | 112 | 78 | 81 | 139 | 138..192 |
-| 7 | 117 | 73 | 76 | 136 | 135..192 |
-| 8 | 122 | 68 | 71 | 134 | 133..192 |
-| 9 | 127 | 63 | 66 | 131 | 130..192 |
-| 10 | 132 | 58 | 61 | 129 | 128..192 |
-| 11 | 137 | 53 | 56 | 126 | 125..192 |
-| 12 | 142 | 48 | 51 | 124 | 123..192 |
-| 13 | 148 | 42 | 45 | 121 | 120..192 |
-| 14 | 153 | 37 | 40 | 118 | 117..192 |
-| 15 | 158 | 32 | 35 | 116 | 115..192 |
+| 0 | 87 | 103 | 106 | 151 | 150..192 |
+| 1 | 92 | 98 | 101 | 149 | 148..192 |
+| 2 | 97 | 93 | 96 | 146 | 145..192 |
+| 3 | 103 | 87 | 90 | 143 | 142..192 |
+| 4 | 108 | 82 | 85 | 141 | 140..192 |
+| 5 | 113 | 77 | 80 | 138 | 137..192 |
+| 6 | 119 | 71 | 74 | 135 | 134..192 |
+| 7 | 124 | 66 | 69 | 133 | 132..192 |
+| 8 | 129 | 61 | 64 | 130 | 129..192 |
+| 9 | 135 | 55 | 58 | 127 | 126..192 |
+| 10 | 140 | 50 | 53 | 125 | 124..192 |
+| 11 | 146 | 44 | 47 | 122 | 121..192 |
+| 12 | 151 | 39 | 42 | 119 | 118..192 |
+| 13 | 156 | 34 | 37 | 117 | 116..192 |
+| 14 | 162 | 28 | 31 | 114 | 113..192 |
+| 15 | 167 | 23 | 26 | 111 | 110..192 |
 
-S is 1.35 times the timer's T at the code at tt, 27 C (60.19 + 3.749 * code
-us, timer bench). The longest T at a code is at res and cap high, 1.29 times
-typical at 85 C and 1.32 at 125 C, so the flag still rises with 2% of the
-slot to spare there. A longer S would shorten the auto-zero, which the timed
-mode's residual needs (azres_timed). S stands in rtl/vt_seq.sv (one table,
-which also derives E), scripts/frame.py and the timed bench.
+S is 1.43 times the timer's T at the code at tt, 27 C (60.19 + 3.749 * code
+us, timer bench). The longest T of a code is 1.38 times that, at ff with res
+and cap high, 3.6 V, 85 C (res_high_po reads 7% higher there than at ss),
+and about 1.42 times at 125 C; the shortest is 0.75 times, at ff with res and
+cap low, -40 C. The flag's window runs from about 0.72 to 1.43 times T at
+every code, so both ends keep a few percent. A longer S would shorten the
+auto-zero, which the timed mode's residual needs (azres_timed). S stands in
+rtl/vt_seq.sv (one table, which also derives E), scripts/frame.py and the
+timed bench.
 
 The flag is asynchronous and passes two flops, so in clock c the sequencer
 sees the flag as it was at the end of clock c-2. A frame passes its window

@@ -485,7 +485,7 @@ silicon is estimated beside them (signoff/pending, mim_extraction).
   by reading before the first run. fix: clock 4 + (186 - S)/2, inside
   auto-zero at every trim.
 - Planted fault (tests/faults/seq_early_check_rounded_down.patch): the early
-  clock computed as 195 - floor(S/2). The logic bench fails 3,600 checks, all
+  clock computed as 195 - floor(S/2). The logic bench fails 4,400 checks, all
   at odd S, where a flag that rose in the window's first clock is taken as
   early.
 
