@@ -7,23 +7,31 @@ module tb_model;
   // VDDA, C_LINE and the block-run parameters, written by the model bench
   `include "vastouch_params.svh"
 
+  // The timer's parameters come only with the timed mode's block runs.
+`ifdef TIMED
+  localparam bit MODE = 1'b1;
+`else
+  localparam bit MODE = 1'b0;
+  localparam real N_T = 0.0, R_T = 0.0, C_T0 = 0.0, C_TU = 0.0, T_EXCESS = 0.0;
+`endif
+
   localparam realtime HALF = 500;  // 1 MHz
 
   logic       clk = 1'b0, pd = 1'b1;
   logic [3:0] trim;
   logic [3:0] q, code;
   logic       valid;
-  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp;
+  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp, tmr, flag;
   real        c_t, c_x;
   real        vint_strobe, t0_strobe, t1_strobe, t2_strobe, t3_strobe;
   real        ct_start, ct_stop, ct_step;
-  integer     trim_arg, steps;
+  integer     trim_arg, steps, invalid = 0;
 
   assign c_x = C_LINE + c_t;
 
   vt_seq seq (
-      .clk, .pd, .mode(1'b0), .trim, .q, .flag(1'b0),
-      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp, .tmr(),
+      .clk, .pd, .mode(MODE), .trim, .q, .flag,
+      .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp, .tmr,
       .code, .valid
   );
 
@@ -33,10 +41,11 @@ module tb_model;
       .K(K), .D(D), .BETA(BETA), .N(N), .C_INT(C_INT),
       .R0(R0), .R1(R1), .R2(R2), .R3(R3),
       .OFFSET0(OFFSET0), .OFFSET1(OFFSET1), .OFFSET2(OFFSET2), .OFFSET3(OFFSET3),
-      .KICK(KICK)
+      .KICK(KICK),
+      .N_T(N_T), .R_T(R_T), .C_T0(C_T0), .C_TU(C_TU), .T_EXCESS(T_EXCESS)
   ) analog (
       .dis, .rst, .pre, .vct, .az, .shr, .rsti, .amp, .rep, .sin, .cmp,
-      .c_x, .q
+      .mode(MODE), .tmr, .trim, .c_x, .q, .flag
   );
 
   always #HALF clk = !clk;
@@ -58,13 +67,21 @@ module tb_model;
     if (!$value$plusargs("ct_step=%f", ct_step)) ct_step = 0.02;
     trim = trim_arg[3:0];
     steps = $rtoi((ct_stop - ct_start) / ct_step + 0.5);
-    $display("# trim %0d, C_t %0.3f to %0.3f pF in %0d steps", trim, ct_start, ct_stop, steps);
+    $display("# mode %0d, trim %0d, C_t %0.3f to %0.3f pF in %0d steps", MODE, trim, ct_start,
+             ct_stop, steps);
     $display("ct_pf vint_v t0_v t1_v t2_v t3_v code");
 
     // wake: frames 1 and 2 at the first C_t
     c_t = ct_start * 1e-12;
     #2000 pd = 1'b0;
-    wait (valid);
+    fork
+      wait (valid);
+      #(5 * 200 * 2 * HALF);
+    join_any
+    if (!valid) begin
+      $display("# valid never rose");
+      $finish(0);
+    end
 
     // one frame a point: code is read 1 ns into the frame's reset tail
     for (int i = 0; i <= steps; i++) begin
@@ -72,8 +89,11 @@ module tb_model;
       #1;
       $display("%0.4f %0.6f %0.6f %0.6f %0.6f %0.6f %b", c_t * 1e12, vint_strobe,
                t0_strobe, t1_strobe, t2_strobe, t3_strobe, code);
+      if (!valid) invalid++;
       c_t = (ct_start + (i + 1) * ct_step) * 1e-12;
     end
+    $display("# invalid %0d", invalid);
+    $display("# integration %0.6f us", analog.t_integrated * 1e6);
     $display("# done");
     $finish(0);
   end

@@ -28,11 +28,20 @@ module vastouch_model #(
     parameter real OFFSET1 = 0.0,
     parameter real OFFSET2 = 0.0,
     parameter real OFFSET3 = 0.0,
-    parameter real KICK    = 0.0
+    parameter real KICK    = 0.0,
+    // timer: T = N_T * R_T * (C_T0 + code * C_TU) + T_EXCESS (s)
+    parameter real N_T      = 0.0,
+    parameter real R_T      = 0.0,
+    parameter real C_T0     = 0.0,
+    parameter real C_TU     = 0.0,
+    parameter real T_EXCESS = 0.0
 ) (
     input  logic       dis, rst, pre, vct, az, shr, rsti, amp, rep, sin, cmp,
+    input  logic       mode, tmr,
+    input  logic [3:0] trim,
     input  real        c_x,
-    output logic [3:0] q
+    output logic [3:0] q,
+    output logic       flag
 );
 
   real v_f, v_r;             // shared levels
@@ -41,6 +50,9 @@ module vastouch_model #(
   real v_int;
   real t0, t1, t2, t3;       // ladder taps
   real t_start;
+  real t_integrated;         // length of the last integration (s)
+  real t_timer;              // the timer's T at this frame's code (s)
+  int  ramp = 0;             // ramps begun or reset; a stale trip is dropped
   logic stepped = 1'b0;      // V_c and V_cr carry the step
 
   function automatic real square_law(input real dv_in);
@@ -60,6 +72,9 @@ module vastouch_model #(
     i_m = 0.0;
     i_r = 0.0;
     q = 4'b1111;
+    flag = 1'b0;
+    t_integrated = 0.0;
+    t_timer = 0.0;
   end
 
   // precharge and reset
@@ -90,14 +105,45 @@ module vastouch_model #(
     stepped = 1'b1;
   end
 
-  // integrate M1's current on C_int
-  wire integrating = amp && stepped && !rsti;
+  // timer: C_tm charges through R_t from sin; the comparator trips at x * VDDA
+  function automatic real timer_length(input logic [3:0] code);
+    return N_T * R_T * (C_T0 + code * C_TU) + T_EXCESS;
+  endfunction
+
+  // The comparator is biased only while tmr is on, so a trip after tmr has
+  // fallen is lost, as is one whose ramp rsti has reset meanwhile.
+  task automatic trip(input int id, input real delay);
+    #(delay * 1e9);
+    if (id == ramp && tmr && !rsti) flag = 1'b1;
+  endtask
+
+  always @(posedge sin) begin
+    if (mode) begin
+      ramp = ramp + 1;
+      t_timer = timer_length(trim);
+      fork
+        trip(ramp, t_timer);
+      join_none
+    end
+  end
+
+  // reset the ramp and the flag latch
+  always @(posedge rsti) begin
+    ramp = ramp + 1;
+    flag = 1'b0;
+  end
+
+  // integrate M1's current on C_int; the flag opens M1's drain switch at once
+  wire integrating = amp && !flag && stepped && !rsti;
 
   always @(posedge rsti) v_int = 0.0;
 
   always @(posedge integrating) t_start = $realtime;
 
-  always @(negedge integrating) v_int = v_int + i_m * ($realtime - t_start) * 1e-9 / C_INT;
+  always @(negedge integrating) begin
+    v_int = v_int + i_m * ($realtime - t_start) * 1e-9 / C_INT;
+    t_integrated = ($realtime - t_start) * 1e-9;
+  end
 
   // ladder taps: t_j = I_r * R_j
   wire feeding = rep && stepped;

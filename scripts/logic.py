@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The logic bench: the sequencer's Icarus benches, alone in both modes and
-around the real-number model, and its reset test, as signoff's command bench.
+"""The logic bench: the sequencer's Icarus benches, alone and around the
+real-number model in both modes, and its reset test, as signoff's command
+bench.
 
 Exits non-zero when a bench does not compile, does not run or prints no
 summary.
@@ -56,9 +57,10 @@ def main():
         timed = run("tb_vt_seq_timed", [RTL, os.path.join(BENCHES, "tb_vt_seq_timed.sv")],
                     workdir)
         failures += one(timed, "failures")
-        around = run("tb_vt_seq_model",
-                     [RTL, MODEL, os.path.join(BENCHES, "tb_vt_seq_model.sv")], workdir)
-        failures += one(around, "failures")
+        for top in ("tb_vt_seq_model", "tb_vt_seq_model_timed"):
+            around = run(top, [RTL, MODEL, os.path.join(BENCHES, "tb_vt_seq_model.sv")],
+                         workdir)
+            failures += one(around, "failures")
         reset = run("tb_vt_seq_reset", [RTL, os.path.join(BENCHES, "tb_vt_seq_reset.sv")], workdir)
         unknown = one(reset, "unknown_outputs")
     except (LogicError, subprocess.TimeoutExpired) as e:

@@ -161,3 +161,170 @@ def test_model_follows_its_equations(tmp_path):
         assert code == "".join("1" if v < t[j] else "0" for j in (3, 2, 1, 0))
     assert model.steps_back(rows) == 0
     print("boundaries", ["%.3f" % b for b in model.boundaries(rows)])
+
+
+# ---- the timed mode -------------------------------------------------------------
+
+def rc_crossing(v, tau, v_top=3.3, v_0=0.03):
+    """Time at which v_top - (v_top - v_0) exp(-t / tau) reaches v."""
+    return tau * math.log((v_top - v_0) / (v_top - v))
+
+
+def test_ramp_time_constant_of_a_known_ramp():
+    print("reading tau from two crossings of an RC ramp")
+    tau = 40e-6
+    t_a, t_b = rc_crossing(0.99, tau), rc_crossing(1.98, tau)
+    assert model.ramp_time_constant(t_a, t_b, 0.99, 1.98, 3.3) == pytest.approx(tau, rel=1e-9)
+
+    # crossings in the wrong order, a level above the top, a failed reading
+    with pytest.raises(model.ModelError):
+        model.ramp_time_constant(t_b, t_a, 0.99, 1.98, 3.3)
+    with pytest.raises(model.ModelError):
+        model.ramp_time_constant(t_a, t_b, 0.99, 3.4, 3.3)
+    with pytest.raises(model.ModelError):
+        model.ramp_time_constant(t_a, float("nan"), 0.99, 1.98, 3.3)
+
+
+def test_threshold_count():
+    assert model.threshold_count(2.64, 3.3) == pytest.approx(math.log(5), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.threshold_count(3.4, 3.3)
+    with pytest.raises(model.ModelError):
+        model.threshold_count(-0.1, 3.3)
+
+
+TIMER = {"N_T": math.log(5), "R_T": 7.5e6, "C_T0": 5e-12, "C_TU": 0.3e-12,
+         "T_EXCESS": -0.33e-6}
+
+
+def test_timer_length_from_r_c_and_x():
+    print("T at code 7 from R_t, C_tm and a threshold of 0.8 VDDA")
+    # 1.6094 * 7.5 MOhm * 7.1 pF = 85.70 us, less the excess
+    assert model.timer_length(TIMER, 7) == pytest.approx(85.7027e-6 - 0.33e-6, rel=1e-5)
+    assert model.timer_length(TIMER, 0) == pytest.approx(60.354e-6 - 0.33e-6, rel=1e-4)
+
+
+def synthetic_timer(codes):
+    taus = [TIMER["R_T"] * (TIMER["C_T0"] + c * TIMER["C_TU"]) for c in codes]
+    lengths = [model.timer_length(TIMER, c) for c in codes]
+    counts = [TIMER["N_T"]] * len(codes)
+    return lengths, taus, counts
+
+
+@pytest.mark.parametrize("codes", [(0, 5, 10, 15), (15, 10, 5, 0)])
+def test_timer_fit_recovers_its_parameters(codes):
+    print(f"fitting the timer at codes {codes}")
+    lengths, taus, counts = synthetic_timer(codes)
+    n_t, c_0, c_u, excess = model.fit_timer(codes, lengths, taus, counts, TIMER["R_T"])
+    assert n_t == pytest.approx(TIMER["N_T"], rel=1e-9)
+    assert c_0 == pytest.approx(TIMER["C_T0"], rel=1e-9)
+    assert c_u == pytest.approx(TIMER["C_TU"], rel=1e-9)
+    assert excess == pytest.approx(TIMER["T_EXCESS"], rel=1e-6)
+
+
+def test_timer_fit_refuses_bad_runs():
+    codes = (0, 5, 10, 15)
+    lengths, taus, counts = synthetic_timer(codes)
+    with pytest.raises(model.ModelError):                # tau falls with the code
+        model.fit_timer(codes, lengths, taus[::-1], counts, TIMER["R_T"])
+    with pytest.raises(model.ModelError):                # one code twice
+        model.fit_timer((0, 5, 5, 15), lengths, taus, counts, TIMER["R_T"])
+    with pytest.raises(model.ModelError):                # a code missing its run
+        model.fit_timer(codes, lengths[:3], taus, counts, TIMER["R_T"])
+    with pytest.raises(model.ModelError):
+        model.fit_timer(codes, lengths, taus, counts, 0.0)
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_timer_fit_error_takes_the_worst_code(worst):
+    codes = (0, 5, 10, 15)
+    lengths = [model.timer_length(TIMER, c) for c in codes]
+    lengths[worst] *= 1.01
+    others = [1.002 if i != worst else 1.0 for i in range(4)]
+    lengths = [t * f for t, f in zip(lengths, others)]
+    assert model.timer_fit_error_pct(TIMER, codes, lengths) == pytest.approx(100 / 101 * 1,
+                                                                              rel=1e-3)
+
+
+def test_timer_resistor_of_the_block():
+    with open(os.path.join(HERE, "..", "spice", "vt_timer.spice")) as f:
+        assert model.timer_resistor(f.read()) == "sky130_fd_pr__res_high_po w=0.35 l={rt_len}"
+    with pytest.raises(model.ModelError):
+        model.timer_resistor("XRT a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=100\n")
+
+
+def test_timer_deck_drives_each_code():
+    print("writing vt_timer's deck for codes 0, 5, 10, 15")
+    text = model.timer_deck("header.spice", "cells.spice", (0, 5, 10, 15))
+    assert len([ln for ln in text.splitlines() if ln.endswith(" vt_timer")]) == 4
+    # code 5 on instance 1: trim0 and trim2 high
+    for line in ("Vtrim0_1 trim0_1 0 {vccd*1}", "Vtrim1_1 trim1_1 0 {vccd*0}",
+                 "Vtrim2_1 trim2_1 0 {vccd*1}", "Vtrim3_1 trim3_1 0 {vccd*0}"):
+        assert line in text
+    # each instance starts at its own slot: sin rises at clock 193 - S
+    start = model.clock_time(193 - 103)
+    assert f"{start:.9g} 0 {start + 3e-9:.9g} {{vdd*1}}" in text.split("Vsin_h1 ")[1].split("\n")[0]
+
+
+def test_sweep_notes():
+    text = "ct_pf vint_v\n# invalid 0\n# integration 86.428300 us\n# done\n"
+    notes = model.sweep_notes(text)
+    assert notes["t_amp"] == pytest.approx(86.4283e-6)
+    assert notes["invalid"] == 0
+    for bad in ("# invalid 0\n# done\n",
+                "# invalid 0\n# integration nan us\n",
+                "# invalid 0\n# integration 0.000000 us\n",
+                "# invalid x\n# integration 86.4 us\n",
+                text + "# invalid 2\n"):
+        with pytest.raises(model.ModelError):
+            model.sweep_notes(bad)
+
+
+def test_params_need_the_timer_in_the_timed_mode():
+    p = {n: 1.0 for n in model.PARAM_NAMES}
+    assert "N_T" not in model.params_svh(p, "typical")
+    with pytest.raises(model.ModelError):
+        model.params_svh(p, "typical", timed=True)
+    text = model.params_svh(dict(p, **TIMER), "typical", timed=True)
+    assert text.splitlines()[0].startswith("// Generated by scripts/model.py --timed")
+    assert "localparam real T_EXCESS = -3.3e-07;" in text
+
+
+def timed_params():
+    return {"VDDA": VDDA, "C_LINE": 5e-12, "C_S": 18e-12, "C_E": 0.1e-12,
+            "C_SR": 27.2e-12, "C_REF": 12.8e-12, "C_G": 0.1e-12, "C_GR": 0.8e-12,
+            "K": 0.8, "D": -0.05, "BETA": 0.2e-6,
+            "N": 8.0, "C_INT": 7.5e-12, "R0": 0.8e6, "R1": 1.0e6, "R2": 1.2e6, "R3": 1.6e6,
+            "OFFSET0": 0.0, "OFFSET1": 0.0, "OFFSET2": 0.0, "OFFSET3": 0.0, "KICK": 0.0,
+            **TIMER}
+
+
+def test_timed_model_ends_at_the_timer(tmp_path):
+    """V_int = I * T(code) / C_int in the timed mode at code 7 (S = 113 clocks,
+    T = 85.37 us), not I * S / C_int."""
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("iverilog and vvp are needed")
+    print("running the timed model with known parameters")
+    p = timed_params()
+    rows = model.run_model(p, 7, str(tmp_path), timed=True, corner="test")
+    notes = model.sweep_notes((tmp_path / "model_sweep.txt").read_text())
+    t_amp = model.timer_length(p, 7)
+    assert notes["t_amp"] == pytest.approx(t_amp, abs=1e-11)
+    assert notes["invalid"] == 0
+
+    c_f = p["C_S"] + p["C_LINE"] + 2e-12 + p["C_E"]
+    v_f = share_level(p["C_S"], p["C_LINE"] + 2e-12, p["C_E"])
+    dv = (VDDA - v_f) * c_f / (c_f + p["C_G"])
+    vint = model.square_law(p["K"], p["D"], p["BETA"], dv) * t_amp / p["C_INT"]
+    assert model.vint_at(rows, 2.0) == pytest.approx(vint, rel=1e-4)
+    assert model.steps_back(rows) == 0
+
+
+def test_timed_model_without_its_flag_fails(tmp_path):
+    """A timer longer than the fallback never sets the flag in its window, so
+    valid never rises and the run is refused."""
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("iverilog and vvp are needed")
+    p = dict(timed_params(), R_T=20e6)
+    with pytest.raises(model.ModelError):
+        model.run_model(p, 7, str(tmp_path), timed=True, corner="test")

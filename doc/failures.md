@@ -560,3 +560,18 @@ typical and trim code 8 unless stated; errors are T against ln(5) * R_t * C_tm.
   vt_switches. fix: vt_sw_ls became a block of its own (spice/vt_sw_ls.spice),
   listed as a cell beside vt_switches and vt_timer.
 
+
+## Model, timed mode (scripts/model.py --timed)
+Runs are `signoff sim` of the timed model bench at typical, slow and fast,
+and Icarus runs of the logic bench.
+- The threshold read from the first timer deck came out near 0.795 of the
+  ramp's top, because R_t's top read 3.319 V at a VDDA of 3.3 V. cause: the
+  top was read when amp_g fell, after the latch had opened R_t's supply
+  switch and left that node floating. fix: the top is
+  read at the two ramp levels, while the switch still holds it, and x is
+  taken against that (0.7999 at typical).
+- The logic bench's case that raises pd after the flag waited for the flag
+  alone. With a model timer longer than the fallback the bench hung until
+  the logic bench's time-out instead of failing. fix: it waits for the flag
+  or amp's fall. A model timer of twice its fitted length then fails 33 of
+  the 58 checks in under a second.
