@@ -8,6 +8,7 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import frame  # noqa: E402
 import model  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -262,7 +263,7 @@ def test_timer_deck_drives_each_code():
                  "Vtrim2_1 trim2_1 0 {vccd*1}", "Vtrim3_1 trim3_1 0 {vccd*0}"):
         assert line in text
     # each instance starts at its own slot: sin rises at clock 193 - S
-    start = model.clock_time(193 - 103)
+    start = model.clock_time(193 - frame.start_table()[5])
     assert f"{start:.9g} 0 {start + 3e-9:.9g} {{vdd*1}}" in text.split("Vsin_h1 ")[1].split("\n")[0]
 
 
