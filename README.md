@@ -136,8 +136,12 @@ python3 with pip):
     make test    # the project's tests: measurements, netlist writer, sequencer bench
 
 Each of the two installs the Python packages it imports (numpy, scipy,
-matplotlib, pytest, klayout) with pip first. `make demo` writes its plots
-under build/plots. `make` alone builds the sequencer's views (Yosys to
+matplotlib, pytest, klayout) with pip first. `make demo` runs six
+whole-channel simulations in parallel (about 3 minutes each on one core):
+the five typical codes and the open margin item, C_t = 3 pF at tt, 2.7 V,
+85 C. It prints each run as it ends, with its code in four digits and its
+least margin against the 14 mV bar, then the total time, and writes its
+plots under build/plots. `make` alone builds the sequencer's views (Yosys to
 sky130_fd_sc_hd, the transistor netlist, the co-simulation image), the
 generated PWL includes, the fine-edged clock of the transistor-level benches
 and the drawn blocks' GDS (Magic, the kit's device generators: vt_int,
@@ -149,7 +153,10 @@ the three layout plots in doc/plots from the GDS. `make flow` takes vt_seq
 through the stock OpenROAD flow under $FLOW_HOME (sky130hd, slow and fast
 Liberty corners, 5% derate) and times the routed block at each corner in its
 own OpenROAD session. It takes about 2 minutes on 2 cores, CI builds it before
-sign-off, and the flow bench only reads its results.
+sign-off, and the flow bench only reads its results. `make crossings` and
+`make crossings-timed` run the six crossings in each mode, and `make
+mim-probe` extracts one bare kit MIM to show the capacitance that Magic adds
+across it.
 
 ## Pins
 
@@ -162,13 +169,15 @@ sign-off, and the flow bench only reads its results.
 | ibias | analog in | near 1 V | 1 uA into the pin from a VDDA-side source; tied to VDDA inside in power-down |
 | clk | in | VCCD | 1 MHz |
 | pd | in | VCCD | 1 = power-down; asynchronous; the macro also defaults to power-down while VCCD is absent |
-| trim[3:0] | in | VCCD | static; T = 48..143 clocks of amplification (table in rtl/vt_seq.sv) |
+| mode | in | VCCD | static; 0 = amplification counted in clocks (default), 1 = timed by vt_timer |
+| trim[3:0] | in | VCCD | static; mode 0: T = 48..143 clocks of amplification; mode 1: the timer's capacitor, T = 60-116 us at typical (tables in rtl/vt_seq.sv and doc/datasheet.md) |
 | code[3:0] | out | VCCD | code[j] = 1 while V_int is below tap j (C_t below 0.5, 1.5, 2.5, 4 pF); 1111 = no touch |
 | valid | out | VCCD | 0 from pd until frame 2's result, then 1 |
 
 ## Files
 
-    spice/      the five analog blocks (one a file) and the top levels (vastouch.spice)
+    spice/      the analog blocks (one a file: the five of the channel, the shared level
+                shifter vt_sw_ls and the timed mode's vt_timer) and the top levels (vastouch.spice)
     rtl/        the sequencer vt_seq.sv
     model/      the real-number model of the analog path and its bench under vt_seq
     benches/    ngspice decks of the benches, the bench's world, generated phase PWL

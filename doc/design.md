@@ -323,12 +323,22 @@ runs.
 Without C_g and C_gr the taps read 1.5-2.0% high and V_int 0.6-0.7% high:
 the replica's eight C_c take 1% off its shared step.
 
+In the timed mode (scripts/model.py --timed) the model ends the integration
+at its own flag, T = N_T * R_T * (C_T0 + code * C_TU) + T_excess after sin
+rises, where a block run of vt_timer alone at codes 0, 5, 10 and 15 gives
+N_T (from the divider's mid against the ramp's top), R_T (a copy of R_t on
+1 V), the capacitances (from the ramp's time constant) and the excess delay.
+The gm fit is taken at the timed pick's own start slot. The timed model's
+rows are model_agreement_timed and model_monotonic_timed; its boundaries are
+printed (model_boundary_timed_1..4).
+
 ## What the design does not have yet
 
-The planted circuit fault that moves a model figure, and 14 mV of code
-margin at the 2.7 V, 85 C crossing (11.0 mV at 3 pF; the ladder's tempco,
-doc/failures.md): each is a key in signoff/pending. vt_switches and vt_ladder are simulated as
-schematics; the core that carries the signal's charge (vt_gm, vt_int,
+In the default mode, 14 mV of code margin at the 2.7 V, 85 C crossing and at
+the worst trim residual there (the ladder's tempco, doc/failures.md), and in
+both modes an auto-zero residual within DR-2's 0.5%: each is a key in
+signoff/pending. vt_switches, vt_sw_ls, vt_ladder and vt_timer are simulated
+as schematics; the core that carries the signal's charge (vt_gm, vt_int,
 vt_cmp) is drawn and simulated extracted.
 
 ## Timer (vt_timer, timed amplification)
@@ -337,8 +347,8 @@ In the timed mode (mode = 1) vt_timer ends the amplification after
 T = ln(5) * R_t * C_tm instead of a count of clocks. R_t is res_high_po and
 C_tm is cap_mim_m3_1, like the ladder and C_int, so T / (R_j * C_int) is a
 ratio of like devices and the ladder's tempco drops out of the decision. The
-block is a schematic; the bench includes spice/vt_timer.spice and
-spice/vt_switches.spice, whose level shifter vt_sw_ls it uses.
+block is a schematic. Its level shifters are vt_sw_ls, the block that
+vt_switches uses too.
 
 ### Operation
 
@@ -437,6 +447,9 @@ The frame average runs from 0.47 uW at code 0 to 0.82 uW at code 15 at
 typical; the most seen is 1.06 uW at ss, 3.6 V, -40 C, code 15, where the fine
 comparator's lead is longest. About half of it charges C_tm.
 
-Not done yet: the channel in the timed mode (chan and trimmed with tmr from
-the sequencer, phase_edges on amp_g), mismatch runs of the comparators and the
-divider, and the layout with its extracted run.
+In the channel, vastouch_analog places vt_timer between vt_switches and
+vt_gm: amp_g drives M1's drain switch in both modes, and flag goes to the
+sequencer. trimmed --timed picks the timed trim at 27 C, 3.3 V and runs the
+five codes at the corner with the sequencer co-simulated; its figures and
+those of make crossings-timed are in the README. Not done yet: mismatch runs
+of the timer's comparators and divider, and its layout with an extracted run.
