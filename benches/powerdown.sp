@@ -19,7 +19,10 @@ Rtr3 trim3 vccd 10k
 Rtr2 trim2 0 10k
 Rtr1 trim1 0 10k
 Rtr0 trim0 0 10k
-Rmode mode 0 10k
+* amplification mode, static (the row's at sets the timed mode)
+.param mode=0
+Vmode mode_s 0 {vccd*mode}
+Rmode mode_s mode 10k
 Xline sense far vt_line
 Ct far 0 5p
 Vddb vddb 0 {vdd}

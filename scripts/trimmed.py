@@ -360,6 +360,9 @@ def main(argv=None):
             print(f"code_ct{ct} = {f['code_f2']:04d}")
             print(f"margin_mv_ct{ct} = {f['margin_mv']:.6g}")
         figs = dict(figs, code_ok=min(f["code_ok"] for f in per_ct.values()))
+        for k in figs:
+            if k.endswith("_excess"):
+                figs[k] = max(f[k] for f in per_ct.values())
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     return 0

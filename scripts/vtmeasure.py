@@ -201,6 +201,14 @@ def timer_us(w, f0, vccd, vdd, clock=CLOCK):
     return 1e6 * (ends[0] - starts[0])
 
 
+def amp_g_edge_excess(w, t_start, t_end, vdd):
+    """Timed mode: edges of M1's gated drain drive in [t_start, t_end) beyond
+    one rise and one fall a frame."""
+    frames = int(round((t_end - t_start) / (frame.FRAME * CLOCK)))
+    got = [s for tc, s in edges(w["time"], signal(w, "amp_g"), vdd / 2) if t_start <= tc < t_end]
+    return abs(sum(1 for s in got if s > 0) - frames) + abs(sum(1 for s in got if s < 0) - frames)
+
+
 def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK, timed=False):
     """Figures of one whole-channel run from power-down, its clock period
     `clock` in seconds. The comparators' decision window stays 600 ns. In
@@ -241,6 +249,7 @@ def chan(w, ct_pf, vccd, trim, vdd, clock=CLOCK, timed=False):
     f["az_drain_gap_ns"] = az_drain_gap_ns(w, vdd, f1)
     if timed:
         f["t_amp_us"] = timer_us(w, st[1] - STROBE_CLOCK * clock, vccd, vdd, clock)
+        f["amp_g_edge_excess"] = amp_g_edge_excess(w, f1, f1 + 2 * frame.FRAME * clock, vdd)
     return f
 
 

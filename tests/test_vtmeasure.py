@@ -404,3 +404,19 @@ def test_pd_state_sources():
     # amp is on in the windows of clocks 105 and 106 only
     amp_on = [t for t, v in phases["amp"] if v == 1]
     assert amp_on[0] == pytest.approx(2e-6 + 5 * frame.PD_WINDOW + 3e-9)
+
+
+def test_amp_g_edges_one_pulse_a_frame():
+    print("amp_g: one rise and one fall a frame, a glitch counts twice")
+    t = np.linspace(0, 400e-6, 40001)
+    pulse = ((t % 200e-6) > 80e-6) & ((t % 200e-6) < 170e-6)
+    w = {"time": t, "amp_g": 3.3 * pulse.astype(float)}
+    assert vm.amp_g_edge_excess(w, 0, 400e-6, 3.3) == 0
+    glitch = pulse | ((t > 100e-6) & (t < 100.5e-6))
+    glitch &= ~((t > 120e-6) & (t < 120.5e-6))
+    w["amp_g"] = 3.3 * glitch.astype(float)
+    assert vm.amp_g_edge_excess(w, 0, 400e-6, 3.3) == 2
+    w["amp_g"] = 3.3 * (((t % 200e-6) > 80e-6) & (t < 200e-6)).astype(float)
+    assert vm.amp_g_edge_excess(w, 0, 400e-6, 3.3) == 2
+    with pytest.raises(vm.MeasureError):
+        vm.amp_g_edge_excess({"time": t}, 0, 400e-6, 3.3)

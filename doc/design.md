@@ -119,14 +119,17 @@ the edge that ends c = 195 (DR-10).
 
 With mode = 1 the frame is the table above with T replaced by the start
 slot S, which trim selects from a second table. A timer in the VDDA domain
-(vt_timer, not built yet) ends the amplification by itself: its flag sets a
+(vt_timer, below) ends the amplification by itself: its flag sets a
 VDDA-side latch that opens M1's drain switch, so amp only has to be long
 enough. amp stays on to the end of clock 192 as the fallback. The latch is
 cleared while rsti is high (clock 196 to 192-S, and in pd), so a flag stuck
 high is seen as early. tmr biases the timer's comparator from clock 190-S
 through clock 192, three clocks before integration starts. It comes from a
 flop like every phase line and stays 0 in the default mode, in pd and during
-the wake count. mode is a static pin, so change it only while pd is high.
+the wake count. mode is a static pin, so change it only while pd is high:
+it reaches the sequencer and the timer unregistered, and a change to 0 inside
+a timed frame after the flag lets amp_g rise again, so that frame integrates
+past its T and can report a wrong code with valid high (TR-3).
 
 | pin | direction | use |
 |---|---|---|
@@ -188,8 +191,8 @@ directly tie flag low the same way.
 
 ### Netlist and benches
 
-vt_seq is 32 flops and 179 gates (211 cells) of sky130_fd_sc_hd from Yosys.
-The timed mode added 58 cells to the 153 of the default-only sequencer: four
+vt_seq is 32 flops and 186 gates (218 cells) of sky130_fd_sc_hd from Yosys.
+The timed mode added 65 cells to the 153 of the default-only sequencer: four
 flops (tmr, the flag's two synchroniser flops and the window result), the
 second table with its mode select ahead of the slot adder (about 26 cells),
 and the early clock's table and compare (about 20). Its gate
