@@ -550,3 +550,93 @@ README's results.
        timer_idle_current, timer_power)
      - met: 0.27 nA in power-down at typical, 4.8 nA at fast; 0.66 uW over a
        frame at typical, code 8 (timer bench)
+
+Review of the timed mode as built
+---------------------------------
+
+After the timed mode was built, one reviewer who had no part in it read
+vt_timer, the sequencer's timed mode, the channel's wiring and the timed
+benches, and ran short checks in a clone (the timer bench at typical, azres
+in the timed mode, the timed trim search and chan at fast, scratch decks of
+the timer with skewed starts, pd mid-ramp and an offset on the early
+comparator, 40 mismatch draws of the comparators in a DC deck, and an RTL
+bench with the mode pin changed inside a frame). The reviewer read the start
+slots at 1.35 times the timer's T; they were raised to 1.43 afterwards (the
+crossing ff with res and cap high at 85 C needs 1.38).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - TR-1
+     - az_residual_timed fails (4.9% slow, 3.5% fast at 85 C) and was not
+       listed; the timed auto-zero is shorter than the default mode's at
+       every corner, so TP-3's aim is not met
+     - medium
+     - listed in signoff/pending with its figure; TP-3's status says so.
+       The start slot cannot be shortened: the longest T of a code needs it
+     - azres_timed (row az_residual_timed)
+     - open, listed
+   * - TR-2
+     - the early comparator trips 54 mV ahead of the threshold with 12.9 mV
+       sigma of offset (ff, 3.6 V, -40 C, 40 draws), about 3.5 sigma; with
+       50 mV of offset on its mid-side input T runs 0.51% long, past
+       timer_error
+     - medium
+     - not done here: a wider skew or larger input devices, a row on the
+       wake lead at the corners with a six-sigma floor, and mismatch draws
+       of the timer's comparators and divider
+     - timer (wake_lead_us is printed); pending key timer_mismatch
+     - open, listed
+   * - TR-3
+     - mode changed from 1 to 0 inside a timed frame after the flag clears
+       the latch, amp_g rises again and the frame integrates 31% long with
+       valid high (RTL scratch bench)
+     - medium
+     - the rule "change mode only while pd is high" stands in the datasheet
+       and design notes; a mode registered by the sequencer in pd and wake
+       and fed to the timer would remove the hazard (a change of the block
+       ports, left for its own review)
+     - the scratch bench only
+     - open: a user rule
+   * - TR-4
+     - the datasheet and design notes did not describe the timed mode, or
+       still called the timer not built
+     - low
+     - both rewritten: the datasheet's section on the timed mode (pins,
+       trim and start-slot table, window check, when to choose it), the
+       design notes' timer and sequencer sections
+     - reading
+     - fixed
+   * - TR-5
+     - no channel bench runs the timed mode in power-down, and amp_g's
+       edges are never counted
+     - low
+     - powerdown with the mode pin high (row powerdown_current_timed);
+       trimmed_timed counts amp_g's edges per frame (row amp_g_edges_timed);
+       pdphase and the power bench stay in the default mode
+     - powerdown, trimmed_timed; tests/test_vtmeasure.py
+     - fixed in part: 0.017 uA in power-down at fast in both modes (sim)
+   * - TR-6
+     - timer_error compares T with copies built from the same array, so a
+       wrong unit weight moves the copy too; the timed trim room assumes r
+       linear between codes 0 and 15
+     - low
+     - not done here: a row on T at all 16 codes (monotonic, each step near
+       the mean)
+     - none yet
+     - open
+   * - TR-7
+     - the window check cannot see a timer 5-30% short: a fine comparator
+       stuck tripped sets the flag about 6 us early at typical, code 8, and
+       that frame passes
+     - low
+     - the datasheet states what the window check covers
+     - reading
+     - open: coverage stated

@@ -205,7 +205,8 @@ like devices. The ladder's +514 ppm/K then drops out of the decision, and T
 does not depend on VDDA or on the clock.
 
 You select the mode with the static pin mode. Change it only while pd is
-high. In the default mode (mode = 0) the timer is held off and the channel
+high: a change from 1 to 0 inside a timed frame lets that frame integrate too
+long and report a wrong code with valid high. In the default mode (mode = 0) the timer is held off and the channel
 works exactly as described above, apart from a delay of about 1 ns in M1's
 drain switch drive.
 
@@ -228,8 +229,10 @@ the longest T of a code (ff with resistors and capacitors high, 85 C, 1.38
 times) still ends before the fallback. The sequencer checks each frame's flag. If the flag
 comes before half the slot has passed, or has not come by the end of clock
 192, that frame reports code 1111 with valid low. The next good frame
-reports normally. A timer that fails therefore never gives a wrong touch
-code.
+reports normally. A timer whose flag never comes, or comes at once, therefore
+gives no touch code. The check cannot see a timer that runs short by less
+than half the slot: a fine comparator stuck tripped ends T about 6% early
+at typical, and that frame still reports.
 
 Pick the timed trim as in the default mode, at 27 C and 3.3 V with C_t =
 2.5 pF, over the timed table. The steps are finer than the default mode's
