@@ -589,11 +589,12 @@ crossing ff with res and cap high at 85 C needs 1.38).
        50 mV of offset on its mid-side input T runs 0.51% long, past
        timer_error
      - medium
-     - not done here: a wider skew or larger input devices, a row on the
-       wake lead at the corners with a six-sigma floor, and mismatch draws
-       of the timer's comparators and divider
-     - timer (wake_lead_us is printed); pending key timer_mismatch
-     - open, listed
+     - the early comparator's pair grew to 8/1 against 2/1: 7.4 mV sigma
+       against a 52 mV lead (30 draws, DC scratch deck), about 7 sigma; the
+       fine comparator's and the divider's mismatch are not drawn yet
+     - timer (rows timer_error*, wake_lead_us printed); pending key
+       timer_mismatch
+     - fixed in part (sim, timer: -0.18 to +0.17% everywhere)
    * - TR-3
      - mode changed from 1 to 0 inside a timed frame after the flag clears
        the latch, amp_g rises again and the frame integrates 31% long with

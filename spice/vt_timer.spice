@@ -192,11 +192,13 @@ XCDC mid dtop sky130_fd_pr__cap_mim_m3_1 w={cdc_side} l={cdc_side}
 * The ramp side is four times wider, so it trips 55-100 mV early over the
 * corners (n*Vt*ln(4) and the second stage's own tilt); its delay of about
 * 0.5 us does not matter there. At 0.42 um the mid side's narrow-channel shift
-* took all of that away at ff, -40 C.
+* took all of that away at ff, -40 C. The pair is 8/1 against 2/1 for its
+* offset: 7.4 mV sigma at ff, 3.6 V, -40 C (30 draws) against a 52 mV lead,
+* where 4/0.5 against 1/0.5 gave 12.7 mV.
 XECT ecs nb ect vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XECE ect cen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XECP eo ramp ecs vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XECM edm mid ecs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XECP eo ramp ecs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XECM edm mid ecs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XELD edm edm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XELO eo edm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEK1 eo cen vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -427,6 +427,13 @@ capacitance), from a copy whose upper end follows the lower.
 | tt, 3.6 V, 27 C | 60.20 | 90.24 | 116.45 | +0.01, +0.02, +0.02 |
 | tt, 3.3 V, 125 C (stretch) | 63.86 | 95.71 | 123.50 | -0.07, -0.05, -0.06 |
 
+After these runs the early comparator's pair grew from 4/0.5 against 1/0.5
+to 8/1 against 2/1 (TR-2): its offset fell from 12.7 to 7.4 mV sigma at ff,
+3.6 V, -40 C (30 draws of a DC deck) against a lead of about 52 mV. The timer
+bench then read errors of -0.18 to +0.17% over the same 27 conditions and
++0.005% at 125 C, T at typical 60.27, 90.28 and 116.46 us, and 0.64 uW at
+typical, code 8 (sim, timer, 28 runs).
+
 The target at tt, 27 C, 3.3 V was T = 86 us * (0.70 + 0.0436 * code), that is
 60.20, 90.20 and 116.44 us. T moves 0.05-0.08% between 2.7 and 3.6 V at
 typical. The longest T at each code, for the sequencer's start slot, is the ss

@@ -575,3 +575,15 @@ and Icarus runs of the logic bench.
   the logic bench's time-out instead of failing. fix: it waits for the flag
   or amp's fall. A model timer of twice its fitted length then fails 33 of
   the 58 checks in under a second.
+
+## 2026-12-23 the timer's early comparator led by only 3.5 sigma (TR-2)
+seen: in 40 mismatch draws of a DC deck of the timer's comparators (ff,
+3.6 V, -40 C) the early comparator tripped 54 mV ahead of the threshold with
+12.9 mV sigma; a 50 mV offset put on its mid side in the timer deck made T
+0.51% long, past timer_error.
+cause: its input pair, 4/0.5 against 1/0.5 um, was sized for the skew alone.
+fix: the pair is 8/1 against 2/1 (the same 4:1 skew): 7.4 mV sigma against a
+52 mV lead in 30 draws (scratch DC decks, 2026-12-23). The timer bench reads
+-0.18 to +0.17% at every corner and crossing afterwards (sim, timer).
+still open: mismatch draws of the fine comparator and the divider
+(signoff/pending, timer_mismatch).
