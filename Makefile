@@ -11,6 +11,8 @@
 #                    20 minutes on 8 cores; the datasheet keeps the result)
 #   make crossings-timed  the same in the timed amplification mode (about 25
 #                    minutes on 6 cores)
+#   make residual    the five codes at the worst trim residual in both modes, at
+#                    typical and at 2.7 V, 85 C (about 25 minutes on 8 cores)
 #   make layout-png  the plots of the drawn blocks (vt_int, vt_gm, vt_cmp)
 #   make corner-plots  V_int and the taps at the three corners, from the
 #                    trimmed runs of the last `make signoff`
@@ -37,7 +39,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings mim-probe crossings-timed
+.PHONY: all demo test signoff flow clean phases chan-gates crossings pydeps layout layout-png corner-plots boundary-plot model-draws model-crossings mim-probe crossings-timed residual
 all: seq phases build/vt_clk_fine.spice layout
 
 # the Python packages that the scripts and tests import, by name from PyPI
@@ -111,6 +113,10 @@ crossings: all
 
 crossings-timed: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml trimmed_timed | tee build/crossings_timed.txt
+
+residual: all
+	$(SIGNOFF) sim signoff/residual/vastouch_residual.toml trimmed_res_high trimmed_res_low \
+	  trimmed_timed_res_high trimmed_timed_res_low | tee build/residual.txt
 
 model-crossings: all
 	$(SIGNOFF) sim signoff/crossings/vastouch_crossings.toml model | tee build/model_crossings.txt
