@@ -532,7 +532,8 @@ README's results.
      - high
      - tmr biases the comparators three clocks before the start; a
        synchronised window check makes a frame whose flag is early (before
-       half the slot) or late (after clock 192) report 1111 with valid low;
+       two fifths of the slot) or late (after clock 192) report 1111 with
+       valid low;
        pd and rsti reset the latch, ground the ramp and open R_t's supply
      - logic (tests/rtl/tb_vt_seq_timed.sv: flag stuck low, stuck high,
        late, glitches, pd in each timer phase with the clock running and
@@ -634,7 +635,8 @@ crossing ff with res and cap high at 85 C needs 1.38).
      - none yet
      - open
    * - TR-7
-     - the window check cannot see a timer 5-30% short: a fine comparator
+     - the window check cannot see a timer 5-30% short (now up to about
+       40%, with the early check at two fifths of the slot): a fine comparator
        stuck tripped sets the flag about 6 us early at typical, code 8, and
        that frame passes
      - low

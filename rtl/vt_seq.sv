@@ -43,10 +43,14 @@ module vt_seq (
     endcase
   end
 
-  // Timed mode: start slot S, and the clock of the early check 195 - ceil(S/2),
-  // half the slot after the start plus the synchroniser's two clocks
+  // Timed mode: start slot S, and the clock of the early check 195 - ceil(3S/5),
+  // two fifths of the slot after the start plus the synchroniser's two clocks.
+  // The timer's T at a code spans about 2:1 over the corners, so the window
+  // runs from 0.4 S to S.
   function automatic logic [15:0] slot(input logic [7:0] start);
-    return {start, 8'd195 - ((start + 8'd1) >> 1)};
+    logic [9:0] three_fifths;
+    three_fifths = (10'(start) * 10'd3 + 10'd4) / 10'd5;
+    return {start, 8'd195 - three_fifths[7:0]};
   endfunction
 
   logic [7:0] t_start, early;

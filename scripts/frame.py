@@ -36,7 +36,7 @@ TRIM_TABLE = (48, 51, 55, 59, 63, 68, 73, 79, 85, 91, 98, 106, 114, 123, 133, 14
 # start slots of the timed mode: 1.43 times the timer's T at the code (tt,
 # 27 C). The longest T of a code is 1.38 times it (ff, res and cap high,
 # 3.6 V, 85 C), the shortest 0.75 times (ff, res and cap low, -40 C), and
-# the flag's window runs from half the slot to its end.
+# the flag's window runs from two fifths of the slot to its end.
 START_TABLE = (87, 92, 97, 103, 108, 113, 119, 124, 129, 135, 140, 146, 151, 156, 162, 167)
 
 LATE_CLOCK = 194        # the synchronised flag must be high in this clock
@@ -60,11 +60,11 @@ def slot(trim, timed=False):
 
 
 def early_clock(s):
-    """Clock in which the synchronised flag must still be low: half the slot
-    after the start, plus the synchroniser's two clocks."""
+    """Clock in which the synchronised flag must still be low: two fifths of
+    the slot after the start, plus the synchroniser's two clocks."""
     if not START_TABLE[0] <= s <= START_TABLE[-1]:
         raise ValueError(f"S = {s} outside the start table")
-    return 193 - s + s // 2 + 2
+    return 195 - (3 * s + 4) // 5
 
 
 def flag_window(s):

@@ -118,11 +118,12 @@ def test_parse_rejects_garbage():
 def test_frame_timed_known_answers():
     assert frame.start_table()[0] == 87 and frame.start_table()[15] == 167
     assert frame.slot(8) == 85 and frame.slot(8, timed=True) == 129
-    # S = 118: start at 75, early check in clock 75 + 59 + 2, window 135..192
-    assert frame.early_clock(118) == 136
-    assert frame.flag_window(118) == (135, 192)
-    assert frame.early_clock(87) == 151             # odd S: half rounded down
-    assert not frame.flag_in_time(134, 118) and frame.flag_in_time(135, 118)
+    # S = 118: start at 75, early check in clock 75 + 47 + 2, window 123..192
+    assert frame.early_clock(118) == 124
+    assert frame.flag_window(118) == (123, 192)
+    assert frame.early_clock(87) == 142             # 3S/5 = 52.2 rounded up
+    assert frame.early_clock(90) == 141             # 3S/5 = 54 exactly
+    assert not frame.flag_in_time(122, 118) and frame.flag_in_time(123, 118)
     assert frame.flag_in_time(192, 118) and not frame.flag_in_time(193, 118)
     on = frame.phases_on(190 - 118, 118, timed=True)
     assert "tmr" in on and "az" in on

@@ -87,9 +87,9 @@ module tb_vt_seq_timed;
   endfunction
 
   // The synchronised flag in clock c is the flag at the end of clock c - 2. It
-  // must be low in clock 193 - S + S/2 + 2 and high in clock 194.
+  // must be low in clock 193 - S + floor(2S/5) + 2 and high in clock 194.
   function automatic int early_end(input int s);
-    return 193 - s + s / 2;
+    return 193 - s + (2 * s) / 5;
   endfunction
   localparam int LATE_END = 192;
 

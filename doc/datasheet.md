@@ -226,13 +226,13 @@ The frame is the same as in the default mode with T replaced by the start
 slot S: integration starts at clock 193-S and the sequencer's amp line stays
 on to the end of clock 192 as a fallback. S is 1.43 times T at the code, so
 the longest T of a code (ff with resistors and capacitors high, 85 C, 1.38
-times) still ends before the fallback. The sequencer checks each frame's flag. If the flag
-comes before half the slot has passed, or has not come by the end of clock
-192, that frame reports code 1111 with valid low. The next good frame
-reports normally. A timer whose flag never comes, or comes at once, therefore
-gives no touch code. The check cannot see a timer that runs short by less
-than half the slot: a fine comparator stuck tripped ends T about 6% early
-at typical, and that frame still reports.
+times) still ends before the fallback. The sequencer checks each frame's
+flag. If the flag comes before two fifths of the slot have passed, or has
+not come by the end of clock 192, that frame reports code 1111 with valid
+low. The next good frame reports normally. A timer whose flag never comes,
+or comes at once, therefore gives no touch code. The check cannot see a
+timer that runs short by less than 40% of the slot: a fine comparator stuck
+tripped ends T about 6% early at typical, and that frame still reports.
 
 Pick the timed trim as in the default mode, at 27 C and 3.3 V with C_t =
 2.5 pF, over the timed table. The steps are finer than the default mode's
@@ -427,30 +427,36 @@ with 5% derate (make flow, flow bench).
 
 | view | files | made by |
 |---|---|---|
-| SPICE of every block | spice/vt_switches.spice, spice/vt_gm.spice, spice/vt_int.spice, spice/vt_ladder.spice, spice/vt_cmp.spice, and the top levels in spice/vastouch.spice | hand-written |
+| SPICE of every block | spice/vt_switches.spice, spice/vt_sw_ls.spice, spice/vt_gm.spice, spice/vt_int.spice, spice/vt_ladder.spice, spice/vt_cmp.spice, spice/vt_timer.spice, and the top levels in spice/vastouch.spice | hand-written |
 | GDS of the drawn blocks | build/vt_int.gds, build/vt_gm.gds, build/vt_cmp.gds | `make layout`, Magic running layout/vt_int.tcl, layout/vt_gm.tcl and layout/vt_cmp.tcl with the kit's device generators |
 | RTL of the sequencer | rtl/vt_seq.sv | hand-written |
 | synthesised netlist | build/vt_seq_gl.v (sky130_fd_sc_hd) and its transistor netlist build/vt_seq.spice | `make`, Yosys with flow/synth.ys, then scripts/yosys2spice.py |
-| real-number model | model/vastouch_model.sv and its bench model/tb_model.sv | hand-written, parameters from scripts/model.py |
+| real-number model, both modes | model/vastouch_model.sv and its bench model/tb_model.sv | hand-written, parameters from scripts/model.py (`--timed` for the timed mode) |
 | OpenROAD flow | flow/run.sh, flow/config.mk, flow/vt_seq.sdc | `make flow` with the stock flow under $FLOW_HOME |
 
 The GDS and the netlists are built, not shipped in the repository. The
-sequencer's bench (tests/rtl/tb_vt_seq.sv) runs 96,482 checks with 0
-failures, and its reset test 325 checks with 0 failures (logic bench, RTL).
+logic bench runs the sequencer's benches in both modes (tests/rtl/tb_vt_seq.sv,
+tb_vt_seq_timed.sv, tb_vt_seq_model.sv with the model around the sequencer,
+and the reset test tb_vt_seq_reset.sv), with 0 failures and 0 unknown
+outputs (logic bench, RTL).
 
 ## Open items
 
-CI's sign-off run of the channel ends in SIGNOFF PASS at the
-specification's corners (CI run of commit 6f8e23b). These are open:
+The whole list is signoff/pending, which CI prints. In short:
 
-- The 2.7 V, 85 C crossing (tt process, trim 8) keeps 11.0 mV of code margin
-  at 3 pF against 14 mV. Every code there is right. The cause is the
-  +514 ppm/K of the res_high_po ladder, and no common scale of the taps meets
-  14 mV at this crossing and at ff, -40 C, 3.6 V together (12.9 mV at both
-  at best).
-- vt_switches and vt_ladder are simulated as schematics because they are not
-  drawn.
-- The comparator offset was not run at the crossings.
+- Default mode: at the 2.7 V, 85 C crossing (tt process, trim 8) the code
+  margin at 3 pF is 11.0 mV against 14 mV, and a part at the worst trim
+  residual there keeps a few millivolts. Every code there is right. The
+  cause is the +514 ppm/K of the res_high_po ladder. The timed mode removes
+  it and keeps at least 14 mV at every crossing.
+- The auto-zero leaves 2-6% of the amplification current flowing in M1 and
+  the replica at 85 C in both modes, against DR-2's 0.5%. It ends in weak
+  inversion, and the frame holds no auto-zero ten times as long.
+- Magic's extraction adds 35.8 fF across a bare 20 x 20 um kit MIM (4.4%),
+  so silicon's V_int sits about 4% above every extracted figure.
+- vt_switches, vt_sw_ls, vt_ladder and vt_timer are simulated as schematics
+  because they are not drawn. The timer has no mismatch run of its fine
+  comparator and divider.
 - The noise terms listed under Noise as left out were not run.
 
 ## Plots

@@ -139,37 +139,39 @@ past its T and can report a wrong code with valid high (TR-3).
 
 | trim | S | tmr rises | integration starts | early check E | flag may rise in |
 |---|---|---|---|---|---|
-| 0 | 87 | 103 | 106 | 151 | 150..192 |
-| 1 | 92 | 98 | 101 | 149 | 148..192 |
-| 2 | 97 | 93 | 96 | 146 | 145..192 |
-| 3 | 103 | 87 | 90 | 143 | 142..192 |
-| 4 | 108 | 82 | 85 | 141 | 140..192 |
-| 5 | 113 | 77 | 80 | 138 | 137..192 |
-| 6 | 119 | 71 | 74 | 135 | 134..192 |
-| 7 | 124 | 66 | 69 | 133 | 132..192 |
-| 8 | 129 | 61 | 64 | 130 | 129..192 |
-| 9 | 135 | 55 | 58 | 127 | 126..192 |
-| 10 | 140 | 50 | 53 | 125 | 124..192 |
-| 11 | 146 | 44 | 47 | 122 | 121..192 |
-| 12 | 151 | 39 | 42 | 119 | 118..192 |
-| 13 | 156 | 34 | 37 | 117 | 116..192 |
-| 14 | 162 | 28 | 31 | 114 | 113..192 |
-| 15 | 167 | 23 | 26 | 111 | 110..192 |
+| 0 | 87 | 103 | 106 | 142 | 141..192 |
+| 1 | 92 | 98 | 101 | 139 | 138..192 |
+| 2 | 97 | 93 | 96 | 136 | 135..192 |
+| 3 | 103 | 87 | 90 | 133 | 132..192 |
+| 4 | 108 | 82 | 85 | 130 | 129..192 |
+| 5 | 113 | 77 | 80 | 127 | 126..192 |
+| 6 | 119 | 71 | 74 | 123 | 122..192 |
+| 7 | 124 | 66 | 69 | 120 | 119..192 |
+| 8 | 129 | 61 | 64 | 117 | 116..192 |
+| 9 | 135 | 55 | 58 | 114 | 113..192 |
+| 10 | 140 | 50 | 53 | 111 | 110..192 |
+| 11 | 146 | 44 | 47 | 107 | 106..192 |
+| 12 | 151 | 39 | 42 | 104 | 103..192 |
+| 13 | 156 | 34 | 37 | 101 | 100..192 |
+| 14 | 162 | 28 | 31 | 97 | 96..192 |
+| 15 | 167 | 23 | 26 | 94 | 93..192 |
 
 S is 1.43 times the timer's T at the code at tt, 27 C (60.19 + 3.749 * code
 us, timer bench). The longest T of a code is 1.38 times that, at ff with res
 and cap high, 3.6 V, 85 C (res_high_po reads 7% higher there than at ss),
-and about 1.42 times at 125 C; the shortest is 0.75 times, at ff with res and
-cap low, -40 C. The flag's window runs from about 0.72 to 1.43 times T at
-every code, so both ends keep a few percent. A longer S would shorten the
+and about 1.42 times at 125 C; the shortest is 0.70 times, at ss with res and
+cap low, -40 C. The flag's window runs from about 0.59 to 1.43 times T at
+every code (two fifths of S to S), so the long end keeps 3.6% at 85 C and
+the short end about 18%. A longer S would shorten the
 auto-zero, which the timed mode's residual needs (azres_timed). S stands in
 rtl/vt_seq.sv (one table, which also derives E), scripts/frame.py and the
 timed bench.
 
 The flag is asynchronous and passes two flops, so in clock c the sequencer
 sees the flag as it was at the end of clock c-2. A frame passes its window
-check when that copy is still low in clock E = 195 - ceil(S/2) (half the
-slot after the start, plus the synchroniser) and already high in clock 194.
+check when that copy is still low in clock E = 195 - ceil(3S/5) (two fifths
+of the slot after the start, plus the synchroniser) and already high in
+clock 194.
 A flag that rises in clocks E-1 through 192 therefore passes. One that rises
 earlier is early, and one that rises after amp has fallen, or never, is
 late. Either way the frame's code is 1111 with valid low from the edge that

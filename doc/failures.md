@@ -485,9 +485,9 @@ silicon is estimated beside them (signoff/pending, mim_extraction).
   by reading before the first run. fix: clock 4 + (186 - S)/2, inside
   auto-zero at every trim.
 - Planted fault (tests/faults/seq_early_check_rounded_down.patch): the early
-  clock computed as 195 - floor(S/2). The logic bench fails 4,400 checks, all
-  at odd S, where a flag that rose in the window's first clock is taken as
-  early.
+  clock computed as 195 - floor(3S/5). The logic bench fails 6,000 checks, all
+  at slots that are not a multiple of five, where a flag that rose in the
+  window's first clock is taken as early.
 
 ## Margin at the worst trim residual
 seen: with the clock period scaled so that the amplification lasts
@@ -587,3 +587,18 @@ fix: the pair is 8/1 against 2/1 (the same 4:1 skew): 7.4 mV sigma against a
 -0.18 to +0.17% at every corner and crossing afterwards (sim, timer).
 still open: mismatch draws of the fine comparator and the divider
 (signoff/pending, timer_mismatch).
+
+## 2026-12-23 the timed mode's flag window was too narrow at two crossings
+seen: make crossings-timed with the start slots at 1.35 T read every frame
+late at ff with res and cap high, 3.6 V, 85 C (T = 134.8 us at code 10
+against S = 132 clocks; timer bench at that crossing). With the slots at
+1.43 T it read every frame early at ss with res and cap low, 2.7 V, -40 C
+(T = 52.7 us at code 4, where the early check at half of S = 108 wanted 55):
+codes 1111 with valid low at all five C_t (crossings-timed, sims of
+2026-12-23).
+cause: res_high_po reads about 7% higher at ff than at ss for the same res
+corner, so the timer's T at one code spans 0.70 to 1.38 times typical over
+the crossings, about 2:1, which a window from S/2 to S cannot hold.
+fix: the start slots are 1.43 times the typical T and the early check sits at
+two fifths of the slot (E = 195 - ceil(3S/5)), so the window runs from about
+0.59 to 1.43 times T at every code.
