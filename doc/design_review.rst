@@ -420,8 +420,12 @@ tried as a new user would (R3-1 to R3-8).
      - high
      - rows at the worst residual: the channel with T scaled to T_needed
        times and over the table's largest half-step
-     - trimmed --residual high and low (see the results in README)
-     - open: see README and signoff/pending
+     - signoff/residual/vastouch_residual.toml (make residual): trimmed
+       --residual high and low in both modes, at typical and at tt, 2.7 V,
+       85 C
+     - open in the default mode: 2.25 mV at 3 pF at tt, 2.7 V, 85 C with the
+       low residual (signoff/pending, residual_margin); the timed mode keeps
+       20.4 mV or more (README)
    * - R3-3
      - doc/failures.md blamed ngspice for res_xhigh_po's missing tempco; it
        is the kit's combined model set that drops it
