@@ -51,7 +51,7 @@ def demo(folder, outdir, vccd=1.8):
         cts.append(ct)
         vints.append(vm.value_at(w, "vint", tb))
         taps.append([vm.value_at(w, f"t{j}", tb) for j in range(4)])
-        codes.append(vm.code_at(w, st[1] + vm.READ_AFTER, vccd))
+        codes.append(vm.code_at(w, st[1] + vm.READ_AFTER * vm.CLOCK, vccd))
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     ax.plot(cts, vints, "o-", label="V_int, frame 2")
     for j in range(4):

@@ -22,87 +22,122 @@ V_th and mobility cancel between signal and reference.
 
 ## Results
 
-"Sign-off run" is `signoff run signoff/vastouch.toml` on commit 7e09694
-(2026-12-22, 8 cores, 30 fixed seeds): it ran every bench at every corner,
-and CI repeats it on every clone. "CI run" is `.ci/run` on a clean clone of
-commit 6f8e23b, whose circuits are those of 7e09694. "Crossings" is `make crossings` on the same
-design (sim, 2026-12-22); "block runs" are `signoff run` of
-signoff/vt_cmp.toml, vt_gm.toml and vt_int.toml; "sim, model" is
-`signoff sim signoff/vastouch.toml model` at each corner, on the commit that
-added the model. ngspice 45, sky130A.
+"CI run" is `.ci/run` on a clean clone of commit fe25295 (2026-12-23, 8
+cores, 30 fixed seeds): it builds everything and runs `signoff run` on
+every configuration in signoff/, every bench at every corner. "Crossings"
+are `make crossings` and `make crossings-timed`, "residual" is the worst-trim
+residual configuration (`make residual`), "block runs" are `signoff run` of
+signoff/vt_cmp.toml, vt_gm.toml and vt_int.toml, and "sim" is one `signoff
+sim` of a bench; each names its commit. ngspice 45, sky130A.
 
 Source: **extracted** means that vt_gm, vt_int and vt_cmp are simulated from
 their drawn layout (Magic's extraction, with wiring capacitance), while
-vt_switches and vt_ladder stay schematics and the sequencer is co-simulated
-(as the kit's transistors in the power bench). **schematic** means every
-block from its SPICE source. The model's figures compare it with the
-extracted core at the same corner and trim. The
-corners are typical (tt, 3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res
-and cap high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
+vt_switches, vt_sw_ls, vt_ladder and vt_timer stay schematics and the
+sequencer is co-simulated (as the kit's transistors in the power bench).
+**schematic** means every block from its SPICE source. The model's figures
+compare it with the extracted core at the same corner and trim. The corners
+are typical (tt, 3.3/1.8 V, 27 C), slow (ss, 2.7/1.62 V, -40 C, res and cap
+high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
+
+### Default mode (amplification counted in clocks)
 
 | figure | limit | value | run | source |
 |---|---|---|---|---|
-| codes for C_t = 0, 1, 2, 3, 5 pF, typical, frame 2 | 1111 1110 1100 1000 0000 | right; margins 62.2, 49.7, 49.4, 47.9, 102.3 mV | sign-off run, chan | extracted |
-| the five codes at slow and fast after trim | right | right; least margin 40.6 mV (slow, 2 pF), 41.0 mV (fast, 0 pF) | sign-off run, trimmed | extracted |
-| least code margin, every corner (row code_margin) | 14 mV (6 x offset sigma) | 40.6 mV | sign-off run, trimmed | extracted |
-| trim picked at 27 C, 3.3 V (T_needed/T_8; steps left below, above) | at least 2 steps inside | typical 8 (1.016; 8.08, 6.92), slow 13 (1.427; 12.73, 2.27), fast 3 (0.675; 2.44, 12.56) | sign-off run, trimmed | extracted |
-| second frame after enable, 2 pF | 1100 | 1100 at every corner | sign-off run, trimmed | extracted |
-| five codes at 2.7 V, 85 C, typical process, trim 8 | right | right; least margin 11.1 mV (3 pF) | sign-off run, chan | extracted |
-| five codes at the six crossings | right | right at all six | crossings | extracted |
-| least margin at the crossings (code_margin_crossings) | 14 mV | 11.0 mV at tt, 2.7 V, 85 C (3 pF): **missed, pending**; cold_split_ff 17.0, hot_low_ff 20.9, ss_passives_low 22.4, hot_low_ss 29.6, ff_passives_high 38.1 | crossings | extracted |
-| five codes at 125 C (stretch) | right | right at every corner; least margin 3.9 mV (typical, 3 pF) | sign-off run, trimmed | extracted |
-| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.230% (mean 0.892) extracted; 0.279% (mean 0.926) schematic; a hand estimate with beta mismatch gives about 1.1% | sign-off run, ratio; sim, ratio --schematic | extracted; schematic |
-| average power, typical, C_t = 5 pF | 30 uW | 9.94 uW: VDDA 5.92, bias pin 3.23, VCCD 0.79 | sign-off run, power | extracted, sequencer as transistors |
-| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sign-off run, power | extracted |
-| power-down VDDA current (bias pin included), fast | 1 uA | 0.012 uA | sign-off run, powerdown | extracted |
-| power-down VCCD leakage, fast (reported) | none | 17.5 nA | sign-off run, powerdown | extracted |
-| pd raised in each of the frame's phase states, clock stopped (DR-8) | 1 uA, every switch at its pd level | 0.057 uA at fast; every switch right | sign-off run, pdphase | extracted |
-| VDDA current with VCCD absent (DR-8) | 1 uA | 0.007 uA at fast | sign-off run, powerup | extracted |
-| auto-zero residual at the end of the shortest az, 85 C (DR-2) | 0.5% | +0.044% (fast); -0.36% (slow: the current has turned, within 0.5% in size) | sign-off run, azres | extracted |
-| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.020% | sign-off run, settle | extracted |
-| taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.003% | sign-off run, chan | extracted |
-| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 | sign-off run, cmp | schematic |
-| comparator offset sigma, 0.1-1.2 V, every corner, 30 seeds (stretch) | none | 1.50-2.00 mV; mean -0.67 to +0.52 mV | sign-off run, cmpoff | extracted |
-| comparator offset sigma at 1.5 and 1.8 V, typical and fast | none | 1.53-1.67 mV | sign-off run, cmpoff | extracted |
-| comparator decision, 0.2 mV from its flip | 600 ns | 538 ns (slow, 1.2 V); 364 ns at 1.8 V (typical) | sign-off run, cmpoff | extracted |
-| V_int less tap, kick up to the decision | none | -0.07 to +0.01 mV | sign-off run, cmpoff | extracted |
-| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | sign-off run, lshift | extracted |
-| az opens before the drain switches close | 500 ns | 998 ns | sign-off run, chan | extracted |
-| vt_int: area; DRC; LVS; wiring | clean | 4,023 um2; clean; match; 308 fF | block runs | extracted |
-| C_int, typical / slow / fast | 5.9-8.5 pF | 7.30 / 8.13 / 6.51 pF | block runs, vt_int | extracted |
-| vt_gm: area; DRC; LVS; wiring | clean | 9,610 um2; clean; match; 1,188 fF | block runs | extracted |
-| replica over main current, three corners | 7.8-8.2 | 8.003-8.006 | block runs, vt_gm | extracted |
-| vt_cmp: area; DRC; LVS; wiring | clean | 2,386 um2; clean; match; 361 fF | block runs | extracted |
-| comparator flip, no mismatch, three corners | -1 to +2 mV | +0.70 to +1.29 mV | block runs, vt_cmp | extracted |
-| vt_seq routed by the stock OpenROAD flow, slow and fast, 5% derate | 0 violations, slack at least 0 | 0 route DRC and antenna violations; setup 398.13 ns (slow), 399.43 ns (fast); hold 0.583 ns (slow), 0.109 ns (fast) | CI run, flow | routed |
-| vt_seq cells and area, synthesised and routed | none | 161 cells, 1,693 um2; 194 cells, 2,073 um2 (buffers, clock tree and hold repair added) | CI run, flow | routed |
-| sequencer bench: frame table at every trim, pd in every phase with the clock running and stopped, code and valid around wake, trim changed between frames; and vt_seq around the model at typical (codes for 0-5 pF, code and valid around wake and pd, trims 7-9) | 0 failures | 0 failures in 96,482 and 51 checks | CI run, logic (tests/rtl/tb_vt_seq.sv, tb_vt_seq_model.sv) | RTL; RTL with the model |
-| reset test: outputs X or Z after pd | 0 | 0 in 325 checks | CI run, logic (tests/rtl/tb_vt_seq_reset.sv) | RTL |
-| model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.18% typical, 0.26% slow, 0.09% fast | CI run, model | model against extracted |
-| model's code boundaries, C_t swept 0-6 pF in 0.02 pF steps (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no code bit rises again | CI run, model | model |
-| model at the six crossings (make model-crossings) | 10% | V_int within 0.09-0.53%; boundaries from 0.14, 1.11, 2.07, 3.51 pF (ff, 3.6 V, -40 C) to 0.69, 1.73, 2.77, 4.30 pF (tt, 2.7 V, 85 C); no code bit rises again | sim, model, crossings configuration | model against extracted |
-| model's boundaries under 300 draws of comparator offset (2.05 mV sigma), typical, trim 8 (make model-draws) | none | sigma 0.017-0.019 pF at each boundary, spread 0.48-0.58, 1.49-1.59, 2.50-2.60, 4.00-4.09 pF | scratch run of make model-draws, seed 1 | model |
-| model's boundaries at typical against their placement (own rows) | within 0.15 pF | 0.525, 1.542, 2.551, 4.044 pF | CI run, model | model |
-| planted faults | each caught | 4 of 4: vt_gm's va track drawn full length, gm_ratio 8.93 (fast); bias switch on in pd, powerdown_current 85.0 uA; wake count one short, logic_bench 3,350 failures; ladder segment typed 262.6 um, model_boundary_typical_1 0.261 pF | CI run, faults check | extracted; RTL; model |
-| CI on a clean clone, 8 cores | 30 min aim | 1,678 s in all (vastouch's rows 1,497 s, its faults 68 s) | CI run | wall time |
+| codes for C_t = 0, 1, 2, 3, 5 pF, typical, frame 2 | 1111 1110 1100 1000 0000 | right; margins 62.0, 49.8, 49.6, 48.0, 102.4 mV | CI run, trimmed | extracted |
+| the five codes at slow and fast after trim | right | right; least margin 40.6 mV (slow, 2 pF), 40.8 mV (fast, 0 pF) | CI run, trimmed | extracted |
+| least code margin, every corner (row code_margin) | 14 mV (6 x offset sigma) | 40.6 mV | CI run, trimmed | extracted |
+| trim picked at 27 C, 3.3 V (T_needed/T_8; steps left below, above) | at least 2 steps inside | typical 8 (1.016; 8.07, 6.93), slow 13 (1.426; 12.73, 2.27), fast 3 (0.675; 2.44, 12.56) | CI run, trimmed | extracted |
+| the same room on silicon, C_int less Magic's MIM excess (R3-4) | none | typical 7.50, 7.50; slow 12.16, 2.84; fast 1.87, 13.13 | CI run, trimmed | estimate from extracted |
+| second frame after enable, 2 pF | 1100 | 1100 at every corner | CI run, trimmed | extracted |
+| five codes at 2.7 V, 85 C, typical process, trim 8 | right | right | CI run, chan | extracted |
+| five codes at 125 C (stretch) | right | right at every corner | CI run, trimmed | extracted |
+| sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.258% | CI run, ratio | extracted |
+| V_int over tap 2, 2 pF, trim 8, -40 / 27 / 85 / 125 C (ratio_drift) | none | 0.922, 0.895, 0.865, 0.843: -6.2% from -40 to 85 C | CI run, ratio | extracted |
+| average power, typical, C_t = 5 pF | 30 uW | 10.11 uW | CI run, power | extracted, sequencer as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 | CI run, power | extracted |
+| power-down VDDA current (bias pin included), fast | 1 uA | 0.017 uA (the same with the mode pin high) | CI run, powerdown | extracted |
+| power-down VCCD leakage, fast (reported) | none | 22.6 nA | CI run, powerdown | extracted |
+| pd raised in each of the frame's phase states, clock stopped (DR-8) | 1 uA, every switch at its pd level | 0.061 uA at fast; every switch right | CI run, pdphase | extracted |
+| VDDA current with VCCD absent (DR-8) | 1 uA | 0.0066 uA at fast | CI run, powerup | schematic |
+| auto-zero residual, drain currents, shortest az (trim 15), 85 C (R3-1) | 0.5% | 5.9% (slow), 4.1% (fast): **missed, pending** | CI run, azres | extracted |
+| taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.020% | CI run, settle | extracted |
+| taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.0035% | CI run, chan | extracted |
+| comparator, +-3 mV decisions at 0.2/0.7/1.2 V | 0 errors | 0 | CI run, cmp | schematic |
+| comparator offset sigma, 0.1-1.2 V, every corner, 30 seeds (stretch) | none | 1.50-2.00 mV | CI run, cmpoff | extracted |
+| comparator offset sigma at 2.7 V, 85 C, tt and ff, 0.1-0.4 V (R3-5) | none | 1.69-1.99 mV | CI run, cmpoff | extracted |
+| comparator decision, 0.2 mV from its flip | 600 ns | at most 538 ns (slow, 1.2 V) | CI run, cmpoff | extracted |
+| level shifters at ss, -40 C, 3.6/1.62 V (DR-9) | all flip within 50 ns | all flip | CI run, lshift | schematic |
+| az opens before the drain switches close | 500 ns | 997 ns | CI run, chan | extracted |
+| vt_seq routed by the stock OpenROAD flow, slow and fast, 5% derate | 0 violations, slack at least 0 | 0 violations; setup 398.42 ns, hold 0.106 ns (worst of slow and fast) | CI run, flow | routed |
+| sequencer benches in both modes and the reset test | 0 failures, 0 unknown | 0, 0 | CI run, logic | RTL; RTL with the model |
+| model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.16% typical, 0.24% slow, 0.06% fast | CI run, model | model against extracted |
+| model's code boundaries (stretch), C_t swept 0-6 pF | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no bit rises again | CI run, model | model |
 
-Margins at the corners and crossings, each at its own trim. The margin is
-the least distance of V_int from a deciding tap over the strobe and 600 ns
-after it, so the comparators' kick is in it. It is set against 14 mV, six
-times the largest offset sigma (2.05 mV) with 14% for the 30-seed sample.
-The offset sigma was run at the three corners only (cmpoff, 0.1-1.2 V).
+### Timed mode (mode = 1)
 
-| condition | trim | least margin | at C_t | margin / 14 mV | offset sigma there | run |
-|---|---|---|---|---|---|---|
-| typical (tt, 3.3 V, 27 C) | 8 | 47.9 mV | 3 pF | 3.4 | 1.59-2.00 mV | sign-off run |
-| slow (ss, 2.7 V, -40 C) | 13 | 40.6 mV | 2 pF | 2.9 | 1.50-1.98 mV | sign-off run |
-| fast (ff, 3.6 V, 85 C) | 3 | 41.0 mV | 0 pF | 2.9 | 1.69-1.96 mV | sign-off run |
-| tt, 2.7 V, 85 C | 8 | 11.0 mV | 3 pF | 0.79 (missed) | not run | crossings |
-| ss, 2.7 V, 85 C | 13 | 29.6 mV | 3 pF | 2.1 | not run | crossings |
-| ff, 2.7 V, 85 C | 3 | 20.9 mV | 1 pF | 1.5 | not run | crossings |
-| ff, 3.6 V, -40 C, VCCD 1.62 V | 3 | 17.0 mV | 2 pF | 1.2 | not run | crossings |
-| ss, res and cap low, 2.7 V, -40 C | 2 | 22.4 mV | 2 pF | 1.6 | not run | crossings |
-| ff, res and cap high, 3.6 V, 85 C | 14 | 38.1 mV | 0 pF | 2.7 | not run | crossings |
+The mode pin selects it. The timer is a schematic block; the rest of the
+core is extracted as above.
+
+| figure | limit | value | run | source |
+|---|---|---|---|---|
+| the five codes after the timed trim, typical, slow, fast (codes_timed) | right | right at all three | CI run, trimmed_timed | extracted |
+| least code margin over the five codes (code_margin_timed) | 14 mV | typical 44.0, slow 43.4, fast 27.8 mV (all at 0 pF) | CI run, trimmed_timed | extracted |
+| timed trim picked at 27 C, 3.3 V (codes of room below, above) | at least 2 | typical 7 (6.58, 8.42), slow 10 (9.02, 5.98), fast 4 (3.79, 11.21) | CI run, trimmed_timed | extracted |
+| T at the pick | none | 86.35 us (typical), 118.64 us (slow), 59.85 us (fast) | CI run, trimmed_timed | extracted |
+| amp_g edges beyond one rise and fall a frame | 0 | 0 | CI run, trimmed_timed | extracted |
+| timer's T against ln(5) R_t C_tm, codes 0, 8, 15, three corners and both crossings | +-0.5% | -0.18 to +0.17%; +0.005% at 125 C | CI run, timer | schematic |
+| timer's power over a frame, typical, code 8 | 1 uW | 0.64 uW | CI run, timer | schematic |
+| timer's VDDA current at fast: power-down, VCCD absent, idle | 100 nA | 4.8, 4.8, 5.2 nA | CI run, timer | schematic |
+| amp_g after amp_h with the mode pin low | 0-5 ns | 0.73-1.01 ns | CI run, timer | schematic |
+| V_int over tap 2, 2 pF, timed trim 7, -40 / 27 / 85 / 125 C | none | 0.9217, 0.9220, 0.9232, 0.9229: +0.16% from -40 to 85 C (the default mode: -6.2%) | CI run, ratio_timed | extracted |
+| T over temperature at the same trim, -40 / 27 / 85 / 125 C | none | 83.94, 86.41, 89.31, 91.66 us | CI run, ratio_timed | extracted |
+| auto-zero residual, timed trim 10 (47 clocks), 85 C | 0.5% | 5.6% (slow), 3.9% (fast): **missed, pending** | CI run, azres_timed | extracted |
+| model's V_int against the transistors', 2 pF, timed | 10% | 0.22% typical, 0.25% slow, 0.67% fast | CI run, model_timed | model against extracted |
+| timed model's boundaries (stretch) | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.34, 1.38, 2.42, 3.95; slow 0.37, 1.42, 2.45, 3.98; fast 0.22, 1.29, 2.36, 3.96; no bit rises again | CI run, model_timed | model |
+
+### Margins at the corners, crossings and worst trim residual
+
+The margin is the least distance of V_int from a deciding tap over the
+strobe and 600 ns after it, so the comparators' kick is in it. It is set
+against 14 mV, six times the largest offset sigma (2.05 mV) with 14% for
+the 30-seed sample; cmpoff reads at most 2.0 mV at the three corners and at
+2.7 V, 85 C at the taps' common modes.
+
+| condition | default mode: trim, least margin (C_t) | timed mode: trim, least margin (C_t), T | runs |
+|---|---|---|---|
+| typical (tt, 3.3 V, 27 C) | 8, 48.0 mV (3 pF) | 7, 44.0 mV (0 pF), 86.4 us | CI run |
+| slow (ss, 2.7 V, -40 C) | 13, 40.6 mV (2 pF) | 10, 43.4 mV (0 pF), 118.6 us | CI run |
+| fast (ff, 3.6 V, 85 C) | 3, 40.8 mV (0 pF) | 4, 27.8 mV (0 pF), 59.9 us | CI run |
+| tt, 2.7 V, 85 C | 8, 11.0 mV (3 pF), missed | 7, 26.4 mV (0 pF), 89.2 us | crossings |
+| ss, res and cap high, 2.7 V, 85 C | 13, 29.6 mV (3 pF) | 10, 14.9 mV (0 pF), 126.1 us | crossings |
+| ff, res and cap low, 2.7 V, 85 C | 3, 20.9 mV (1 pF) | 4, 26.3 mV (0 pF), 59.8 us | crossings |
+| ff, res and cap low, 3.6 V, -40 C, VCCD 1.62 V | 3, 17.0 mV (2 pF) | 4, 43.1 mV (0 pF), 56.3 us | crossings |
+| ss, res and cap low, 2.7 V, -40 C | 2, 22.4 mV (2 pF) | 4, 32.8 mV (0 pF), 52.7 us | crossings |
+| ff, res and cap high, 3.6 V, 85 C | 14, 38.1 mV (0 pF) | 9, 50.8 mV (0 pF), 129.6 us | crossings |
+| worst residual +4.03% / +3.22%, typical | 36.4 mV (2 pF) | 34.0 mV (0 pF) | residual |
+| worst residual -3.87% / -3.12%, typical | 32.0 mV (3 pF) | 46.8 mV (2 pF), 0-2 pF run | residual |
+| worst residual +4.03% / +3.22%, tt, 2.7 V, 85 C | 29.4 mV (1 pF) | 20.4 mV (0 pF), 0-3 pF run | residual |
+| worst residual -3.87% / -3.12%, tt, 2.7 V, 85 C | 2.25 mV (3 pF), missed | 25.7 mV (2 pF), 0-2 pF run | residual |
+
+Every code at every point above was right, and every timed frame passed its
+window check. The runs behind the rows:
+
+- Default-mode crossings: `make crossings` on commit 7e09694 (2026-12-22),
+  one C_t a run. The default mode's circuits have changed since only by
+  amp_g, the gate that now drives M1's drain switch (about 1 ns later).
+- Timed-mode crossings: `make crossings-timed`, sims of 2026-12-23. The two
+  passives crossings ran on commit fe25295 (the released circuits); the
+  three hot low-supply crossings and the cold split-supply one ran on commit
+  2b0211e, before the timer's early comparator grew (T moved under 0.2%) and
+  before the early check moved from half to two fifths of the slot (their
+  frames all passed the narrower window).
+- Residual: the default mode from per-C_t runs of `trimmed.py --residual` on
+  commit 6d8ac79 (2026-12-23, amp_g not yet in the channel); the timed mode
+  from the residual benches on commit 11e7fcf, whose runs were stopped after
+  three to five of the five C_t. A whole `make residual` on the released
+  circuits was not run.
+- Hot low-supply conditions keep VCCD at 1.62 V at the crossings and 1.8 V
+  in the residual configuration, as the row codes_hot_low does.
 
 The whole list of what is open, with reasons, is signoff/pending; CI prints it.
 
@@ -116,15 +151,17 @@ holds each figure to the specification's locked rows
 the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml,
 signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
-Release state: the CI run of commit 6f8e23b (2026-12-22, 1,678 s on 8
-cores, 96 tests passed) ended in **SIGNOFF PASS** for vastouch, with its 34
-rows met and the three planted faults of that configuration caught, and in
-SIGNOFF PASS for vt_cmp, vt_gm (its planted layout fault caught) and vt_int.
-One item stays open in signoff/pending, outside CI: the crossings
-configuration (`make crossings`, about 20 minutes) misses its own row
-code_margin_crossings at tt, 2.7 V, 85 C, with 11.0 mV of code margin at
-3 pF against 14 mV. Every code there is right. Analysis and the attempts in
-doc/failures.md show it out of reach with this ladder.
+Release state: the CI run of commit fe25295 (2026-12-23, @@CITIME@@ on 8
+cores, 149 tests passed) ended in **SIGNOFF OPEN** for vastouch: 50 of its 52
+spec items met, the two others in signoff/pending (az_residual and
+az_residual_timed, the auto-zero residual read on the drain currents, 5.9%
+and 5.6% at slow, 85 C against DR-2's 0.5%), @@FAULTS@@. vt_cmp, vt_gm and
+vt_int ended in @@BLOCKS@@. Outside CI, signoff/pending also holds the
+default mode's margin at the 2.7 V, 85 C crossing (11.0 mV at 3 pF) and at
+the worst trim residual there (2.25 mV at 3 pF), each against 14 mV with
+every code right; the timed mode keeps at least 14.9 mV at every condition
+run. It also holds Magic's MIM extraction excess as a 'tool:' item, and the
+timer's missing mismatch runs and layout.
 
 ## Use
 

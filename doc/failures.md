@@ -602,3 +602,11 @@ the crossings, about 2:1, which a window from S/2 to S cannot hold.
 fix: the start slots are 1.43 times the typical T and the early check sits at
 two fifths of the slot (E = 195 - ceil(3S/5)), so the window runs from about
 0.59 to 1.43 times T at every code.
+
+## 2026-12-23 the demo's plot read the codes 2.5 s after the strobe
+seen: scripts/plots.py demo stopped with "time 2.5 s outside the run" on the
+CI run's chan waves.
+cause: the chan reader's READ_AFTER became a count of clocks when the clock
+period became a parameter of chan, and the plot still added it as seconds.
+fix: the plot adds READ_AFTER clocks of CLOCK; the datasheet's plots were
+drawn again from the CI run of commit fe25295.
