@@ -509,7 +509,8 @@ README's results.
        frame
      - trimmed_timed (rows trim_room_timed_low and _high at the corners);
        make crossings-timed (rows trim_room_crossings_timed_*)
-     - see README (timed mode)
+     - met (CI run of fe25295): typical 7, slow 10, fast 4, at least 3.79
+       codes of room at each end; at least 3.82 at the crossings (crossings)
    * - TP-2
      - a flag acted on by the sequencer rounds T to the clock, up to 1.9% at
        the shortest T

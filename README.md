@@ -72,6 +72,8 @@ high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | sequencer benches in both modes and the reset test | 0 failures, 0 unknown | 0, 0 | CI run, logic | RTL; RTL with the model |
 | model's V_int against the transistors', 2 pF, same corner and trim | 10% | 0.16% typical, 0.24% slow, 0.06% fast | CI run, model | model against extracted |
 | model's code boundaries (stretch), C_t swept 0-6 pF | placed at 0.5, 1.5, 2.5, 4 pF | typical 0.53, 1.54, 2.55, 4.04; slow 0.35, 1.34, 2.32, 3.75; fast 0.37, 1.40, 2.44, 3.99; no bit rises again | CI run, model | model |
+| planted faults | each caught | 5 of 5 in vastouch (339 s), vt_gm's layout fault | CI run, faults | extracted; RTL; model; schematic |
+| CI on a clean clone, 8 cores | 30 min aim | 4,892 s in all, 4,402 s of it vastouch's rows (the transistor-level power run and the timed mode's three 5-C_t runs are the longest); aim missed | CI run | wall time |
 
 ### Timed mode (mode = 1)
 
@@ -151,12 +153,12 @@ holds each figure to the specification's locked rows
 the verdict, and only **SIGNOFF PASS** is signed off. signoff/vt_int.toml,
 signoff/vt_gm.toml and signoff/vt_cmp.toml judge the drawn blocks (DRC, LVS
 and one row each on the extracted block) and pass.
-Release state: the CI run of commit fe25295 (2026-12-23, @@CITIME@@ on 8
+Release state: the CI run of commit fe25295 (2026-12-23, 4,892 s on 8
 cores, 149 tests passed) ended in **SIGNOFF OPEN** for vastouch: 50 of its 52
 spec items met, the two others in signoff/pending (az_residual and
 az_residual_timed, the auto-zero residual read on the drain currents, 5.9%
-and 5.6% at slow, 85 C against DR-2's 0.5%), @@FAULTS@@. vt_cmp, vt_gm and
-vt_int ended in @@BLOCKS@@. Outside CI, signoff/pending also holds the
+and 5.6% at slow, 85 C against DR-2's 0.5%), and its five planted faults were caught (bias_switch_on_in_pd, seq_wake_one_short, ladder_segment_typo, seq_early_check_rounded_down, timer_kick_to_ground). vt_cmp, vt_gm and
+vt_int ended in SIGNOFF PASS, vt_gm with its planted layout fault caught. Outside CI, signoff/pending also holds the
 default mode's margin at the 2.7 V, 85 C crossing (11.0 mV at 3 pF) and at
 the worst trim residual there (2.25 mV at 3 pF), each against 14 mV with
 every code right; the timed mode keeps at least 14.9 mV at every condition
