@@ -239,7 +239,7 @@ Pick the timed trim as in the default mode, at 27 C and 3.3 V with C_t =
 2.5 pF, over the timed table. The steps are finer than the default mode's
 (6.2% at code 0 to 3.2% at code 15), so a part's residual after trim is
 smaller. Choose the timed mode when the part must keep its code boundaries
-over temperature and supply: the ratio of V_int to tap 2 moves about 0.1%
+over temperature and supply: the ratio of V_int to tap 2 moves about 0.2%
 from -40 to 125 C in the timed mode against 9% in the default mode
 (ratio_drift, ratio_drift_timed). The timed mode's auto-zero is shorter, so
 its residual is a little larger, and the timer adds about 0.7 uW.
