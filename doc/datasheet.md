@@ -336,10 +336,10 @@ own trim. The offset sigma reads at most 2.0 mV at the three corners and at
 | typical (tt, 3.3 V, 27 C) | 8, 48.0 mV (3 pF) | 7, 44.0 mV (0 pF), 86.4 us | CI run |
 | slow (ss, 2.7 V, -40 C) | 13, 40.6 mV (2 pF) | 10, 43.4 mV (0 pF), 118.6 us | CI run |
 | fast (ff, 3.6 V, 85 C) | 3, 40.8 mV (0 pF) | 4, 27.8 mV (0 pF), 59.9 us | CI run |
-| tt, 2.7 V, 85 C | 8, 11.0 mV (3 pF), missed | 7, 26.4 mV (0 pF), 89.2 us | crossings |
-| ss, res and cap high, 2.7 V, 85 C | 13, 29.6 mV (3 pF) | 10, 14.9 mV (0 pF), 126.1 us | crossings |
-| ff, res and cap low, 2.7 V, 85 C | 3, 20.9 mV (1 pF) | 4, 26.3 mV (0 pF), 59.8 us | crossings |
-| ff, res and cap low, 3.6 V, -40 C, VCCD 1.62 V | 3, 17.0 mV (2 pF) | 4, 43.1 mV (0 pF), 56.3 us | crossings |
+| tt, 2.7 V, 85 C | 8, 11.0 mV (3 pF), missed | 7, 26.2 mV (0 pF), 89.3 us | crossings |
+| ss, res and cap high, 2.7 V, 85 C | 13, 29.6 mV (3 pF) | 10, 14.8 mV (0 pF), 126.2 us | crossings |
+| ff, res and cap low, 2.7 V, 85 C | 3, 20.9 mV (1 pF) | 4, 26.1 mV (0 pF), 59.9 us | crossings |
+| ff, res and cap low, 3.6 V, -40 C, VCCD 1.62 V | 3, 17.0 mV (2 pF) | 4, 42.8 mV (0 pF), 56.3 us | crossings |
 | ss, res and cap low, 2.7 V, -40 C | 2, 22.4 mV (2 pF) | 4, 32.8 mV (0 pF), 52.7 us | crossings |
 | ff, res and cap high, 3.6 V, 85 C | 14, 38.1 mV (0 pF) | 9, 50.8 mV (0 pF), 129.6 us | crossings |
 | worst residual +4.03% / +3.22%, typical | 36.4 mV (2 pF) | 34.0 mV (0 pF) | residual |
@@ -353,12 +353,9 @@ window check. The runs behind the rows:
 - Default-mode crossings: `make crossings` on commit 7e09694 (2026-12-22),
   one C_t a run. The default mode's circuits have changed since only by
   amp_g, the gate that now drives M1's drain switch (about 1 ns later).
-- Timed-mode crossings: `make crossings-timed`, sims of 2026-12-23. The two
-  passives crossings ran on commit fe25295 (the released circuits); the
-  three hot low-supply crossings and the cold split-supply one ran on commit
-  2b0211e, before the timer's early comparator grew (T moved under 0.2%) and
-  before the early check moved from half to two fifths of the slot (their
-  frames all passed the narrower window).
+- Timed-mode crossings: `make crossings-timed`, sims of 2026-12-23 on the
+  released circuits (the two passives crossings on commit fe25295, the other
+  four on 1cfbbc6, whose circuits are the same).
 - Residual: the default mode from per-C_t runs of `trimmed.py --residual` on
   commit 6d8ac79 (2026-12-23, amp_g not yet in the channel); the timed mode
   from the residual benches on commit 11e7fcf, whose runs were stopped after
@@ -371,7 +368,7 @@ In the default mode the crossing at tt, 2.7 V and 85 C keeps only 11.0 mV
 of margin, and a part at the worst trim residual there keeps 2.25 mV, so you
 should expect less than six offset sigmas of margin at 1-3 pF when a part
 runs hot at the low end of the VDDA range. The timed mode keeps at least
-14.9 mV at every condition run.
+14.8 mV at every condition run.
 
 ## Code boundaries
 
