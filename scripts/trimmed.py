@@ -235,23 +235,27 @@ def residual_clock(ratio_at_pick, sign, table, clock=1e-6):
     return clock * factor / ratio_at_pick, 100 * (factor - 1)
 
 
-def timed_room(r_of):
-    """Steps of the timed table left below and above the code that brings r
-    to 1: C_tm grows by one unit a code, so r is near linear in the code and
-    r(0), r(15) place the needed code."""
-    r0, r15 = r_of(0), r_of(15)
-    if not (math.isfinite(r0) and math.isfinite(r15) and 0 < r0 < r15):
+def timed_ends(r0, r15):
+    """r at the timed table's two ends, checked: C_tm grows by one unit a
+    code, so r must grow from code 0 to code 15."""
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (r0, r15)) \
+            or not 0 < r0 < r15:
         raise TrimError(f"r(0) = {r0!r}, r(15) = {r15!r}: r must grow with the code")
+    return r0, r15
+
+
+def timed_room(r0, r15):
+    """Codes of the timed table left below and above the code that brings r
+    to 1, with r near linear in the code between its ends."""
+    r0, r15 = timed_ends(r0, r15)
     needed = 15 * (1 - r0) / (r15 - r0)
     return needed, 15 - needed
 
 
-def timed_half_step(r_of):
+def timed_half_step(r0, r15):
     """h of the timed mode's worst residual: its largest step is the first,
     (C_0 + C_u) / C_0, read on the near-linear r(0), r(15)."""
-    r0, r15 = r_of(0), r_of(15)
-    if not (math.isfinite(r0) and math.isfinite(r15) and 0 < r0 < r15):
-        raise TrimError(f"r(0) = {r0!r}, r(15) = {r15!r}: r must grow with the code")
+    r0, r15 = timed_ends(r0, r15)
     return math.sqrt(1 + (r15 - r0) / 15 / r0) - 1
 
 
@@ -306,7 +310,7 @@ def main(argv=None):
         r = r_of(trim)
         tclk, applied, extra = None, None, ""
         if a.residual and a.timed:
-            h = timed_half_step(r_of)
+            h = timed_half_step(r_of(0), r_of(15))
             factor = (1 + h) if a.residual == "high" else 1 / (1 + h)
             extra = timer_scale_param(factor / r)
             applied = 100 * (factor - 1)
@@ -323,20 +327,25 @@ def main(argv=None):
             if n != 1:
                 raise TrimError("benches/chan.sp has no 'wrdata chan.dat' line")
             if extra:
-                deck = deck.replace("\n.options reltol=1e-4\n", f"\n{extra}\n.options reltol=1e-4\n", 1)
+                deck, n = re.subn(r"^\.options reltol=1e-4$", f"{extra}\n.options reltol=1e-4",
+                                  deck, count=1, flags=re.M)
+                if n != 1:
+                    raise TrimError("the chan deck has no '.options reltol=1e-4' line for the timer's scale")
             run_ngspice(deck, name, workdir)
             w = vtmeasure.read_wrdata(os.path.join(workdir, name + ".dat"))
             per_ct[ct] = vtmeasure.chan(w, ct, vccd, trim, vdd, tclk or vtmeasure.CLOCK,
                                         timed=a.timed)
             print(f"# C_t = {ct} pF: code {per_ct[ct]['code_f2']:04d}, margin "
                   f"{per_ct[ct]['margin_mv']:.2f} mV", file=sys.stderr)
+        if a.timed:
+            room = timed_room(r_of(0), r_of(15))
     except (TrimError, vtmeasure.MeasureError, subprocess.TimeoutExpired) as e:
         print(f"trimmed: {e}", file=sys.stderr)
         return 1
     print(f"trim = {trim}")
     print(f"trim_residual_pct = {100 * (r - 1):.3f}")
     if a.timed:
-        low, high = timed_room(r_of)
+        low, high = room
     else:
         t_needed = frame.trim_table()[trim] / r
         print(f"t_needed_over_t = {t_needed / frame.trim_table()[TYPICAL_TRIM]:.4f}")

@@ -117,3 +117,16 @@ def test_chan_deck_has_the_lines_the_bench_rewrites(monkeypatch):
     assert re.search(r"^\.param mode=1$", deck, re.M)
     assert re.search(r"^\.param ct_pf=3$", deck, re.M)
     assert len(re.findall(r"^wrdata chan\.dat ", deck, re.M)) == 1
+
+
+def test_timed_room_and_half_step_known_answers():
+    print("timed table: r(0) = 0.7, r(15) = 1.4, so r = 1 at code 15 * 0.3 / 0.7")
+    assert trimmed.timed_room(0.7, 1.4) == pytest.approx((45 / 7, 60 / 7))
+    assert trimmed.timed_room(0.8, 1.55) == pytest.approx((4.0, 11.0))
+    # first step (0.7 + 0.7/15) / 0.7 = 1 + 1/15
+    assert trimmed.timed_half_step(0.7, 1.4) == pytest.approx(math.sqrt(1 + 1 / 15) - 1)
+    for bad in ((1.4, 0.7), (0.0, 1.0), (float("nan"), 1.2), ("0.7", 1.4)):
+        with pytest.raises(trimmed.TrimError):
+            trimmed.timed_room(*bad)
+        with pytest.raises(trimmed.TrimError):
+            trimmed.timed_half_step(*bad)
