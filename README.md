@@ -53,12 +53,12 @@ high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | five codes at 125 C (stretch) | right | right at every corner | CI run, trimmed | extracted |
 | sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.258% | CI run, ratio | extracted |
 | V_int over tap 2, 2 pF, trim 8, -40 / 27 / 85 / 125 C (ratio_drift) | none | 0.922, 0.895, 0.865, 0.843: -6.2% from -40 to 85 C | CI run, ratio | extracted |
-| average power, typical, C_t = 5 pF | 30 uW | 10.11 uW | CI run, power | extracted, sequencer as transistors |
-| sequencer at transistor level against the frame table | 0 clocks in error | 0 | CI run, power | extracted |
+| average power, typical, C_t = 5 pF | 30 uW | 10.78 uW (VCCD 1.63 uW of it, cells without their layout capacitance; datasheet, Power) | sim on 518fc46, power | extracted, sequencer as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sim on 518fc46, power | extracted |
 | power-down VDDA current (bias pin included), fast | 1 uA | 0.017 uA (the same with the mode pin high) | CI run, powerdown | extracted |
-| power-down VCCD leakage, fast (reported) | none | 22.6 nA | CI run, powerdown | extracted |
+| power-down VCCD leakage, fast (reported) | none | 48.5 nA (48.3 nA with the mode pin high) | sim on 518fc46, powerdown | extracted |
 | pd raised in each of the frame's phase states, clock stopped (DR-8) | 1 uA, every switch at its pd level | 0.061 uA at fast; every switch right | CI run, pdphase | extracted |
-| VDDA current with VCCD absent (DR-8) | 1 uA | 0.0066 uA at fast | CI run, powerup | schematic |
+| VDDA current with VCCD absent, vt_switches alone (DR-8) | 1 uA | 0.0066 uA at fast | CI run, powerup | schematic |
 | auto-zero residual, drain currents, shortest az (trim 15), 85 C (R3-1) | 0.5% | 5.9% (slow), 4.1% (fast): **missed, pending** | CI run, azres | extracted |
 | taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.020% | CI run, settle | extracted |
 | taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.0035% | CI run, chan | extracted |
@@ -122,7 +122,6 @@ The CI run of the merged tree (commit cd5cd5c) re-ran every row; see the last ro
 | fine: least margin of the selected decisions | 14 mV | **4.6 (typical), 11.2 (slow), -1.5 mV (fast), pending** | sim, trimmed_fine | extracted |
 | fine: strobes' share of frame 2's VDDA energy | none | 7.7% (typical, 5.76 uW frame), 5.8% slow, 9.5% fast | sim, trimmed_fine | extracted |
 | sequencer with both modes | flow clean, no negative slack | 529 cells (236 before); setup 393.8 ns, hold 0.127 ns (the fine logic's first table, 502 cells) | make flow | routed |
-| average power, default mode, with the 529-cell sequencer as transistors | 30 uW | 10.78 uW, the frame table right on all 210 clocks (40 minutes of simulation with KLU) | CI run of 0174c4c, power | extracted, sequencer as transistors |
 | planted faults of the modes | caught | tx_shifter_outputs_swapped by tx_settle; ladder_tap_caps_doubled by model_fine_width (run on a patched copy) | sims | schematic; model |
 | CI on a clean clone of 0174c4c (CI=true, empty HOME) | pass | exit 0 in 5,051 s (was 6,392 s on cd5cd5c): 222 tests passed; vastouch SIGNOFF OPEN, 62 of 66 spec items (the misses az_residual, az_residual_timed, levels_fine at fast and level_margin_fine, all in pending), faults 7 of 7 caught; vt_cmp, vt_gm, vt_int SIGNOFF PASS; vastouch's sign-off 4,711 s, of which the transistor-level power run is about 40 minutes; the 30-minute aim is missed | CI run | wall time |
 
@@ -234,7 +233,7 @@ across it.
 | sense | analog | 0..VDDA | the electrode |
 | ibias | analog in | near 1 V | 1 uA into the pin from a VDDA-side source; tied to VDDA inside in power-down |
 | clk | in | VCCD | 1 MHz |
-| pd | in | VCCD | 1 = power-down; asynchronous; the macro also defaults to power-down while VCCD is absent |
+| pd | in | VCCD | 1 = power-down; asynchronous; the analog side also defaults to power-down while VCCD is absent; hold pd high until VCCD and VDDA are up (the sequencer has no power-on reset) |
 | mode | in | VCCD | static; 0 = amplification counted in clocks (default), 1 = timed by vt_timer |
 | trim[3:0] | in | VCCD | static; mode 0: T = 48..143 clocks of amplification; mode 1: the timer's capacitor, T = 60-116 us at typical (tables in rtl/vt_seq.sv and doc/datasheet.md) |
 | code[3:0] | out | VCCD | code[j] = 1 while V_int is below tap j (C_t below 0.5, 1.5, 2.5, 4 pF); 1111 = no touch |

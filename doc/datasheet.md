@@ -42,7 +42,7 @@ shifters in vt_switches carry the phase lines from VCCD to VDDA.
 | sense | analog in/out | 0..VDDA | electrode, grounded in reset and in power-down |
 | ibias | analog in | about 1 V at 1 uA | 1 uA into the pin from a VDDA-side source, tied to VDDA inside in power-down |
 | clk | digital in | VCCD | 1 MHz, 200 clocks a frame |
-| pd | digital in | VCCD | 1 = power-down, asynchronous, and the state while VCCD is absent |
+| pd | digital in | VCCD | 1 = power-down, asynchronous, and the analog side's state while VCCD is absent; hold it high until VCCD and VDDA are up (no power-on reset) |
 | mode | digital in | VCCD | static: 0 counts T in clocks (default), 1 is the timed mode; change it only while pd is high |
 | trim[3:0] | digital in | VCCD | static, sets the amplification time T (see Trim and Timed amplification mode) |
 | code[3:0] | digital out | VCCD | code[j] = 1 while V_int is below tap j, 1111 = no touch, 0000 = full touch |
@@ -149,8 +149,14 @@ reset or set. rst, vct and rsti are on, so the electrode and C_int are
 grounded and V_c is tied to VDDA. Every other switch is off. V_a and V_ar are
 tied to VDDA, so M1 and M1r carry no current. The comparators' latches are
 set and their tails are off. The bias pin is tied to VDDA and the bias mirror
-is parked. code is 1111 and valid is 0. The macro is also in power-down while
-VCCD is absent, because the pd level shifter comes up in the power-down state.
+is parked. code is 1111 and valid is 0. The analog side is also in power-down
+while VCCD is absent, because the pd level shifter comes up in the power-down
+state.
+
+Hold pd high until VCCD and VDDA are up. The sequencer has no power-on reset:
+if VCCD rises with pd low, its flops start in any state, and the first result
+registered with valid high can be wrong. This happens if pd is tied low, or
+if its driver is low while the microcontroller is in reset.
 
 When pd falls, two flops synchronise the release to clk, eight wake clocks
 hold the power-down phases, and frame 1 starts at c = 0 on the tenth rising
@@ -317,6 +323,7 @@ The figures below name the run that made them:
 | residual | the worst-trim-residual benches (signoff/residual/vastouch_residual.toml), 2026-12-23; the commits are named under the table |
 | block runs | `signoff run` of signoff/vt_cmp.toml, signoff/vt_gm.toml and signoff/vt_int.toml |
 | sim, noise | `signoff sim signoff/vastouch.toml noise --corner typical`, with and without `--schematic`, on the commit that added benches/noise.sp (2026-12-22) |
+| sim on 518fc46, power and powerdown | `signoff sim signoff/vastouch.toml power --corner typical` and `... powerdown --corner fast` on commit 518fc46 (2026-12-24), whose circuits and sequencer are those of the CI run of 0174c4c (that run read the same 10.78 uW) |
 
 All runs use ngspice 45 and the sky130A kit. The source column says what was
 simulated:
@@ -345,12 +352,12 @@ simulated:
 | five codes at 125 C (stretch) | right | right at every corner | CI run, trimmed | extracted |
 | sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.258% | CI run, ratio | extracted |
 | V_int over tap 2, 2 pF, trim 8, -40 / 27 / 85 / 125 C (ratio_drift) | none | 0.922, 0.895, 0.865, 0.843: -6.2% from -40 to 85 C | CI run, ratio | extracted |
-| average power, typical, C_t = 5 pF | 30 uW | 10.11 uW | CI run, power | extracted, sequencer as transistors |
-| sequencer at transistor level against the frame table | 0 clocks in error | 0 | CI run, power | extracted |
+| average power, typical, C_t = 5 pF | 30 uW | 10.78 uW (VCCD 1.63 uW of it, cells without their layout capacitance; see Power) | sim on 518fc46, power | extracted, sequencer as transistors |
+| sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sim on 518fc46, power | extracted |
 | power-down VDDA current (bias pin included), fast | 1 uA | 0.017 uA (the same with the mode pin high) | CI run, powerdown | extracted |
-| power-down VCCD leakage, fast (reported) | none | 22.6 nA | CI run, powerdown | extracted |
+| power-down VCCD leakage, fast (reported) | none | 48.5 nA (48.3 nA with the mode pin high) | sim on 518fc46, powerdown | extracted |
 | pd raised in each of the frame's phase states, clock stopped (DR-8) | 1 uA, every switch at its pd level | 0.061 uA at fast; every switch right | CI run, pdphase | extracted |
-| VDDA current with VCCD absent (DR-8) | 1 uA | 0.0066 uA at fast | CI run, powerup | schematic |
+| VDDA current with VCCD absent, vt_switches alone (DR-8) | 1 uA | 0.0066 uA at fast | CI run, powerup | schematic |
 | auto-zero residual, drain currents, shortest az (trim 15), 85 C (R3-1) | 0.5% | 5.9% (slow), 4.1% (fast): **missed, pending** | CI run, azres | extracted |
 | taps at the strobe against their final value, fast, trim 0 (DR-13) | 0.2% | 0.020% | CI run, settle | extracted |
 | taps from the end of amplification to the strobe (FC-4) | 0.2% | 0.0035% | CI run, chan | extracted |
@@ -449,22 +456,26 @@ under the sequencer at the trim that the trimmed bench picks for the process.
 
 | supply | average power, typical, C_t = 5 pF | run | source |
 |---|---|---|---|
-| VDDA | 5.92 uW | CI run, power | extracted, sequencer as transistors |
-| bias pin (1 uA) | 3.23 uW | CI run, power | extracted, sequencer as transistors |
-| VCCD | 0.96 uW | CI run, power | extracted, sequencer as transistors |
-| total | 10.11 uW | CI run, power | extracted, sequencer as transistors |
+| VDDA | 5.92 uW | sim on 518fc46, power | extracted, sequencer as transistors |
+| bias pin (1 uA) | 3.23 uW | sim on 518fc46, power | extracted, sequencer as transistors |
+| VCCD | 1.63 uW | sim on 518fc46, power | the 529-cell sequencer as the kit's cell netlists, without their layout capacitance; the 65 flops' clock pins alone take 2.6 uW by the kit's tt Liberty |
+| total | 10.78 uW | sim on 518fc46, power | extracted, sequencer as transistors |
 
 The power bench averages frame 1 after wake with the whole macro simulated,
-the sequencer as the kit's transistors. The bias costs 1 uA from your source
-and 1 uA from VDDA all the time. The comparator tails draw 2 uA each, only
-during the strobe.
+the sequencer as the kit's transistors (the frame table right on all 210
+clocks). The VCCD row under-reads silicon: the kit's plain SPICE netlists of
+the cells carry no layout or wiring capacitance, and the kit's tt Liberty
+gives each flop's clock pin about 0.041 pJ a clock, 2.6 uW at 1 MHz for the
+65 flops, more than the whole row. The 30 uW limit leaves 19 uW above the
+total. The bias costs 1 uA from your source and 1 uA from VDDA all the time.
+The comparator tails draw 2 uA each, only during the strobe.
 
 | power-down figure | value | run | source |
 |---|---|---|---|
 | VDDA current, bias pin included, fast | 0.017 uA (the same with the mode pin high) | CI run, powerdown | extracted |
-| VCCD leakage, fast | 22.6 nA | CI run, powerdown | extracted |
+| VCCD leakage, fast | 48.5 nA (48.3 nA with the mode pin high) | sim on 518fc46, powerdown | extracted |
 | VDDA current with pd raised in any phase state, clock stopped, fast | 0.061 uA | CI run, pdphase | extracted |
-| VDDA current with VCCD absent, fast | 0.0066 uA | CI run, powerup | schematic |
+| VDDA current with VCCD absent, fast, vt_switches alone | 0.0066 uA | CI run, powerup | schematic |
 
 ## Noise
 

@@ -245,17 +245,12 @@ strobes must lie at least two clocks apart at every trim.
 
 | trim | T | T_f | sin rises | strobes (clock) |
 |---|---|---|---|---|
-| 0 | 48 | 51 | 142 | 169 172 175 177 181 183 187 190 194 |
-| 8 | 85 | 91 | 102 | 150 156 160 164 172 174 181 187 194 |
-| 15 | 143 | 152 | 41 | 122 131 138 144 158 162 173 184 194 |
+| 0 | 48 | 51 | 142 | 166 169 172 176 183 187 190 192 194 |
+| 8 | 85 | 91 | 102 | 144 150 156 162 174 181 187 190 194 |
+| 15 | 143 | 152 | 41 | 111 122 131 142 162 173 184 189 194 |
 
-These are the clocks of the first table, written by hand until the schedule
-fit replaces it:
-
-| strobe | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | final |
-|---|---|---|---|---|---|---|---|---|---|
-| U_k | 36 | 40 | 43 | 46 | 52 | 54 | 59 | 64 | (68) |
-| mask (q3..q0) | 0011 | 0110 | 0001 | 0001 | 0100 | 1001 | 1101 | 0110 | 0001 |
+These are the clocks of the table in rtl/vt_fine_table.svh (U = 31 36 40
+45 54 59 64 66, below) by the rule e_k = ceil(U_k T / 64).
 
 rtl/vt_fine_table.svh holds K, the U_k and the K + 1 masks as two plain
 case functions, so the fit's generator can overwrite it. Elaboration (Icarus
@@ -296,9 +291,9 @@ The strobe table in rtl/vt_fine_table.svh is written by scripts/finesched.py
 (make fine-table). The fit uses the model's typical parameters from its block
 runs, the taps' settling and the strobes' shift from finekick at typical, and
 the real strobe clocks ceil(U T / 64) at T = 85. It searches the U_k by
-coordinate descent from the first hand table and from 24 seeded random
-tables, and picks the 15 decisions for each U set by a dynamic program on the
-largest width error.
+coordinate descent from a hand-written start (U = 36 40 43 46 52 54 59 64)
+and from 24 seeded random tables, and picks the 15 decisions for each U set
+by a dynamic program on the largest width error.
 
 | strobe | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | final |
 |---|---|---|---|---|---|---|---|---|---|
