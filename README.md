@@ -53,7 +53,7 @@ high) and fast (ff, 3.6/1.98 V, 85 C, res and cap low).
 | five codes at 125 C (stretch) | right | right at every corner | CI run, trimmed | extracted |
 | sigma/mean of V_int over tap 2, 2 pF, 30 seeds | 4% (stretch 2%) | 0.258% | CI run, ratio | extracted |
 | V_int over tap 2, 2 pF, trim 8, -40 / 27 / 85 / 125 C (ratio_drift) | none | 0.922, 0.895, 0.865, 0.843: -6.2% from -40 to 85 C | CI run, ratio | extracted |
-| average power, typical, C_t = 5 pF | 30 uW | 10.78 uW (VCCD 1.63 uW of it, cells without their layout capacitance; datasheet, Power) | sim on 518fc46, power | extracted, sequencer as transistors |
+| average power, typical, C_t = 5 pF | 30 uW | 10.78 uW (by supply, and the VCCD figure's under-read, in the datasheet's Power) | sim on 518fc46, power | extracted, sequencer as transistors |
 | sequencer at transistor level against the frame table | 0 clocks in error | 0 of 210 | sim on 518fc46, power | extracted |
 | power-down VDDA current (bias pin included), fast | 1 uA | 0.017 uA (the same with the mode pin high) | CI run, powerdown | extracted |
 | power-down VCCD leakage, fast (reported) | none | 48.5 nA (48.3 nA with the mode pin high) | sim on 518fc46, powerdown | extracted |
